@@ -1,0 +1,138 @@
+embleed LNA noise figure at 2.44 GHz
+
+.include $ROOT/spice/embleed.spice
+.include $ROOT/spice/inductor.spice
+.include $ROOT/spice/rfcore.spice
+
+.param code=16
+.param lg=13.3n
+.param iref=38.625u
+.param vlna_alone=0.864 rf_bias_alone=0.4
+
+xdut VDD 0 RFIN LOP LON IFP IFN VREF EN IREF CMP_EN CMP CODE0 CODE1 CODE2 CODE3 CODE4 embleed lg={lg}
+
+* supplies, enable and tester current
+vsupply VDD 0 {vdd}
+vref VREF 0 {vref}
+ven EN 0 {vdd}
+vcmpen CMP_EN 0 {vdd}
+iiref 0 IREF {iref}
+rtester IREF 0 5meg
+ctester IREF 0 3p
+
+* trim code
+vcode0 CODE0 0 {vdd*(code - 2*floor(code/2))}
+vcode1 CODE1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode2 CODE2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vcode3 CODE3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vcode4 CODE4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+
+* RF port. The source resistor is noiseless, so every noise referred to it
+* is added noise and the figure is independent of the temperature.
+vrf RFSOURCE 0 dc 0 ac 1
+rrf RFSOURCE RFIN 50 noisy=0
+
+* LO pins held at DC. The search below raises LOP, with LON at 0 V, until the
+* switching pair carries its average current under the running LO. A cut-off
+* pair would leave the mixer input in a state that never occurs.
+vlop LOPSOURCE 0 dc 0.6
+rlop LOPSOURCE LOP 50
+vlon LONSOURCE 0 dc 0
+rlon LONSOURCE LON 50
+
+* IF load
+cifp IFP 0 2p
+cifn IFN 0 2p
+
+* mixer alone from a 50 ohm source, for its estimate, on its own replica and a
+* supply copied from the trimmed VLNA
+vmixsupply VMIXSUPPLY 0 {vlna_alone}
+vmixrfbias MIXRFBIAS 0 {rf_bias_alone}
+rmixrfbias MIXRFBIAS MIXRF 1meg
+vmixsource MIXSOURCE 0 dc 0 ac 1
+rmixsource MIXSOURCE MIXPORT 50 noisy=0
+cmixblock MIXPORT MIXRF 10n
+xmixalone MIXRF LOP LON MIXIFP MIXIFN VMIXSUPPLY 0 MIXVBP MIXVBLO mixer
+xrepalone VMIXSUPPLY 0 MIXVBP MIXVBLO MIXISENSE replica
+cmixifp MIXIFP 0 2p
+cmixifn MIXIFN 0 2p
+
+* resistor noise check: the LNA's own rsil and rppd, each against a noiseless
+* load of about its value, at 1 MHz
+vcheck CHECK 0 dc 1 ac 1
+xrsilcheck CHECK CHECKSIL 0 rsil w=0.5e-6 l=300e-6 m=1 b=0
+rsilload CHECKSIL 0 4k noisy=0
+xrppdcheck CHECK CHECKPPD 0 rppd w=0.5e-6 l=100e-6 m=1 b=0
+rppdload CHECKPPD 0 50k noisy=0
+
+.options sparse
+
+.include $ROOT/bench/search27.inc
+
+.control
+* pair current under the running LO, from the conv bench
+set lo_low = 0.2
+set lo_high = 1.2
+repeat 16
+  let lo_mid = ($lo_low + $lo_high)/2
+  set lo_try = "$&lo_mid"
+  alter vlop dc = $lo_try
+  op
+  let ipair = @n.xdut.xcore.xmixer.xsp.nsg13_lv_nmos[ids] + @n.xdut.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
+  if ipair gt 45e-6
+    set lo_high = $lo_try
+  else
+    set lo_low = $lo_try
+  end
+end
+if $lo_try gt 1.15 or $lo_try lt 0.25
+  echo "Error: the LO hold search ended at its limit (LOP $lo_try V), so the pair devices were not found or are out of range"
+  quit 1
+end
+let vlna = v(xdut.vlna)
+let vlna_out = v(xdut.lna_out)
+echo "LO held at LOP $lo_try V, LON 0 V, pair current $&ipair A"
+echo "VLNA $&vlna V, lna_out $&vlna_out V"
+
+* standalone mixer on the same supply and input DC
+alter vmixsupply dc = $&vlna
+alter vmixrfbias dc = $&vlna_out
+op
+
+let kelvin = v(tsense) + 273.15
+let rsil_value = 4e3*(1/v(CHECKSIL) - 1)
+let rppd_value = 50e3*(1/v(CHECKPPD) - 1)
+let rsil_expected = 4*1.380649e-23*kelvin*rsil_value*(4e3/(4e3 + rsil_value))^2
+let rppd_expected = 4*1.380649e-23*kelvin*rppd_value*(50e3/(50e3 + rppd_value))^2
+set rsil_expected = "$&rsil_expected"
+set rppd_expected = "$&rppd_expected"
+noise v(CHECKSIL) vcheck lin 2 1meg 1.1meg
+setplot previous
+let rsil_ratio = onoise_spectrum[0]^2/$rsil_expected
+set rsil_ratio = "$&rsil_ratio"
+noise v(CHECKPPD) vcheck lin 2 1meg 1.1meg
+setplot previous
+let rppd_ratio = onoise_spectrum[0]^2/$rppd_expected
+set rppd_ratio = "$&rppd_ratio"
+echo "resistor noise over 4kTR: rsil $rsil_ratio, rppd $rppd_ratio"
+
+* LNA, mixer attached
+noise v(xdut.lna_out) vrf lin 2 2.44G 2.45G
+setplot previous
+let f_lna = 1 + inoise_spectrum[0]^2/(4*1.380649e-23*290*50)
+if $rsil_ratio gt 0.5 and $rppd_ratio gt 0.5
+  let nf_db = 10*log10(f_lna)
+  print nf_db
+else
+  echo "Error: rsil or rppd makes no thermal noise, nf_db withheld"
+end
+
+* Estimate only. The LO is frozen, so the pair works as a cascode and the
+* figure leaves out the 2/pi switching gain and noise folding of the running LO.
+noise v(MIXIFP, MIXIFN) vmixsource lin 2 2.44G 2.45G
+setplot previous
+let f_mix = 1 + inoise_spectrum[0]^2/(4*1.380649e-23*290*50)
+let mixer_nf_est_db = 10*log10(f_mix)
+print mixer_nf_est_db
+.endc
+.end

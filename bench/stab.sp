@@ -1,0 +1,118 @@
+embleed LNA stability factor, RFIN to lna_out
+
+.include $ROOT/spice/embleed.spice
+.include $ROOT/spice/inductor.spice
+.include $ROOT/spice/rfcore.spice
+
+.param code=16
+.param lg=13.3n
+.param iref=38.625u
+
+* embleed built up here, so that port 2 can reach lna_out, with an ammeter on
+* the LNA supply
+xlg RFIN RFIN_CORE inductor l={lg}
+xcore RFIN_CORE LNA_OUT LOP LON IFP IFN VLNA_LNA VLNA VLNA 0 ISENSE rfcore
+vilna VLNA VLNA_LNA 0
+xregulator VDD 0 VREF EN CODE0 CODE1 CODE2 CODE3 CODE4 VLNA VLNA regulator
+xcomparator VDD 0 IREF ISENSE CMP_EN CMP comparator
+
+* supplies, enable and tester current
+vsupply VDD 0 {vdd}
+vref VREF 0 {vref}
+ven EN 0 {vdd}
+vcmpen CMP_EN 0 {vdd}
+iiref 0 IREF {iref}
+rtester IREF 0 5meg
+ctester IREF 0 3p
+
+* trim code
+vcode0 CODE0 0 {vdd*(code - 2*floor(code/2))}
+vcode1 CODE1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode2 CODE2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vcode3 CODE3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vcode4 CODE4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+
+* ports, DC-blocked so that neither moves the bias
+vport1 PORT1SOURCE 0 dc 0 ac 1
+rport1 PORT1SOURCE PORT1 50
+cport1 PORT1 RFIN 10n
+vport2 PORT2SOURCE 0 dc 0 ac 0
+rport2 PORT2SOURCE PORT2 50
+cport2 PORT2 LNA_OUT 10n
+
+* LO pins held at DC. The search below raises LOP, with LON at 0 V, until the
+* switching pair carries its average current under the running LO. A cut-off
+* pair would leave the mixer input in a state that never occurs.
+vlop LOPSOURCE 0 dc 0.6
+rlop LOPSOURCE LOP 50
+vlon LONSOURCE 0 dc 0
+rlon LONSOURCE LON 50
+
+* IF load
+cifp IFP 0 2p
+cifn IFN 0 2p
+
+
+.include $ROOT/bench/search27.inc
+
+.control
+* pair current under the running LO, from the conv bench
+set lo_low = 0.2
+set lo_high = 1.2
+repeat 16
+  let lo_mid = ($lo_low + $lo_high)/2
+  set lo_try = "$&lo_mid"
+  alter vlop dc = $lo_try
+  op
+  let ipair = @n.xcore.xmixer.xsp.nsg13_lv_nmos[ids] + @n.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
+  if ipair gt 45e-6
+    set lo_high = $lo_try
+  else
+    set lo_low = $lo_try
+  end
+end
+if $lo_try gt 1.15 or $lo_try lt 0.25
+  echo "Error: the LO hold search ended at its limit (LOP $lo_try V), so the pair devices were not found or are out of range"
+  quit 1
+end
+let vlna = v(VLNA)
+let vlna_out = v(LNA_OUT)
+echo "LO held at LOP $lo_try V, LON 0 V, pair current $&ipair A"
+echo "VLNA $&vlna V, lna_out $&vlna_out V"
+
+* operating point with the ports, then with them removed
+let ilna = i(vilna)
+set ilna = "$&ilna"
+echo "with ports: lna_out $&vlna_out V, LNA current $ilna A"
+alter rport1 = 1e15
+alter rport2 = 1e15
+op
+let vlna_out_open = v(LNA_OUT)
+let ilna_open = i(vilna)
+echo "ports removed: lna_out $&vlna_out_open V, LNA current $&ilna_open A"
+let bias_shift = 100*abs(ilna_open/$ilna - 1)
+echo "LNA current shift from the ports $&bias_shift %"
+alter rport1 = 50
+alter rport2 = 50
+
+* port 1 driven
+ac dec 50 0.1G 10G
+let s11 = 2*v(PORT1) - 1
+let s21 = 2*v(PORT2)
+set drive1 = "$curplot"
+
+* port 2 driven
+alter @vport1[acmag] = 0
+alter @vport2[acmag] = 1
+ac dec 50 0.1G 10G
+let s12 = 2*v(PORT1)
+let s22 = 2*v(PORT2) - 1
+let s11 = {$drive1}.s11
+let s21 = {$drive1}.s21
+
+let delta = s11*s22 - s12*s21
+let mu = (1 - mag(s11)^2)/(mag(s22 - conj(s11)*delta) + mag(s12*s21))
+let mu_min = vecmin(mu)
+print mu_min
+.endc
+.end

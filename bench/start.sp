@@ -1,0 +1,101 @@
+embleed start: supply and core settling after enable
+.include $ROOT/spice/embleed.spice
+.include $ROOT/spice/rfcore.spice
+.include $ROOT/spice/inductor.spice
+
+.param code=16
+.param lg=10n
+* en_low and tester stay at their search values until the transient, when the
+* chip starts from rest in mission mode (comparator off, no tester current)
+.param en_low={vdd}
+.param tester=1
+
+* supplies, enables and code
+vsupply vdd 0 {vdd}
+vvref vref 0 {vref}
+venable enable_source 0 pulse({en_low} {vdd} 100n 1n 1n 1 2)
+renable enable_source en 1k
+vcmpen cmp_en 0 {vdd*tester}
+vcode0 code0 0 {vdd*(code-2*floor(code/2))}
+vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+
+* tester current with its output resistance and pin capacitance
+iiref 0 iref {38.63u*tester}
+rtester iref 0 4meg
+ctester iref 0 3p
+
+* RF and LO sources at rest. The LO pins take their DC from vblo inside the mixer,
+* so the LO sources come through DC blocks.
+vrf rfsource 0 0
+rrf rfsource rfin 50
+vlop losource_p 0 0
+rlop losource_p loblock_p 50
+clop loblock_p lop 2p
+vlon losource_n 0 0
+rlon losource_n loblock_n 50
+clon loblock_n lon 2p
+cifp ifp 0 2p
+cifn ifn 0 2p
+
+xdut vdd 0 rfin lop lon ifp ifn vref en iref cmp_en cmp code0 code1 code2 code3 code4 embleed lg={lg}
+
+.include $ROOT/bench/search27.inc
+
+.control
+* operating point in mission mode with enable high
+alterparam tester = 0
+reset
+op
+let op_vlna = v(xdut.vlna)
+let op_vbp = v(xdut.xcore.vbp)
+let op_vblo = v(xdut.xcore.vblo)
+let op_lna_out = v(xdut.lna_out)
+let op_ngate = v(xdut.xcore.xlna.ngate)
+let op_pgate = v(xdut.xcore.xlna.pgate)
+let op_ifp = v(ifp)
+let op_ifn = v(ifn)
+let op_source = v(xdut.xcore.xmixer.cs)
+let op_ngate_mixer = v(xdut.xcore.xmixer.gn)
+let op_lop = v(lop)
+let i_supply_ua = -i(vsupply)*1e6
+print op_vlna op_vbp op_lna_out i_supply_ua
+set op_plot = $curplot
+
+* from rest, enable rises at 100 ns
+alterparam en_low = 0
+reset
+save v(xdut.vlna) v(xdut.xcore.vbp) v(xdut.xcore.vblo) v(xdut.lna_out) v(xdut.xcore.xlna.ngate) v(xdut.xcore.xlna.pgate) v(ifp) v(ifn) v(xdut.xcore.xmixer.cs) v(xdut.xcore.xmixer.gn) v(lop) v(en)
+tran 1n 8u 0 5n uic
+let t_enable = 100e-9
+
+* Settled means within 1 % of the operating point from then on, so the figure is the
+* last sample outside the band.
+let out_vlna = abs(v(xdut.vlna) - {$op_plot}.op_vlna) gt 0.01*abs({$op_plot}.op_vlna)
+let out_core = abs(v(xdut.xcore.vbp) - {$op_plot}.op_vbp) gt 0.01*abs({$op_plot}.op_vbp)
+let out_core = out_core + (abs(v(xdut.xcore.vblo) - {$op_plot}.op_vblo) gt 0.01*abs({$op_plot}.op_vblo))
+let out_core = out_core + (abs(v(xdut.lna_out) - {$op_plot}.op_lna_out) gt 0.01*abs({$op_plot}.op_lna_out))
+let out_core = out_core + (abs(v(xdut.xcore.xlna.ngate) - {$op_plot}.op_ngate) gt 0.01*abs({$op_plot}.op_ngate))
+let out_core = out_core + (abs(v(xdut.xcore.xlna.pgate) - {$op_plot}.op_pgate) gt 0.01*abs({$op_plot}.op_pgate))
+let out_core = out_core + (abs(v(ifp) - {$op_plot}.op_ifp) gt 0.01*abs({$op_plot}.op_ifp))
+let out_core = out_core + (abs(v(ifn) - {$op_plot}.op_ifn) gt 0.01*abs({$op_plot}.op_ifn))
+let out_core = out_core + (abs(v(xdut.xcore.xmixer.cs) - {$op_plot}.op_source) gt 0.01*abs({$op_plot}.op_source))
+let out_core = out_core + (abs(v(xdut.xcore.xmixer.gn) - {$op_plot}.op_ngate_mixer) gt 0.01*abs({$op_plot}.op_ngate_mixer))
+let out_core = out_core + (abs(v(lop) - {$op_plot}.op_lop) gt 0.01*abs({$op_plot}.op_lop))
+let last = length(time) - 1
+if out_vlna[last] gt 0
+  echo "Error: VLNA is not within 1 % of its operating point at the end of the run"
+  quit 1
+end
+if out_core[last] gt 0
+  echo "Error: a core node is not within 1 % of its operating point at the end of the run"
+  quit 1
+end
+let vlna_settle_us = (vecmax(time*(out_vlna gt 0)) - t_enable)*1e6
+let core_settle_us = (vecmax(time*(out_core gt 0)) - t_enable)*1e6
+let vlna_final_v = v(xdut.vlna)[last]
+print vlna_settle_us core_settle_us vlna_final_v
+.endc
+.end

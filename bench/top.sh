@@ -1,0 +1,99 @@
+#!/usr/bin/env bash
+# Whole-circuit bench: trim_sar finds the code at 27 C, then the fused code runs at the corner.
+# Three ngspice runs, because d_cosim does not survive a reset: the deck-level search for
+# reference, the logic's search in transient at 27 C, and mission mode at the corner's temperature.
+set -euo pipefail
+
+for variable in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST; do
+  [ -n "${!variable:-}" ] || { echo "top: $variable is not set; run through signoff" >&2; exit 2; }
+done
+root=$PWD
+vvp_file=$root/build/rtl/trim_sar_cosim.vvp
+[ -f "$vvp_file" ] || { echo "top: $vvp_file is missing; run make first" >&2; exit 2; }
+cd "$SIGNOFF_DIR"
+cp "$vvp_file" trim_sar_cosim.vvp
+
+# .include $ROOT/... lines are inlined, as signoff does for plain decks
+inline() {
+  local line
+  while IFS= read -r line || [ -n "$line" ]; do
+    if [[ $line =~ ^\.include\ \$ROOT/(.*)$ ]]; then
+      inline "$root/${BASH_REMATCH[1]}"
+    else
+      printf '%s\n' "$line"
+    fi
+  done < "$1"
+}
+
+compose() {
+  local body=$1 deck=$2 extra=${3:-}
+  {
+    cat "$SIGNOFF_HEADER"
+    cat "$SIGNOFF_NETLIST"
+    [ -z "$extra" ] || echo "$extra"
+    inline "$root/bench/$body"
+  } > "$deck"
+}
+
+simulate() {
+  local deck=$1 log=$2
+  if ! ngspice -b "$deck" > "$log" 2>&1; then
+    echo "top: ngspice failed on $deck (see $SIGNOFF_DIR/$log)" >&2
+    grep -iE 'error|fail' "$log" | head -5 >&2
+    exit 1
+  fi
+  if grep -qiE '^error|simulation interrupted|timestep too small' "$log"; then
+    echo "top: $deck reported an error (see $SIGNOFF_DIR/$log)" >&2
+    grep -iE '^error|interrupted|timestep' "$log" | head -5 >&2
+    exit 1
+  fi
+}
+
+field() {
+  local log=$1 name=$2 value
+  value=$(sed -n "s/^result .*\b$name \([-+0-9.eE]*\).*/\1/p" "$log" | tail -1)
+  [ -n "$value" ] || { echo "top: no $name in $SIGNOFF_DIR/$log" >&2; exit 1; }
+  echo "$value"
+}
+
+# deck-level search, for reference
+compose top_static.sp static.sp
+simulate static.sp static.log
+code_static=$(sed -n 's/^code = \([0-9]*\)$/\1/p' static.log | tail -1)
+[ -n "$code_static" ] || { echo "top: the deck-level search printed no code" >&2; exit 1; }
+grep '^trial' static.log | sed 's/^/static /' >&2
+
+# trim_sar at 27 C
+compose top_search.sp search.sp
+simulate search.sp search.log
+grep '^logic trial' search.log >&2
+code=$(field search.log code_sar)
+trim_done=$(field search.log trim_done)
+trim_fail=$(field search.log trim_fail)
+search_us=$(field search.log search_us)
+code=$(printf '%.0f' "$code")
+
+if [ "$(printf '%.0f' "$trim_done")" != 1 ]; then
+  echo "top: trim_sar never raised TRIM_DONE" >&2; exit 1
+fi
+if [ "$(printf '%.0f' "$trim_fail")" != 0 ]; then
+  echo "top: trim_sar raised TRIM_FAIL (code $code)" >&2; exit 1
+fi
+distance=$(( code > code_static ? code - code_static : code_static - code ))
+if [ "$distance" -gt 1 ]; then
+  echo "top: trim_sar found code $code, the deck-level search $code_static" >&2; exit 1
+fi
+
+# mission mode with the fused code, at the corner's temperature
+compose top_rf.sp rf.sp ".param fuse_code=$code"
+simulate rf.sp rf.log
+code_run=$(printf '%.0f' "$(field rf.log code_run)")
+[ "$code_run" = "$code" ] || { echo "top: the regulator ran code $code_run, not the fused $code" >&2; exit 1; }
+
+echo "code = $code"
+echo "code_static = $code_static"
+echo "search_us = $search_us"
+echo "vlna_v = $(field rf.log vlna_v)"
+echo "power_mw = $(field rf.log power_mw)"
+echo "run_temp = $(field rf.log run_temp)"
+echo "cg_db = $(field rf.log cg_db)"

@@ -1,0 +1,87 @@
+* embleed with its trim logic in Icarus and the tester around it
+.include $ROOT/spice/embleed.spice
+.include $ROOT/spice/rfcore.spice
+.include $ROOT/spice/inductor.spice
+
+xdut VDD 0 RFIN LOP LON IFP IFN VREF EN IREF CMP_EN CMP CODE0 CODE1 CODE2 CODE3 CODE4 embleed
+
+* supply and bench reference
+vsupply VDD 0 {vdd}
+vvref VREF 0 {vref}
+
+* enable through 1 kohm with a 1 ns edge
+ven ensource 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
+ren ensource EN 1k
+
+* tester current with its output resistance and pin capacitance
+iiref 0 IREF {iref_on * 38.63u}
+rtester IREF 0 4meg
+ctester IREF 0 3p
+
+* tester clock, 10 MHz with 2 ns edges, and the logic's other inputs, each through 50 ohm
+vclk clksource 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
+rclk clksource CLK 50
+vrst rstsource 0 pwl(0 0 {t_enable + 200n} 0 {t_enable + 202n} {vdd})
+rrst rstsource RST_N 50
+vstart startsource 0 pwl(0 0 {t_start} 0 {t_start + 2n} {vdd})
+rstart startsource TRIM_START 50
+vmode modesource 0 {vdd * trim_mode}
+rmode modesource TRIM_MODE 50
+vfuse0 fusesource0 0 {vdd * (fuse_code - 2 * floor(fuse_code / 2))}
+vfuse1 fusesource1 0 {vdd * (floor(fuse_code / 2) - 2 * floor(fuse_code / 4))}
+vfuse2 fusesource2 0 {vdd * (floor(fuse_code / 4) - 2 * floor(fuse_code / 8))}
+vfuse3 fusesource3 0 {vdd * (floor(fuse_code / 8) - 2 * floor(fuse_code / 16))}
+vfuse4 fusesource4 0 {vdd * (floor(fuse_code / 16) - 2 * floor(fuse_code / 32))}
+rfuse0 fusesource0 FUSE0 50
+rfuse1 fusesource1 FUSE1 50
+rfuse2 fusesource2 FUSE2 50
+rfuse3 fusesource3 FUSE3 50
+rfuse4 fusesource4 FUSE4 50
+cclk CLK 0 0.5p
+crst RST_N 0 0.5p
+cstart TRIM_START 0 0.5p
+cmode TRIM_MODE 0 0.5p
+cfuse0 FUSE0 0 0.5p
+cfuse1 FUSE1 0 0.5p
+cfuse2 FUSE2 0 0.5p
+cfuse3 FUSE3 0 0.5p
+cfuse4 FUSE4 0 0.5p
+
+* trim_sar; the bridges carry the logic's threshold and output edges. The input bridge has
+* one threshold, because a band between two makes X, and Verilog takes 0-X-1 as two edges.
+.model logic_in adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=0.2n fall_delay=0.2n
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
+.model trim_logic d_cosim simulation="ivlng" sim_args=["trim_sar_cosim.vvp"]
+ainputs [CLK RST_N TRIM_START TRIM_MODE CMP FUSE0 FUSE1 FUSE2 FUSE3 FUSE4]
++ [d_clk d_rst_n d_start d_trim d_cmp d_fuse0 d_fuse1 d_fuse2 d_fuse3 d_fuse4] logic_in
+alogic [d_clk d_rst_n d_start d_trim d_cmp d_fuse0 d_fuse1 d_fuse2 d_fuse3 d_fuse4]
++ [d_code0 d_code1 d_code2 d_code3 d_code4 d_cmp_en d_done d_fail] trim_logic
+aoutputs [d_code0 d_code1 d_code2 d_code3 d_code4 d_cmp_en d_done d_fail]
++ [code_drive0 code_drive1 code_drive2 code_drive3 code_drive4 cmp_en_drive TRIM_DONE TRIM_FAIL] logic_out
+
+* the logic's output drive into the code and enable pins
+rcode0 code_drive0 CODE0 200
+rcode1 code_drive1 CODE1 200
+rcode2 code_drive2 CODE2 200
+rcode3 code_drive3 CODE3 200
+rcode4 code_drive4 CODE4 200
+rcmpen cmp_en_drive CMP_EN 200
+
+* RF port and LO, each a 50 ohm source; the LO pins take their DC from vblo on chip,
+* so the LO sources come through DC blocks
+vrf rfsource 0 dc 0 sin(0 {rf_peak} 2.44g {t_rf})
+rrf rfsource RFIN 50
+vlop lopsource 0 dc 0 sin(0 {lo_peak} 2.43g {t_rf})
+rlop lopsource lopblock 50
+clop lopblock LOP 20p
+vlon lonsource 0 dc 0 sin(0 {-lo_peak} 2.43g {t_rf})
+rlon lonsource lonblock 50
+clon lonblock LON 20p
+
+* IF load
+cifp IFP 0 2p
+cifn IFN 0 2p
+
+* temperature probe
+btemp tsense 0 v=temper
+rtemp tsense 0 1meg

@@ -1,0 +1,65 @@
+embleed trim: LNA current with the code found at 27 C
+.include $ROOT/spice/rfcore.spice
+.include $ROOT/spice/inductor.spice
+
+.param code=16
+.param lg=10n
+
+* supplies, enables and code
+vsupply vdd 0 {vdd}
+vvref vref 0 {vref}
+ven en 0 {vdd}
+vcmpen cmp_en 0 {vdd}
+vcode0 code0 0 {vdd*(code-2*floor(code/2))}
+vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+
+* tester current with its output resistance and pin capacitance
+iiref 0 iref 38.63u
+rtester iref 0 4meg
+ctester iref 0 3p
+
+* RF and LO sources at rest. The LO pins take their DC from vblo inside the mixer,
+* so the LO sources come through DC blocks.
+vrf rfsource 0 0
+rrf rfsource rfin 50
+vlop losource_p 0 0
+rlop losource_p loblock_p 50
+clop loblock_p lop 2p
+vlon losource_n 0 0
+rlon losource_n loblock_n 50
+clon loblock_n lon 2p
+cifp ifp 0 2p
+cifn ifn 0 2p
+
+* The LNA takes its supply through vlnameter, so the deck reads the inverter's current
+* without touching the LNA.
+xlg rfin rfin_core inductor l={lg}
+xcore rfin_core lna_out lop lon ifp ifn vlna_lna vlna vlna 0 isense rfcore
+vlnameter vlna vlna_lna 0
+xregulator vdd 0 vref en code0 code1 code2 code3 code4 vlna vlna regulator
+xcomparator vdd 0 iref isense cmp_en cmp comparator
+
+.include $ROOT/bench/search27.inc
+
+.control
+* trimmed, at the corner's temperature
+op
+let i_lna_ua = i(vlnameter)*1e6
+let isense_ua = (@n.xcomparator.xmsd1.nsg13_lv_nmos[ids] + @n.xcomparator.xmsd2.nsg13_lv_nmos[ids])*1e6
+let vlna_v = v(vlna)
+let run_temp = v(tsense)
+print i_lna_ua isense_ua vlna_v run_temp
+
+* untrimmed, mid code at 27 C
+alterparam code = 16
+reset
+option temp=27
+op
+let i_lna_mid_ua = i(vlnameter)*1e6
+let vlna_mid_v = v(vlna)
+print i_lna_mid_ua vlna_mid_v
+.endc
+.end
