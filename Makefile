@@ -1,16 +1,17 @@
 # embleed build and checks
 SHELL := /bin/bash
-PDK_ROOT ?= /opt/pdk
+
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := lna mixer replica regulator comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlist check-env
 
-all: netlist rtl
+all: top
 
 check-env:
-	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "error: PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set (the folder that holds ihp-sg13g2)"; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "error: $(PDK_ROOT) does not hold ihp-sg13g2"; exit 1; }
 	@for tool in xschem ngspice iverilog vvp signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; done
 
@@ -47,3 +48,30 @@ rtl: build/rtl/trim_sar_cosim.vvp
 build/rtl/trim_sar_cosim.vvp: $(RTL) bench/trim_sar_cosim.sv | check-env
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+# the whole circuit at typical: trim_sar finds the code, then the fused code runs
+.PHONY: top
+top: netlist rtl
+	signoff sim signoff/embleed.toml top --corner tt --out build/top_tt | tee build/top_tt.log
+	@grep -q '^top tt:.*cg_db=' build/top_tt.log || { echo "error: the top bench printed no conversion gain"; exit 1; }
+
+# the project's own tests
+.PHONY: test
+test: check-env
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/trim_sar_tb.vvp rtl/trim_sar.sv tests/trim_sar_tb.sv
+	vvp -n build/rtl/trim_sar_tb.vvp | tee build/rtl/trim_sar_tb.log
+	@grep -q ', 0 failed$$' build/rtl/trim_sar_tb.log || { echo "error: trim_sar_tb failed"; exit 1; }
+	python3 -m pytest -q tests
+
+# sign-off of every configuration, then the project's tests
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+.PHONY: check signoff
+signoff: netlist rtl
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: test signoff

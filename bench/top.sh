@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Whole-circuit bench: trim_sar finds the code at 27 C, then the fused code runs at the corner.
-# Three ngspice runs, because d_cosim does not survive a reset: the deck-level search for
-# reference, the logic's search in transient at 27 C, and mission mode at the corner's temperature.
+# Four ngspice runs, because d_cosim does not survive a reset: the deck-level search for
+# reference, the logic's search in transient at 27 C, and mission mode at the corner's
+# temperature, settled in one run and driven with RF and LO from that state in the next.
 set -euo pipefail
 
 for variable in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST; do
@@ -84,7 +85,15 @@ if [ "$distance" -gt 1 ]; then
   echo "top: trim_sar found code $code, the deck-level search $code_static" >&2; exit 1
 fi
 
-# mission mode with the fused code, at the corner's temperature
+# mission mode with the fused code, at the corner's temperature: enable and settle, then
+# the tones from the saved state with a fine fixed step
+compose top_settle.sp settle.sp ".param fuse_code=$code"
+simulate settle.sp settle.log
+[ -s settled.ic ] || { echo "top: the settling run saved no state" >&2; exit 1; }
+drift_mv=$(field settle.log drift_mv)
+if ! awk -v drift="$drift_mv" 'BEGIN { exit !(drift < 1) }'; then
+  echo "top: VLNA or the LO bias still moved $drift_mv mV in the last 2 us of settling" >&2; exit 1
+fi
 compose top_rf.sp rf.sp ".param fuse_code=$code"
 simulate rf.sp rf.log
 code_run=$(printf '%.0f' "$(field rf.log code_run)")
@@ -94,6 +103,7 @@ echo "code = $code"
 echo "code_static = $code_static"
 echo "search_us = $search_us"
 echo "vlna_v = $(field rf.log vlna_v)"
+echo "i_lna_ua = $(field rf.log i_lna_ua)"
 echo "power_mw = $(field rf.log power_mw)"
 echo "run_temp = $(field rf.log run_temp)"
 echo "cg_db = $(field rf.log cg_db)"

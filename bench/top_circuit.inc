@@ -9,8 +9,9 @@ xdut VDD 0 RFIN LOP LON IFP IFN VREF EN IREF CMP_EN CMP CODE0 CODE1 CODE2 CODE3 
 vsupply VDD 0 {vdd}
 vvref VREF 0 {vref}
 
-* enable through 1 kohm with a 1 ns edge
-ven ensource 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
+* enable through 1 kohm with a 1 ns edge; a run that starts from a saved state (running = 1)
+* starts with EN and RST_N high
+ven ensource 0 pwl(0 {vdd * running} {t_enable} {vdd * running} {t_enable + 1n} {vdd})
 ren ensource EN 1k
 
 * tester current with its output resistance and pin capacitance
@@ -21,7 +22,7 @@ ctester IREF 0 3p
 * tester clock, 10 MHz with 2 ns edges, and the logic's other inputs, each through 50 ohm
 vclk clksource 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
 rclk clksource CLK 50
-vrst rstsource 0 pwl(0 0 {t_enable + 200n} 0 {t_enable + 202n} {vdd})
+vrst rstsource 0 pwl(0 {vdd * running} {t_enable + 200n} {vdd * running} {t_enable + 202n} {vdd})
 rrst rstsource RST_N 50
 vstart startsource 0 pwl(0 0 {t_start} 0 {t_start + 2n} {vdd})
 rstart startsource TRIM_START 50
@@ -73,10 +74,10 @@ vrf rfsource 0 dc 0 sin(0 {rf_peak} 2.44g {t_rf})
 rrf rfsource RFIN 50
 vlop lopsource 0 dc 0 sin(0 {lo_peak} 2.43g {t_rf})
 rlop lopsource lopblock 50
-clop lopblock LOP 20p
+clop lopblock LOP 2p
 vlon lonsource 0 dc 0 sin(0 {-lo_peak} 2.43g {t_rf})
 rlon lonsource lonblock 50
-clon lonblock LON 20p
+clon lonblock LON 2p
 
 * IF load
 cifp IFP 0 2p

@@ -22,10 +22,10 @@ vrf rfsource 0 0
 rrf rfsource RFIN 50
 vlop lopsource 0 0
 rlop lopsource lopblock 50
-clop lopblock LOP 20p
+clop lopblock LOP 2p
 vlon lonsource 0 0
 rlon lonsource lonblock 50
-clon lonblock LON 20p
+clon lonblock LON 2p
 cifp IFP 0 2p
 cifn IFN 0 2p
 

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it, and a
+second time later from the plan and the specification alone. Each row is a failing case
+that they showed, how severe it is, what was done about it, and the test or run that
+covers it. Figures name the run that made them. "Sign-off run" is
+``signoff run signoff/embleed.toml`` on this revision, on schematics.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With the replica's trip point on the LNA's NMOS gate, the NMOS threshold mismatch
+       between one replica unit and the LNA gives 10 to 15 % sigma of LNA current.
+     - block
+     - The replica biases the PMOS gates (LNA, bleeder, isense copies) and each NMOS
+       self-biases through its Rf, so only the isense copies against the LNA's PMOS mismatch.
+     - trim bench, 20 samples at tt (rows lna_current_27c_mismatch and
+       lna_current_0c_50c_mismatch); each sample prints its code, isense and LNA current.
+   * - R2
+     - Keeping a bit while the current is below IREF always rounds down, so the error is
+       0 to -6 % instead of +-3 %.
+     - risk
+     - IREF is half a step high, 2 x 18.75 uA x 1.03 = 38.63 uA.
+     - trim bench at tt without mismatch (lna_current_27c). The logic-bench case with the
+       crossing 0.9 step above code 16 is on the pending list with the logic bench.
+   * - R3
+     - alterparam needs a reset, and reset restores the corner's temperature, so a search
+       by alterparam runs its trials at 0 C at ss_cold.
+     - risk, false pass
+     - The shared search (bench/search27.inc) steps the code sources with alter under
+       ``option temp=27`` and applies only the found code by alterparam and reset. Every
+       trial prints the temperature that it ran at, read from a ``temper`` source.
+     - trim bench at tt at 0, 27 and 50 C finds the same code, and every trial reads 27 C.
+   * - R4
+     - A bleeder self-biased through Rf from the pair's common source turns off when the
+       running LO raises that node.
+     - risk
+     - The bleeder's gate takes its DC from vbp, so it is a replica-mirrored source.
+     - conv prints the bleeder's and the pair's average currents under the LO beside their
+       .op values, at every corner.
+   * - R5
+     - The RF current into the switching pair at -40 dBm exceeds the pair's DC current, so
+       the pair clips.
+     - risk
+     - The pair carries its current with the LO running, and gain goes into the IF load.
+     - conv at -40 dBm at every corner (gain_compression), printing the pair's RF current
+       over its average (pair_rf_ratio) and its least current.
+   * - R6
+     - At ss_cold with code 31 the pass device is in triode and the loop too slow for 1 %
+       settling in 2 us.
+     - risk
+     - The crossover is set at ss_cold with code 31, and the margin is checked at ff_hot
+       and codes 0 and 31.
+     - start and loop benches at every corner (supply_settling,
+       regulator_phase_margin); loop also prints the margin and crossover at codes 0 and 31.
+   * - R7
+     - At L = 0.13 um the threshold corners need 275 mV of VLNA against a 248 mV range.
+     - risk
+     - L is chosen from our own sweep so that the 27 C code stays within 2 to 29.
+     - ``make gmft`` (the sizing note) and the trim bench at every corner (trim_code).
+   * - R8
+     - An isense copy at another VDS than the LNA's PMOS trims the LNA 8 % high.
+     - risk
+     - isense flows into two unit NMOS diodes that sit at the replica's trip point, which
+       is the LNA output's DC, and the comparator's input stage sees equal VDS at the trip.
+     - cmp bench at codes 3, 16 and 28 (trip error and the isense node's offset from
+       lna_out), and the trim rows.
+   * - R9
+     - With IREF missing the search returns 00000 with TRIM_DONE high.
+     - minor
+     - TRIM_FAIL rises when all five answers agree.
+     - tests/trim_sar_tb.sv (every answer high, every answer low, comparator stuck); the top
+       bench run once without IREF, below. The logic bench's stuck-at cases are pending
+       with the logic bench.
+   * - R10
+     - An S-parameter port at 0 V on lna_out pulls the output to ground, so mu is computed
+       at a bias that never occurs.
+     - minor
+     - Both ports of the stab bench are DC-blocked with 10 nF.
+     - stab prints lna_out and the LNA current with and without its ports.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - No row checks the code that trim_sar finds on the real circuit. If isense were still
+       rising at the first sample, trim_sar would keep the MSB and end on code 16 with
+       TRIM_FAIL low, while the benches' own search passes.
+     - risk
+     - The top bench fails unless TRIM_DONE is high, TRIM_FAIL low, and trim_sar's code is
+       within one of the deck-level search on the same circuit. CMP is high when isense is
+       above IREF. The first trial is held for 104 clocks, so it is sampled 10.45 us after
+       TRIM_START, past the 10 us start-up limit.
+     - top bench at every corner; tests/trim_sar_tb.sv checks the 104 + 4 x 32 clocks.
+   * - S2
+     - With the LO pins at DC the switching pair is cut off, so match, noise and stab see a
+       mixer that never occurs when the LO runs.
+     - risk
+     - The LO pins are DC-coupled to the pair's gates with on-chip bias from vblo. match,
+       noise and stab hold LOP at the DC level that gives the pair 45 uA, with LON at 0 V.
+       conv cross-checks S11 at 2.44 GHz from its transient with the LO running.
+     - match, noise and stab print the held LO level and the pair current; conv prints
+       s11_lo_db.
+   * - S3
+     - A signed gain drop lets gain expansion pass the compression row.
+     - risk
+     - cg_drop_db is the absolute difference between the gains at -40 and -60 dBm, and the
+       signed value is printed beside it as cg_change_db.
+     - conv at every corner (gain_compression).

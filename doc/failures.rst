@@ -1,0 +1,118 @@
+Design failures
+===============
+
+Each failure met while building the first cut, with its cause, the fix and the run that
+showed it. Runs named "scratch" were plain ngspice decks outside the project, on an ideal
+supply or load, and are not repeatable from the repository.
+
+Unit device
+-----------
+
+**fT rule not met at any L.** The plan asked for fT above four times 2.44 GHz. Counting
+overlap capacitance (about 0.6 fF/um a side in the PSP model), fT at the unit's bias is
+4.6 GHz for the NMOS and 2.0 GHz for the PMOS at L = 0.25 um, and below 5 GHz at every L
+from 0.13 to 0.3 um (``make gmft``). The VLNA range fixes the inverter's current density,
+so no choice of L or W moves it. L was chosen for the trim span alone (see the sizing
+note), and the gain comes from the input network's Q and the mixer's IF load.
+
+**ff_hot search failed, every trial high.** The first unit (NMOS 5.5 um, PMOS 11 um) drew
+20.5 uA at 0.864 V instead of 18.75 uA, partly because the replica also fed the vblo
+divider. The 27 C code landed on 13 at tt, 27 at ss_cold and below 0 at ff_hot, where the
+search stopped with its failure message (trim bench, all three corners). The unit was
+scaled to 4.8 um and 9.6 um and the vblo divider was moved to rhigh at twice the
+resistance. The trim bench then found 16, 29 and 3.
+
+LNA
+---
+
+**mu below 1.** With Rf = 8.1 kohm, mu_min was 0.927 near 0.95 GHz and below 1 from about
+0.3 to 2.5 GHz (stab, tt, the mixer attached). Too little resistive feedback is left to
+damp the inverter, and changing Rb, Csplit, Cin or Cshunt gave 0.875 to 0.959. Rf is now
+4.1 kohm, for mu_min of 1.04 at the cost of 0.5 dB of noise figure.
+
+**LNA gain 9.7 dB against a 12 dB budget.** With the mixer as load the inverter itself
+gives 0 to 1 dB from gate to output, because fT is near 3 GHz. The input network gives
+about 10 dB, and Lg's 20 ohm of series loss takes about 40 % of the power (match,
+lna_gain_db, tt). The chain still meets its 20 dB at every corner through the mixer's
+gain, so the budget split is moved rather than the circuit.
+
+Mixer
+-----
+
+**Pair current does not follow vblo = 0.75 vbp.** At ss_cold the pair carried 21.7 uA
+under the LO and conv gave 18.4 dB. The switches turn on against the common-source node,
+which tracks the NMOS threshold, so their gate bias must move about 2.4 times as far as
+vbp across corners. The ratio is now 0.85, which gives 37 uA and 21.4 dB at ss_cold
+(conv). A bias that tracks the switch threshold would need a replica of the switch.
+
+**A resistor shorted by placement.** The first mixer schematic put R5 on MN7's pins, and
+it netlisted from cs to vss. The schematic was redrawn and the netlist checked device by
+device.
+
+**Short switches lost gain.** At L = 0.13 um the switches needed more gate bias and gave
+about 3 dB less conversion gain than at 0.25 um (scratch), so they stay at 0.25 um.
+
+Regulator and comparator
+------------------------
+
+**Phase margin 44 degrees at ff_hot, code 31.** The top leg (up to 242 kohm) and Rbot
+against the feedback node's and the switches' capacitance make a pole near the crossover,
+worst at code 31 (scratch, stand-in load). A 0.49 pF cap_cmim across the top leg raised
+the margin to at least 79 degrees everywhere.
+
+**36 dB of loop gain and a 4 mV offset.** With the OTA pair at L = 0.5 um in weak
+inversion, drain-induced barrier lowering gave the pair an output conductance of about
+1.5 per volt of drain current. The pair is now 1 um long and the mirror 2 um.
+
+**OTA at its floor at ss_cold, code 31.** A 40 um pass device left its gate at 0.37 V with
+90 mV across the OTA's input device, and the loop gain fell to 19 dB. The pass device is
+now 80 um.
+
+**LO pins at 0 V turned the switching pair off.** The LO pins take their DC from vblo on
+chip, so a bench that ties them to 50 ohm at 0 V pulls the switches off. Every bench that
+drives the LO now has 2 pF DC blocks, and the AC benches hold the pins at DC levels
+chosen for the pair's current.
+
+Benches and tools
+-----------------
+
+**Comparison in ngspice's control language.** In ``let``, ``>`` is output redirection,
+so the first search read no answer and reported every trial high. The search uses ``gt``.
+Vectors made by ``let`` also vanish with each new analysis's plot, so loop state is kept
+in ``set`` variables.
+
+**trim_sar searched 25 % fast in the top bench.** The first trial was sampled 7.4 us after
+TRIM_START instead of 10.45 us, and later ones every 2.4 to 2.8 us. The clock's input
+bridge had a band between two thresholds, and a time point inside it made X; Verilog takes
+0 to X and X to 1 as two rising edges. The bridge now has one threshold at VDD/2, and the
+search takes 23.2 us from TRIM_START.
+
+**d_cosim does not survive a second analysis.** After ``reset`` a second transient hung,
+and without it the second transient ran with "mismatched XSPICE/co-simulator input
+counts: 10/0". d_cosim's outputs are also all low at an operating point. The top bench is
+therefore a command bench of four ngspice runs, and the mission-mode run starts from the
+state that a settling run saved with ``wrnodev``, loaded as ``.ic`` lines.
+
+**The saved state did not hold under uic.** Started with ``uic``, the tone run jumped at
+its first time point (EN read 0.41 V, vbp -0.05 V) and VLNA settled back over hundreds of
+nanoseconds, so the run read 191 uA in the LNA and 25.6 dB (top, tt). Without ``uic``,
+ngspice holds the ``.ic`` nodes while it finds the operating point and then releases them,
+and the run starts at the saved VLNA.
+
+**The -60 dBm tone came out 1.6 dB high with a free time step.** Left to the truncation
+error, conv gave 25.86 dB at -60 dBm and 24.15 dB at -40 dBm; with a fixed 8 ps step it
+gave 24.26 and 24.23 dB (conv, tt). The error is a fixed residue at 10 MHz, which only the
+small tone shows. Breakpoints every 8 ps from a dummy pulse did not help (25.84 dB); we
+have not found out why. Every tone measurement now runs at a fixed 8 ps step.
+
+**The top bench read 15.9 dB with the tones 3 us after enable.** The LO pins' bias, fed
+from vblo through about 200 kohm into the bench's 20 pF DC blocks, was still moving, and
+the switching pair was starved. With 2 pF blocks the time constant is about 0.4 us, and
+the top bench settles for 12 us before it saves the state.
+
+**conv measured while the LO was still pulling VLNA down.** The LO starts with the
+transient, and the pair's 76 uA pulls VLNA 35 mV down for about 100 ns before the regulator
+takes it up, with a 100 ns tail. Measured from 40 to 140 ns the top bench's tone run read
+22.9 dB, and from 300 to 400 ns 24.3 dB (tt, a scratch copy of the top bench's tone run).
+conv and the top bench now open their -60 dBm window at 400 ns, and conv takes its
+-40 dBm window from the same run after a step in the RF source.
