@@ -75,3 +75,10 @@ signoff: netlist rtl
 	done
 
 check: test signoff
+
+# the top bench's waveforms, from the run that `make` leaves in build/top_tt
+.PHONY: plots
+plots: doc/img/top_waves.png
+doc/img/top_waves.png: bench/top_plot.py
+	@test -f build/top_tt/spec/top/tt/rf_waves.txt || { echo "error: run make first, which leaves the top bench's waveforms"; exit 1; }
+	python3 bench/top_plot.py build/top_tt/spec/top/tt $@ 1.2

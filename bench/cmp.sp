@@ -3,19 +3,12 @@ embleed cmp: comparator trip against the isense current at codes 3, 16 and 28
 .include $ROOT/spice/rfcore.spice
 .include $ROOT/spice/inductor.spice
 
-.param code=16
-.param lg=10n
 
-* supplies, enables and code
+* supplies and enables
 vsupply vdd 0 {vdd}
 vvref vref 0 {vref}
 ven en 0 {vdd}
 vcmpen cmp_en 0 {vdd}
-vcode0 code0 0 {vdd*(code-2*floor(code/2))}
-vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 
 * tester current with its output resistance and pin capacitance
 iiref 0 iref 38.63u
@@ -35,7 +28,7 @@ clon loblock_n lon 2p
 cifp ifp 0 2p
 cifn ifn 0 2p
 
-xdut vdd 0 rfin lop lon ifp ifn vref en iref cmp_en cmp code0 code1 code2 code3 code4 embleed lg={lg}
+xdut vdd 0 rfin lop lon ifp ifn vref en iref cmp_en cmp code0 code1 code2 code3 code4 embleed
 
 .include $ROOT/bench/search27.inc
 
@@ -44,6 +37,7 @@ xdut vdd 0 rfin lop lon ifp ifn vref en iref cmp_en cmp code0 code1 code2 code3 
 * isense diode carries. The sweep moves IREF alone, so isense comes from the operating point.
 let supply = @vsupply[dc]
 set worst = 0
+set worst_offset = 0
 foreach test_code 3 16 28
   alterparam code = $test_code
   reset
@@ -63,11 +57,17 @@ foreach test_code 3 16 28
   echo "isense_offset_mv_code$test_code = $offset_text"
   echo "trip_error_pct_code$test_code = $&trip_error"
   let size = abs(trip_error)
+  let offset_size = abs($offset_text)
+  let previous_offset = $worst_offset
+  if offset_size gt previous_offset
+    set worst_offset = $&offset_size
+  end
   let previous = $worst
   if size gt previous
     set worst = $&size
   end
 end
 echo "trip_error_max_pct = $worst"
+echo "isense_offset_max_mv = $worst_offset"
 .endc
 .end

@@ -4,13 +4,11 @@ embleed conversion gain, compression and mixer currents with the LO running
 .include $ROOT/spice/inductor.spice
 .include $ROOT/spice/rfcore.spice
 
-.param code=16
-.param lg=13.3n
 .param iref=38.625u
 .param comparator_on=1
 .param rf_peak=0.632m
 
-xdut VDD 0 RFIN LOP LON IFP IFN VREF EN IREF CMP_EN CMP CODE0 CODE1 CODE2 CODE3 CODE4 embleed lg={lg}
+xdut VDD 0 RFIN LOP LON IFP IFN VREF EN IREF CMP_EN CMP CODE0 CODE1 CODE2 CODE3 CODE4 embleed
 
 * supplies, enable and tester current; the tester current is off in mission mode
 vsupply VDD 0 {vdd}
@@ -20,13 +18,6 @@ vcmpen CMP_EN 0 {vdd*comparator_on}
 iiref 0 IREF {iref*comparator_on}
 rtester IREF 0 5meg
 ctester IREF 0 3p
-
-* trim code
-vcode0 CODE0 0 {vdd*(code - 2*floor(code/2))}
-vcode1 CODE1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vcode2 CODE2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vcode3 CODE3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-vcode4 CODE4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 
 * RF port, open-circuit peak 0.632 mV at -60 dBm, stepped to 6.32 mV (-40 dBm) at 500 ns.
 * The step starts on a whole number of RF periods, so the two sources stay in phase.

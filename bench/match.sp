@@ -4,11 +4,9 @@ embleed input match at RFIN
 .include $ROOT/spice/inductor.spice
 .include $ROOT/spice/rfcore.spice
 
-.param code=16
-.param lg=13.3n
 .param iref=38.625u
 
-xdut VDD 0 RFIN LOP LON IFP IFN VREF EN IREF CMP_EN CMP CODE0 CODE1 CODE2 CODE3 CODE4 embleed lg={lg}
+xdut VDD 0 RFIN LOP LON IFP IFN VREF EN IREF CMP_EN CMP CODE0 CODE1 CODE2 CODE3 CODE4 embleed
 
 * supplies, enable and tester current
 vsupply VDD 0 {vdd}
@@ -18,13 +16,6 @@ vcmpen CMP_EN 0 {vdd}
 iiref 0 IREF {iref}
 rtester IREF 0 5meg
 ctester IREF 0 3p
-
-* trim code
-vcode0 CODE0 0 {vdd*(code - 2*floor(code/2))}
-vcode1 CODE1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vcode2 CODE2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vcode3 CODE3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-vcode4 CODE4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 
 * RF port
 vrf RFSOURCE 0 dc 0 ac 1

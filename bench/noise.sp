@@ -4,12 +4,10 @@ embleed LNA noise figure at 2.44 GHz
 .include $ROOT/spice/inductor.spice
 .include $ROOT/spice/rfcore.spice
 
-.param code=16
-.param lg=13.3n
 .param iref=38.625u
 .param vlna_alone=0.864 rf_bias_alone=0.4
 
-xdut VDD 0 RFIN LOP LON IFP IFN VREF EN IREF CMP_EN CMP CODE0 CODE1 CODE2 CODE3 CODE4 embleed lg={lg}
+xdut VDD 0 RFIN LOP LON IFP IFN VREF EN IREF CMP_EN CMP CODE0 CODE1 CODE2 CODE3 CODE4 embleed
 
 * supplies, enable and tester current
 vsupply VDD 0 {vdd}
@@ -19,13 +17,6 @@ vcmpen CMP_EN 0 {vdd}
 iiref 0 IREF {iref}
 rtester IREF 0 5meg
 ctester IREF 0 3p
-
-* trim code
-vcode0 CODE0 0 {vdd*(code - 2*floor(code/2))}
-vcode1 CODE1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vcode2 CODE2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vcode3 CODE3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-vcode4 CODE4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 
 * RF port. The source resistor is noiseless, so every noise referred to it
 * is added noise and the figure is independent of the temperature.

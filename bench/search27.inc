@@ -1,5 +1,13 @@
 * 27 C code search, included right after the netlist. It needs the supply source vsupply,
-* the code sources vcode0..vcode4 and the comparator output on node cmp.
+* the regulator's code pins on nodes code0..code4 and the comparator output on node cmp.
+
+* code pins, following .param code
+.param code=16
+vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
+vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 
 * temperature probe
 btemp tsense 0 v=temper
@@ -37,6 +45,10 @@ repeat 5
   let trial_temp = v(tsense)
   let trial_count = trial_count + 1
   echo "trial $&trial_count: code $&trial, cmp $&answer, temp $&trial_temp C"
+  if abs(trial_temp - 27) gt 0.01
+    echo "Error: 27 C search trial ran at $&trial_temp C"
+    quit 1
+  end
   if answer = 0
     let found = trial
   else

@@ -4,8 +4,6 @@ embleed LNA stability factor, RFIN to lna_out
 .include $ROOT/spice/inductor.spice
 .include $ROOT/spice/rfcore.spice
 
-.param code=16
-.param lg=13.3n
 .param iref=38.625u
 
 * embleed built up here, so that port 2 can reach lna_out, with an ammeter on
@@ -24,13 +22,6 @@ vcmpen CMP_EN 0 {vdd}
 iiref 0 IREF {iref}
 rtester IREF 0 5meg
 ctester IREF 0 3p
-
-* trim code
-vcode0 CODE0 0 {vdd*(code - 2*floor(code/2))}
-vcode1 CODE1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vcode2 CODE2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vcode3 CODE3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-vcode4 CODE4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 
 * ports, DC-blocked so that neither moves the bias
 vport1 PORT1SOURCE 0 dc 0 ac 1
@@ -51,7 +42,6 @@ rlon LONSOURCE LON 50
 * IF load
 cifp IFP 0 2p
 cifn IFN 0 2p
-
 
 .include $ROOT/bench/search27.inc
 
@@ -92,6 +82,7 @@ let ilna_open = i(vilna)
 echo "ports removed: lna_out $&vlna_out_open V, LNA current $&ilna_open A"
 let bias_shift = 100*abs(ilna_open/$ilna - 1)
 echo "LNA current shift from the ports $&bias_shift %"
+set bias_shift_text = "$&bias_shift"
 alter rport1 = 50
 alter rport2 = 50
 
@@ -113,6 +104,7 @@ let s21 = {$drive1}.s21
 let delta = s11*s22 - s12*s21
 let mu = (1 - mag(s11)^2)/(mag(s22 - conj(s11)*delta) + mag(s12*s21))
 let mu_min = vecmin(mu)
-print mu_min
+let bias_shift_pct = $bias_shift_text
+print mu_min bias_shift_pct
 .endc
 .end

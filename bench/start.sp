@@ -3,24 +3,17 @@ embleed start: supply and core settling after enable
 .include $ROOT/spice/rfcore.spice
 .include $ROOT/spice/inductor.spice
 
-.param code=16
-.param lg=10n
 * en_low and tester stay at their search values until the transient, when the
 * chip starts from rest in mission mode (comparator off, no tester current)
 .param en_low={vdd}
 .param tester=1
 
-* supplies, enables and code
+* supplies and enables
 vsupply vdd 0 {vdd}
 vvref vref 0 {vref}
 venable enable_source 0 pulse({en_low} {vdd} 100n 1n 1n 1 2)
 renable enable_source en 1k
 vcmpen cmp_en 0 {vdd*tester}
-vcode0 code0 0 {vdd*(code-2*floor(code/2))}
-vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 
 * tester current with its output resistance and pin capacitance
 iiref 0 iref {38.63u*tester}
@@ -40,7 +33,7 @@ clon loblock_n lon 2p
 cifp ifp 0 2p
 cifn ifn 0 2p
 
-xdut vdd 0 rfin lop lon ifp ifn vref en iref cmp_en cmp code0 code1 code2 code3 code4 embleed lg={lg}
+xdut vdd 0 rfin lop lon ifp ifn vref en iref cmp_en cmp code0 code1 code2 code3 code4 embleed
 
 .include $ROOT/bench/search27.inc
 

@@ -2,7 +2,6 @@
 .include $ROOT/spice/embleed.spice
 .include $ROOT/spice/rfcore.spice
 .include $ROOT/spice/inductor.spice
-.param code=16
 
 xdut VDD 0 RFIN LOP LON IFP IFN VREF EN IREF CMP_EN cmp CODE0 CODE1 CODE2 CODE3 CODE4 embleed
 
@@ -13,11 +12,6 @@ vcmpen CMP_EN 0 {vdd}
 iiref 0 IREF 38.63u
 rtester IREF 0 4meg
 ctester IREF 0 3p
-vcode0 CODE0 0 {vdd*(code - 2*floor(code/2))}
-vcode1 CODE1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vcode2 CODE2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vcode3 CODE3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-vcode4 CODE4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 vrf rfsource 0 0
 rrf rfsource RFIN 50
 vlop lopsource 0 0

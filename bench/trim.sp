@@ -1,20 +1,14 @@
 embleed trim: LNA current with the code found at 27 C
+.include $ROOT/spice/embleed.spice
 .include $ROOT/spice/rfcore.spice
 .include $ROOT/spice/inductor.spice
 
-.param code=16
-.param lg=10n
 
-* supplies, enables and code
+* supplies and enables
 vsupply vdd 0 {vdd}
 vvref vref 0 {vref}
 ven en 0 {vdd}
 vcmpen cmp_en 0 {vdd}
-vcode0 code0 0 {vdd*(code-2*floor(code/2))}
-vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 
 * tester current with its output resistance and pin capacitance
 iiref 0 iref 38.63u

@@ -127,3 +127,12 @@ Second review
      - cg_drop_db is the absolute difference between the gains at -40 and -60 dBm, and the
        signed value is printed beside it as cg_change_db.
      - conv at every corner (gain_compression).
+
+Top bench without IREF
+----------------------
+
+The top bench's search deck was run once at tt with the tester current source set to zero
+(bench/top_search.sp with ``iref_on=0``, run by hand in a scratch folder, not a bench of
+its own). Every trial read CMP high (codes 16, 8, 4, 2 and 1), trim_sar ended on CODE
+00000 with TRIM_DONE and TRIM_FAIL both high, 23.75 us after enable. That is the case R9
+describes, now flagged, and the top bench stops on TRIM_FAIL before it prints a gain.
