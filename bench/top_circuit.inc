@@ -10,7 +10,7 @@ vsupply VDD 0 {vdd}
 vvref VREF 0 {vref}
 
 * enable through 1 kohm with a 1 ns edge; a run that starts from a saved state (running = 1)
-* starts with EN and RST_N high
+* starts with EN high
 ven ensource 0 pwl(0 {vdd * running} {t_enable} {vdd * running} {t_enable + 1n} {vdd})
 ren ensource EN 1k
 
@@ -20,9 +20,11 @@ rtester IREF 0 4meg
 ctester IREF 0 3p
 
 * tester clock, 10 MHz with 2 ns edges, and the logic's other inputs, each through 50 ohm
+* RST_N is low until t_reset in every run: without it trim_sar's registers stay X, and
+* an X on cmp_en leaves the comparator half on.
 vclk clksource 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
 rclk clksource CLK 50
-vrst rstsource 0 pwl(0 {vdd * running} {t_enable + 200n} {vdd * running} {t_enable + 202n} {vdd})
+vrst rstsource 0 pwl(0 0 {t_reset} 0 {t_reset + 2n} {vdd})
 rrst rstsource RST_N 50
 vstart startsource 0 pwl(0 0 {t_start} 0 {t_start + 2n} {vdd})
 rstart startsource TRIM_START 50

@@ -1,5 +1,5 @@
 * the fused code at the corner: mission mode from enable until every node has settled
-.param t_enable=100n t_start=1 trim_mode=0 iref_on=0 running=0
+.param t_enable=100n t_start=1 trim_mode=0 iref_on=0 running=0 t_reset=300n
 .param rf_peak=0 lo_peak=0 t_rf=0
 .include $ROOT/bench/top_circuit.inc
 

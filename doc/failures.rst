@@ -116,3 +116,10 @@ takes it up, with a 100 ns tail. Measured from 40 to 140 ns the top bench's tone
 22.9 dB, and from 300 to 400 ns 24.3 dB (tt, a scratch copy of the top bench's tone run).
 conv and the top bench now open their -60 dBm window at 400 ns, and conv takes its
 -40 dBm window from the same run after a step in the RF source.
+
+**The top bench drew 47 uA more than conv.** Its tone run started with RST_N high, so
+trim_sar's registers stayed X, and the X on cmp_en came out of the bridge at mid-supply and
+left the comparator half on with the isense copies conducting. The supply read 390 uA
+against conv's 343.5 uA at tt, and 343.5 uA with the logic's outputs replaced by fixed
+sources (scratch copies of the tone run). Every run of the top bench now holds RST_N low
+until its own reset time.

@@ -81,4 +81,20 @@ therefore also read as a failed search.
 | tests/ | trim_sar's Icarus test, the sweep reduction's tests, and planted faults in faults/ |
 | doc/ | sizing note, design review, design failures, plots |
 
-CPU_TIMES
+## Run time
+
+Each bench run is one single-threaded ngspice process (the top bench four in a row). The
+times below are the wall times of the runs in one `signoff run signoff/embleed.toml` on
+the 8-core machine, which ran up to a dozen of them at once. The whole sign-off took about
+12 minutes.
+
+| bench | tt | ss_cold | ff_hot | what costs |
+|---|---|---|---|---|
+| top | 619 s | 585 s | 651 s | 500 ns of tones at a fixed 8 ps step with trim_sar in Icarus |
+| conv | 330 s | 320 s | 334 s | 700 ns of tones at a fixed 8 ps step |
+| noise | 14 s | 11 s | 6 s | |
+| stab | 10 s | 9 s | 5 s | |
+| match | 9 s | 7 s | 6 s | |
+| start | 8 s | 8 s | 7 s | |
+| loop | 5 s | 6 s | 3 s | |
+| trim | 4 s | 3 s | 2 s | each of 3 temperatures, and 60 mismatch runs at tt |
