@@ -34,11 +34,15 @@ xdut vdd 0 rfin lop lon ifp ifn vref en iref cmp_en cmp code0 code1 code2 code3 
 
 .control
 * The trip error is the tester setting at which cmp changes, against the current that the
-* isense diode carries. The sweep moves IREF alone, so isense comes from the operating point.
+* isense diode carries, at codes 3, 16 and 28 and at the code that the search found. The
+* sweep moves IREF alone, so isense comes from the operating point. The error that the
+* trim sees is the last one; at a few uA of isense the tester's own 4 Mohm takes a few
+* percent.
 let supply = @vsupply[dc]
 set worst = 0
 set worst_offset = 0
-foreach test_code 3 16 28
+set trim_error = 100
+foreach test_code 3 16 28 $trim_code
   alterparam code = $test_code
   reset
   op
@@ -57,6 +61,11 @@ foreach test_code 3 16 28
   echo "isense_offset_mv_code$test_code = $offset_text"
   echo "trip_error_pct_code$test_code = $&trip_error"
   let size = abs(trip_error)
+  let this_code = $test_code
+  let trim_value = $trim_code
+  if this_code = trim_value
+    set trim_error = $&size
+  end
   let offset_size = abs($offset_text)
   let previous_offset = $worst_offset
   if offset_size gt previous_offset
@@ -68,6 +77,7 @@ foreach test_code 3 16 28
   end
 end
 echo "trip_error_max_pct = $worst"
+echo "trip_error_trim_pct = $trim_error"
 echo "isense_offset_max_mv = $worst_offset"
 .endc
 .end

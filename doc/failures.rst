@@ -100,8 +100,8 @@ ngspice holds the ``.ic`` nodes while it finds the operating point and then rele
 and the run starts at the saved VLNA.
 
 **The -60 dBm tone came out 1.6 dB high with a free time step.** Left to the truncation
-error, conv gave 25.86 dB at -60 dBm and 24.15 dB at -40 dBm; with a fixed 8 ps step it
-gave 24.26 and 24.23 dB (conv, tt). The error is a fixed residue at 10 MHz, which only the
+error, a scratch copy of the conv deck gave 25.86 dB at -60 dBm and 24.15 dB at -40 dBm;
+with a fixed 8 ps step the deck gave 24.26 and 24.23 dB (tt, windows 40 to 140 ns). The error is a fixed residue at 10 MHz, which only the
 small tone shows. Breakpoints every 8 ps from a dummy pulse did not help (25.84 dB); we
 have not found out why. Every tone measurement now runs at a fixed 8 ps step.
 
