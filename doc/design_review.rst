@@ -27,13 +27,16 @@ First review
        self-biases through its Rf, so only the isense copies against the LNA's PMOS mismatch.
      - trim bench, 20 samples at tt (rows lna_current_27c_mismatch and
        lna_current_0c_50c_mismatch); each sample prints its code, isense and LNA current.
+       Sign-off run: codes 14 to 18, 130.0 to 162.5 uA at 27 C, 99.5 to 195.0 uA at 0
+       and 50 C.
    * - R2
      - Keeping a bit while the current is below IREF always rounds down, so the error is
        0 to -6 % instead of +-3 %.
      - risk
      - IREF is half a step high, 2 x 18.75 uA x 1.03 = 38.63 uA.
-     - trim bench at tt without mismatch (lna_current_27c). The logic-bench case with the
-       crossing 0.9 step above code 16 is on the pending list with the logic bench.
+     - trim bench at tt without mismatch (lna_current_27c): 152.1 uA, 1.4 % above 150 uA
+       in the sign-off run. The logic-bench case with the crossing 0.9 step above code 16
+       is on the pending list with the logic bench.
    * - R3
      - alterparam needs a reset, and reset restores the corner's temperature, so a search
        by alterparam runs its trials at 0 C at ss_cold.
@@ -41,21 +44,28 @@ First review
      - The shared search (bench/search27.inc) steps the code sources with alter under
        ``option temp=27`` and applies only the found code by alterparam and reset. Every
        trial prints the temperature that it ran at, read from a ``temper`` source.
-     - trim bench at tt at 0, 27 and 50 C finds the same code, and every trial reads 27 C.
+     - trim bench at tt at 0, 27 and 50 C finds the same code (16 in the sign-off run),
+       and every trial reads 27 C. The search stops the deck if a trial reads anything
+       else.
    * - R4
      - A bleeder self-biased through Rf from the pair's common source turns off when the
        running LO raises that node.
      - risk
      - The bleeder's gate takes its DC from vbp, so it is a replica-mirrored source.
      - conv prints the bleeder's and the pair's average currents under the LO beside their
-       .op values, at every corner.
+       .op values, at every corner. Sign-off run, tt, ss_cold, ff_hot: bleeder 94.7, 72.3,
+       115.6 uA under the LO against 96.2, 73.2, 117.7 uA at .op; pair 70.9, 33.5,
+       103.7 uA under the LO, off at .op.
    * - R5
      - The RF current into the switching pair at -40 dBm exceeds the pair's DC current, so
        the pair clips.
      - risk
      - The pair carries its current with the LO running, and gain goes into the IF load.
-     - conv at -40 dBm at every corner (gain_compression), printing the pair's RF current
-       over its average (pair_rf_ratio) and its least current.
+     - conv at -40 dBm at every corner (gain_compression, and our row pair_rf_share on
+       pair_rf_ratio, the pair's 2.44 GHz current over its average). Sign-off run: ratio
+       0.17, 0.22, 0.12 and gain change +0.002, +0.023, -0.065 dB at tt, ss_cold, ff_hot.
+       The pair's least current is near zero at every corner, because both switches are
+       briefly off at each LO zero crossing, so the ratio is the figure that judges R5.
    * - R6
      - At ss_cold with code 31 the pass device is in triode and the loop too slow for 1 %
        settling in 2 us.
@@ -63,19 +73,24 @@ First review
      - The crossover is set at ss_cold with code 31, and the margin is checked at ff_hot
        and codes 0 and 31.
      - start and loop benches at every corner (supply_settling,
-       regulator_phase_margin); loop also prints the margin and crossover at codes 0 and 31.
+       regulator_phase_margin, and our rows on codes 0 and 31). Sign-off run: settling
+       0.19 to 0.94 us; margin 87.1 to 95.8 degrees at the found code, 94.3 to 97.9 at
+       code 31, 75.6 to 86.1 at code 0; crossover 1.28 MHz at ss_cold with code 31.
    * - R7
      - At L = 0.13 um the threshold corners need 275 mV of VLNA against a 248 mV range.
      - risk
      - L is chosen from our own sweep so that the 27 C code stays within 2 to 29.
-     - ``make gmft`` (the sizing note) and the trim bench at every corner (trim_code).
+     - ``make gmft`` (the sizing note) and the trim bench at every corner (trim_code):
+       codes 16, 29 and 3 at tt, ss_cold and ff_hot in the sign-off run.
    * - R8
      - An isense copy at another VDS than the LNA's PMOS trims the LNA 8 % high.
      - risk
      - isense flows into two unit NMOS diodes that sit at the replica's trip point, which
        is the LNA output's DC, and the comparator's input stage sees equal VDS at the trip.
-     - cmp bench at codes 3, 16 and 28 (trip error and the isense node's offset from
-       lna_out), and the trim rows.
+     - cmp bench at codes 3, 16 and 28 and the found code (our rows isense_trip_error
+       and isense_offset), and the trim rows. Sign-off run: trip error 0.27 to 0.47 % at
+       the found code, isense within 9.3 mV of lna_out. At ss_cold code 3, where isense
+       is 2.9 uA, the error reads 3.3 %, most of it the tester's own 4 Mohm.
    * - R9
      - With IREF missing the search returns 00000 with TRIM_DONE high.
      - minor
@@ -88,7 +103,8 @@ First review
        at a bias that never occurs.
      - minor
      - Both ports of the stab bench are DC-blocked with 10 nF.
-     - stab prints lna_out and the LNA current with and without its ports.
+     - stab prints lna_out and the LNA current with and without its ports (our row
+       stab_port_bias_shift): 0.0003 % at most in the sign-off run.
 
 Second review
 -------------
@@ -112,21 +128,29 @@ Second review
        above IREF. The first trial is held for 104 clocks, so it is sampled 10.45 us after
        TRIM_START, past the 10 us start-up limit.
      - top bench at every corner; tests/trim_sar_tb.sv checks the 104 + 4 x 32 clocks.
+       Sign-off run: trim_sar and the deck-level search agree at every corner (16, 29, 3),
+       TRIM_DONE 23.75 us after enable.
    * - S2
      - With the LO pins at DC the switching pair is cut off, so match, noise and stab see a
        mixer that never occurs when the LO runs.
      - risk
      - The LO pins are DC-coupled to the pair's gates with on-chip bias from vblo. match,
        noise and stab hold LOP at the DC level that gives the pair 45 uA, with LON at 0 V.
-       conv cross-checks S11 at 2.44 GHz from its transient with the LO running.
+       conv cross-checks S11 at 2.44 GHz from its transient with the LO running. Partly
+       fixed: 45 uA is one level for every corner.
      - match, noise and stab print the held LO level and the pair current; conv prints
-       s11_lo_db.
+       s11_lo_db. Sign-off run: LOP held at 0.81, 0.95 and 0.69 V at tt, ss_cold, ff_hot,
+       while conv measures 70.9, 33.5 and 103.7 uA in the pair with the LO running, so the
+       hold at one fixed current is listed as open (signoff/pending). S11 with the LO
+       running at 2.44 GHz: -19.0, -23.3, -15.5 dB; the .ac worst over the band: -14.0,
+       -15.7, -12.1 dB.
    * - S3
      - A signed gain drop lets gain expansion pass the compression row.
      - risk
      - cg_drop_db is the absolute difference between the gains at -40 and -60 dBm, and the
        signed value is printed beside it as cg_change_db.
-     - conv at every corner (gain_compression).
+     - conv at every corner (gain_compression): 0.065 dB at most in the sign-off run,
+       with the signed change printed.
 
 Top bench without IREF
 ----------------------

@@ -42,8 +42,9 @@ Mixer
 **Pair current does not follow vblo = 0.75 vbp.** At ss_cold the pair carried 21.7 uA
 under the LO and conv gave 18.4 dB. The switches turn on against the common-source node,
 which tracks the NMOS threshold, so their gate bias must move about 2.4 times as far as
-vbp across corners. The ratio is now 0.85, which gives 37 uA and 21.4 dB at ss_cold
-(conv). A bias that tracks the switch threshold would need a replica of the switch.
+vbp across corners. The ratio is now 0.85, which gives 33.5 uA and 20.9 dB at ss_cold
+in the sign-off run's conv, still short of the 40 uA that the plan budgets for the pair.
+A bias that tracks the switch threshold would need a replica of the switch.
 
 **A resistor shorted by placement.** The first mixer schematic put R5 on MN7's pins, and
 it netlisted from cs to vss. The schematic was redrawn and the netlist checked device by

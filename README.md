@@ -26,7 +26,56 @@ at 27 C, so that the LNA draws 150 uA. It ships as a hard macro.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematics, with junction areas and estimated wire loads;
+no block is drawn yet, so the rows that the specification holds on the extracted core are
+met on the schematic only. The table is signoff's spec/table.md from
+`signoff run signoff/embleed.toml` on this revision, copied as it was written. The last
+seven rows are the project's own, from the design review (doc/design_review.rst). The
+logic's bench, reset test and flow, and the model, are not built yet (signoff/pending).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Conversion gain, matched RF pin to differential IF, on the extracted core | at least 20 | 20.891 | dB | ss_cold | 20.891 | 24.145 | met on the schematic |
+| Conversion gain at -40 dBm input, distance from its small-signal value | at most 1 | 0.065431 | dB | ff_hot | 0.0024965 | 0.065431 | met on the schematic |
+| LNA noise figure at 2.44 GHz by .noise, mixer as load, on the extracted core | at most 7 | 4.9596 | dB | ff_hot | 4.6586 | 4.9596 | met on the schematic |
+| Mixer noise figure, an estimate from .noise with the LO held at its bias; ngspice has no periodic noise analysis | no limit | 12.839 | dB | tt | 12.556 | 13.12 | measured on the schematic (stretch) |
+| Worst S11 from 2.40 to 2.48 GHz, on the extracted core | at most -7 | -12.122 | dB | ff_hot | -15.7 | -12.122 | met on the schematic |
+| Worst S11 from 2.40 to 2.48 GHz, stretch | at most -10 | -12.122 | dB | ff_hot | -15.7 | -12.122 | met on the schematic (stretch) |
+| LNA current at 27 C after trim | at least 120, at most 180 | 145.99 | uA | ss_cold temp=27 | 145.99 | 152.99 | met on the schematic |
+| LNA current at 27 C after trim, mismatch samples | at least 120, at most 180 | 130.04 | uA | tt temp=27 sample 5 | 130.04 | 162.45 | met on the schematic |
+| LNA current at 0 C and 50 C with the code found at 27 C | at least 85, at most 250 | 115.71 | uA | ss_cold temp=0 | 115.71 | 186.08 | met on the schematic |
+| LNA current at 0 C and 50 C with the code found at 27 C, mismatch samples | at least 85, at most 250 | 99.483 | uA | tt temp=0 sample 5 | 99.483 | 194.95 | met on the schematic |
+| LNA current at 27 C at mid code 16, before trim | no limit | 152.09 | uA | tt temp=27 | 60.978 | 309.48 | measured on the schematic (stretch) |
+| LNA current at 27 C at mid code 16, before trim, mismatch samples | no limit | 137.55 | uA | tt temp=27 sample 1 | 137.55 | 162.89 | measured on the schematic (stretch) |
+| Code found at 27 C | no limit | 16 |  | tt temp=27 | 3 | 29 | measured on the schematic (stretch) |
+| Regulator loop phase margin with the LNA, replica and mixer as load | at least 50 | 87.114 | deg | ff_hot | 87.114 | 95.783 | met on the schematic |
+| LNA supply within 1% of final, time after enable | at most 2 | 0.94394 | us | ss_cold | 0.19186 | 0.94394 | met on the schematic |
+| Smallest stability factor mu of the LNA two-port, mixer attached, 0.1 to 10 GHz | at least 1 | 1.0414 |  | ss_cold | 1.0414 | 1.0519 | met on the schematic |
+| Self-biased nodes of replica, LNA and mixer within 1% of their operating point, time after enable | at most 10 | 3.4939 | us | ss_cold | 1.6519 | 3.4939 | met on the schematic |
+| Total power from VDD with the LO running | at most 0.82 | 0.41225 | mW | tt | 0.41225 | 0.41225 | met on the schematic |
+| Whole circuit: logic trims the supply at 27 C, then conversion gain at the typical corner | at least 20 | 24.374 | dB | tt | 24.374 | 24.374 | met on the schematic |
+| Whole circuit: logic trims the supply at 27 C, then conversion gain at every corner | at least 20 | 20.93 | dB | ss_cold | 20.93 | 24.374 | met on the schematic |
+| Two-tone input IP3 from the real-number model | at least -27 |  | dBm |  |  |  | not measured (stretch) |
+| Model conversion gain against the transistors | at most 1 |  | dB |  |  |  | not measured (stretch) |
+| Failed checks in the self-checking trim bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Violations after detailed routing in the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Comparator trip against the isense current at the code found at 27 C, within half a step (review R8) | at most 3 | 0.4744 | % | ss_cold | 0.27445 | 0.4744 | met on the schematic |
+| isense node against the LNA output's DC at codes 3, 16 and 28 and the code found at 27 C, the worst (review R8) | at most 50 | 9.299 | mV | ff_hot | 2.3724 | 9.299 | met on the schematic |
+| Switching pair's 2.44 GHz current at -40 dBm over its average current (review R5) | at most 0.4 | 0.21801 |  | ss_cold | 0.12395 | 0.21801 | met on the schematic |
+| Regulator phase margin with code 31 forced (review R6) | at least 50 | 94.311 | deg | ff_hot | 94.311 | 97.859 | met on the schematic |
+| Regulator phase margin with code 0 forced (review R6) | at least 50 | 75.619 | deg | ss_cold | 75.619 | 86.069 | met on the schematic |
+| Regulator crossover with code 31 forced (review R6) | at least 1 | 1.2832 | MHz | ss_cold | 1.2832 | 3.8963 | met on the schematic |
+| LNA current with the stability bench's ports against without them (review R10) | at most 1 | 0.00029181 | % | tt | 0.00016575 | 0.00029181 | met on the schematic |
+
+At tt the top bench's logic found code 16, the same as the deck-level search, and the
+fused code gave VLNA = 0.870 V, 151 uA in the LNA, 0.410 mW from VDD and 24.4 dB of
+conversion gain (`signoff sim signoff/embleed.toml top --corner tt`). Its waveforms are
+in doc/img/top_waves.png, made by `make plots` from that run.
+
+![top bench waveforms](doc/img/top_waves.png)
 
 ## Running it
 
@@ -58,7 +107,7 @@ revision ends OPEN.
 | RFIN | input | RF input, matched to 50 ohm through the 13.3 nH gate inductor, DC-blocked on chip |
 | LOP, LON | input | LO, 0 dBm per pin in antiphase; biased on chip from vblo through about 82 kohm, so the source needs a DC block (the benches use 2 pF) |
 | IFP, IFN | output | differential IF, about 5 kohm, for 2 pF per pin |
-| IREF | input | tester current during trim, 38.63 uA (2 x 18.75 uA x 1.03) |
+| IREF | input | tester current during trim, 38.63 uA (2 x 18.75 uA x 1.03); no current in mission mode, because with the comparator off a driven IREF flows into VDD through its clamp's junction |
 | CMP_EN, CMP | input, output | comparator enable and answer; CMP is high when the isense current is above IREF |
 | CODE0 to CODE4 | input | regulator code, from trim_sar |
 
@@ -66,8 +115,8 @@ trim_sar (rtl/trim_sar.sv) runs on the 10 MHz tester clock. A rising TRIM_START 
 search: the first trial is held for 104 clocks, so that it is sampled after the core's
 10 us start-up, and every later one for 32, so the search ends 23.2 us after TRIM_START.
 TRIM_FAIL is raised when all five answers agree, which is how a missing IREF or a target
-outside the range shows. With TRIM_MODE low the code follows FUSE[4:0]. Codes 0 and 31
-therefore also read as a failed search.
+outside the range shows. A search that ends on code 0 or 31 raises it too, since its five
+answers agree. With TRIM_MODE low the code follows FUSE[4:0].
 
 ## Where things are
 
@@ -84,17 +133,18 @@ therefore also read as a failed search.
 ## Run time
 
 Each bench run is one single-threaded ngspice process (the top bench four in a row). The
-times below are the wall times of the runs in one `signoff run signoff/embleed.toml` on
-the 8-core machine, which ran up to a dozen of them at once. The whole sign-off took about
-12 minutes.
+times below are the wall times of the runs in the `signoff run` that made the table above,
+on the 8-core machine, which ran up to a dozen of them at once. That sign-off took about
+14 minutes.
 
 | bench | tt | ss_cold | ff_hot | what costs |
 |---|---|---|---|---|
-| top | 619 s | 585 s | 651 s | 500 ns of tones at a fixed 8 ps step with trim_sar in Icarus |
-| conv | 330 s | 320 s | 334 s | 700 ns of tones at a fixed 8 ps step |
-| noise | 14 s | 11 s | 6 s | |
-| stab | 10 s | 9 s | 5 s | |
-| match | 9 s | 7 s | 6 s | |
-| start | 8 s | 8 s | 7 s | |
-| loop | 5 s | 6 s | 3 s | |
-| trim | 4 s | 3 s | 2 s | each of 3 temperatures, and 60 mismatch runs at tt |
+| top | 559 s | 502 s | 607 s | 500 ns of tones at a fixed 8 ps step with trim_sar in Icarus |
+| conv | 305 s | 289 s | 313 s | 700 ns of tones at a fixed 8 ps step |
+| noise | 15 s | 12 s | 8 s | |
+| cmp | 12 s | 11 s | 9 s | |
+| match | 11 s | 8 s | 4 s | |
+| stab | 9 s | 9 s | 4 s | |
+| start | 8 s | 8 s | 6 s | |
+| loop | 5 s | 5 s | 4 s | |
+| trim | 3 s | 3 s | 4 s | each run; 3 temperatures a corner, and 60 mismatch runs at tt |
