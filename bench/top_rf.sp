@@ -1,5 +1,5 @@
 * the fused code at the corner: RF at -60 dBm and the LO at 0 dBm, from the settled state
-.param t_enable=0 t_start=1 trim_mode=0 iref_on=0 running=1 t_reset=20n
+.param t_enable=1n t_start=1 trim_mode=0 iref_on=0 running=1 t_reset=20n
 .param rf_peak=0.632m lo_peak=0.632 t_rf=0
 .include $ROOT/bench/top_circuit.inc
 .include settled.ic
