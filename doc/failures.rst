@@ -33,8 +33,9 @@ damp the inverter, and changing Rb, Csplit, Cin or Cshunt gave 0.875 to 0.959. R
 **LNA gain 9.7 dB against a 12 dB budget.** With the mixer as load the inverter itself
 gives 0 to 1 dB from gate to output, because fT is near 3 GHz. The input network gives
 about 10 dB, and Lg's 20 ohm of series loss takes about 40 % of the power (match,
-lna_gain_db, tt). The chain still meets its 20 dB at every corner through the mixer's
-gain, so the budget split is moved rather than the circuit.
+lna_gain_db, tt; 10.1 dB after the unit was scaled). The chain still meets its 20 dB at
+every corner through the mixer's gain, so for now the budget split is moved rather than
+the circuit.
 
 Mixer
 -----
