@@ -28,10 +28,11 @@ at 27 C, so that the LNA draws 150 uA. It ships as a hard macro.
 
 Every figure below is from the schematics, with junction areas and estimated wire loads;
 no block is drawn yet, so the rows that the specification holds on the extracted core are
-met on the schematic only. The table is signoff's spec/table.md from
-`signoff run signoff/embleed.toml` on this revision, copied as it was written. The last
-seven rows are the project's own, from the design review (doc/design_review.rst). The
-logic's bench, reset test and flow, and the model, are not built yet (signoff/pending).
+met on the schematic only. The table is signoff's spec/table.md from the
+`signoff run signoff/embleed.toml` that `.ci/run` made on a clean clone of this revision,
+copied as it was written. The last seven rows are the project's own, from the design
+review (doc/design_review.rst). The logic's bench, reset test and flow, and the model, are
+not built yet (signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -53,8 +54,8 @@ logic's bench, reset test and flow, and the model, are not built yet (signoff/pe
 | Smallest stability factor mu of the LNA two-port, mixer attached, 0.1 to 10 GHz | at least 1 | 1.0414 |  | ss_cold | 1.0414 | 1.0519 | met on the schematic |
 | Self-biased nodes of replica, LNA and mixer within 1% of their operating point, time after enable | at most 10 | 3.4939 | us | ss_cold | 1.6519 | 3.4939 | met on the schematic |
 | Total power from VDD with the LO running | at most 0.82 | 0.41225 | mW | tt | 0.41225 | 0.41225 | met on the schematic |
-| Whole circuit: logic trims the supply at 27 C, then conversion gain at the typical corner | at least 20 | 24.374 | dB | tt | 24.374 | 24.374 | met on the schematic |
-| Whole circuit: logic trims the supply at 27 C, then conversion gain at every corner | at least 20 | 20.93 | dB | ss_cold | 20.93 | 24.374 | met on the schematic |
+| Whole circuit: logic trims the supply at 27 C, then conversion gain at the typical corner | at least 20 | 24.377 | dB | tt | 24.377 | 24.377 | met on the schematic |
+| Whole circuit: logic trims the supply at 27 C, then conversion gain at every corner | at least 20 | 20.944 | dB | ss_cold | 20.944 | 24.377 | met on the schematic |
 | Two-tone input IP3 from the real-number model | at least -27 |  | dBm |  |  |  | not measured (stretch) |
 | Model conversion gain against the transistors | at most 1 |  | dB |  |  |  | not measured (stretch) |
 | Failed checks in the self-checking trim bench around the model | at most 0 |  |  |  |  |  | not measured |
@@ -72,8 +73,8 @@ logic's bench, reset test and flow, and the model, are not built yet (signoff/pe
 
 At tt the top bench's logic found code 16, the same as the deck-level search, and the
 fused code gave VLNA = 0.870 V, 151 uA in the LNA, 0.410 mW from VDD and 24.4 dB of
-conversion gain (`signoff sim signoff/embleed.toml top --corner tt`). Its waveforms are
-in doc/img/top_waves.png, made by `make plots` from that run.
+conversion gain, in that same run. Its waveforms below were drawn from that run by
+bench/top_plot.py (`make plots` draws them from the run that `make` leaves).
 
 ![top bench waveforms](doc/img/top_waves.png)
 
@@ -133,18 +134,18 @@ answers agree. With TRIM_MODE low the code follows FUSE[4:0].
 ## Run time
 
 Each bench run is one single-threaded ngspice process (the top bench four in a row). The
-times below are the wall times of the runs in the `signoff run` that made the table above,
-on the 8-core machine, which ran up to a dozen of them at once. That sign-off took about
-14 minutes.
+times below are the wall times of the runs in the sign-off that made the table above, on
+the 8-core machine, which ran up to a dozen of them at once. `make check` took 636 s in
+all, sign-off and tests.
 
 | bench | tt | ss_cold | ff_hot | what costs |
 |---|---|---|---|---|
-| top | 559 s | 502 s | 607 s | 500 ns of tones at a fixed 8 ps step with trim_sar in Icarus |
-| conv | 305 s | 289 s | 313 s | 700 ns of tones at a fixed 8 ps step |
-| noise | 15 s | 12 s | 8 s | |
-| cmp | 12 s | 11 s | 9 s | |
-| match | 11 s | 8 s | 4 s | |
-| stab | 9 s | 9 s | 4 s | |
-| start | 8 s | 8 s | 6 s | |
-| loop | 5 s | 5 s | 4 s | |
-| trim | 3 s | 3 s | 4 s | each run; 3 temperatures a corner, and 60 mismatch runs at tt |
+| top | 503 s | 469 s | 545 s | 500 ns of tones at a fixed 8 ps step with trim_sar in Icarus |
+| conv | 306 s | 301 s | 323 s | 700 ns of tones at a fixed 8 ps step |
+| noise | 14 s | 11 s | 8 s | |
+| stab | 13 s | 8 s | 5 s | |
+| cmp | 11 s | 11 s | 11 s | |
+| match | 11 s | 8 s | 5 s | |
+| start | 9 s | 8 s | 8 s | |
+| loop | 6 s | 5 s | 4 s | |
+| trim | 5 s | 4 s | 4 s | each run; 3 temperatures a corner, and 60 mismatch runs at tt |
