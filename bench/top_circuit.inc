@@ -85,6 +85,10 @@ clon lonblock LON 2p
 cifp IFP 0 2p
 cifn IFN 0 2p
 
+* the code on the regulator's pins, read as a number
+bcode code_read 0 v={(v(CODE0) > vdd/2 ? 1 : 0) + 2*(v(CODE1) > vdd/2 ? 1 : 0) + 4*(v(CODE2) > vdd/2 ? 1 : 0) + 8*(v(CODE3) > vdd/2 ? 1 : 0) + 16*(v(CODE4) > vdd/2 ? 1 : 0)}
+rcode_read code_read 0 1meg
+
 * temperature probe
 btemp tsense 0 v=temper
 rtemp tsense 0 1meg

@@ -4,6 +4,7 @@
 .include $ROOT/bench/top_circuit.inc
 .include settled.ic
 
+.save v(code_read)
 .save v(RFIN) v(IFP) v(IFN) i(vsupply) v(xdut.vlna) v(tsense) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
 * the LNA inverter's eight PMOS
 .save @n.xdut.xcore.xlna.xm9.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xm10.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xm11.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xm12.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xm13.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xm14.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xm15.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xm16.nsg13_lv_pmos[ids]
@@ -19,7 +20,6 @@ tran 8p 500n 0 8p
 wrdata rf_waves.txt v(xdut.vlna) v(IFP) v(IFN) v(RFIN)
 
 let supply = @vsupply[dc]
-let code_now = (v(CODE0) gt supply/2) + 2*(v(CODE1) gt supply/2) + 4*(v(CODE2) gt supply/2) + 8*(v(CODE3) gt supply/2) + 16*(v(CODE4) gt supply/2)
 let vif = v(IFP) - v(IFN)
 let if_cos = vif*cos(2*pi*10e6*time)
 let if_sin = vif*sin(2*pi*10e6*time)
@@ -29,7 +29,7 @@ meas tran if_cos_int integ if_cos from=400n to=500n
 meas tran if_sin_int integ if_sin from=400n to=500n
 meas tran rf_cos_int integ rf_cos from=400n to=500n
 meas tran rf_sin_int integ rf_sin from=400n to=500n
-meas tran code_run find code_now at=400n
+meas tran code_run find v(code_read) at=400n
 meas tran vlna_v find v(xdut.vlna) at=400n
 meas tran run_temp find v(tsense) at=400n
 let supply_current = -i(vsupply)

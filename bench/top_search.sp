@@ -3,6 +3,7 @@
 .param rf_peak=0 lo_peak=0 t_rf=0
 .include $ROOT/bench/top_circuit.inc
 
+.save v(code_read)
 .save v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CMP) v(CMP_EN) v(TRIM_DONE) v(TRIM_FAIL)
 .save v(xdut.vlna) v(tsense) v(EN) v(xdut.isense)
 
@@ -12,13 +13,12 @@ tran 2n 24.5u 0 10n
 wrdata search_waves.txt v(xdut.vlna) v(CMP) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(TRIM_DONE) v(TRIM_FAIL)
 
 let supply = @vsupply[dc]
-let code_now = (v(CODE0) gt supply/2) + 2*(v(CODE1) gt supply/2) + 4*(v(CODE2) gt supply/2) + 8*(v(CODE3) gt supply/2) + 16*(v(CODE4) gt supply/2)
 
 * each trial just before trim_sar samples it (first after 104 clocks, then every 32)
 let trial = 0
 repeat 5
   let sample_time = 600n + 50n + (104 + 32*trial)*100n - 20n
-  meas tran trial_code find code_now at=$&sample_time
+  meas tran trial_code find v(code_read) at=$&sample_time
   meas tran trial_cmp find v(CMP) at=$&sample_time
   meas tran trial_temp find v(tsense) at=$&sample_time
   let trial = trial + 1
@@ -26,7 +26,7 @@ repeat 5
   echo "logic trial $&trial: code $&trial_code, cmp $&trial_answer, temp $&trial_temp C"
 end
 
-meas tran code_sar find code_now at=24.4u
+meas tran code_sar find v(code_read) at=24.4u
 meas tran done_level find v(TRIM_DONE) at=24.4u
 meas tran fail_level find v(TRIM_FAIL) at=24.4u
 meas tran t_done when v(TRIM_DONE)=0.6 rise=1

@@ -3,6 +3,7 @@
 .param rf_peak=0 lo_peak=0 t_rf=0
 .include $ROOT/bench/top_circuit.inc
 
+.save v(code_read)
 .save v(xdut.vlna) v(tsense) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(LOP) v(LON)
 
 .control
@@ -12,9 +13,7 @@ tran 2n 12u 0 10n
 wrnodev settled.ic
 wrdata settle_waves.txt v(xdut.vlna) v(LOP) v(LON)
 
-let supply = @vsupply[dc]
-let code_now = (v(CODE0) gt supply/2) + 2*(v(CODE1) gt supply/2) + 4*(v(CODE2) gt supply/2) + 8*(v(CODE3) gt supply/2) + 16*(v(CODE4) gt supply/2)
-meas tran code_run find code_now at=11.9u
+meas tran code_run find v(code_read) at=11.9u
 meas tran vlna_v find v(xdut.vlna) at=11.9u
 meas tran vlna_early find v(xdut.vlna) at=10u
 meas tran lop_v find v(LOP) at=11.9u
