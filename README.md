@@ -54,8 +54,8 @@ not built yet (signoff/pending).
 | Smallest stability factor mu of the LNA two-port, mixer attached, 0.1 to 10 GHz | at least 1 | 1.0414 |  | ss_cold | 1.0414 | 1.0519 | met on the schematic |
 | Self-biased nodes of replica, LNA and mixer within 1% of their operating point, time after enable | at most 10 | 3.4939 | us | ss_cold | 1.6519 | 3.4939 | met on the schematic |
 | Total power from VDD with the LO running | at most 0.82 | 0.41225 | mW | tt | 0.41225 | 0.41225 | met on the schematic |
-| Whole circuit: logic trims the supply at 27 C, then conversion gain at the typical corner | at least 20 | 24.377 | dB | tt | 24.377 | 24.377 | met on the schematic |
-| Whole circuit: logic trims the supply at 27 C, then conversion gain at every corner | at least 20 | 20.944 | dB | ss_cold | 20.944 | 24.377 | met on the schematic |
+| Whole circuit: logic trims the supply at 27 C, then conversion gain at the typical corner | at least 20 | 24.369 | dB | tt | 24.369 | 24.369 | met on the schematic |
+| Whole circuit: logic trims the supply at 27 C, then conversion gain at every corner | at least 20 | 20.931 | dB | ss_cold | 20.931 | 24.369 | met on the schematic |
 | Two-tone input IP3 from the real-number model | at least -27 |  | dBm |  |  |  | not measured (stretch) |
 | Model conversion gain against the transistors | at most 1 |  | dB |  |  |  | not measured (stretch) |
 | Failed checks in the self-checking trim bench around the model | at most 0 |  |  |  |  |  | not measured |
@@ -135,17 +135,17 @@ answers agree. With TRIM_MODE low the code follows FUSE[4:0].
 
 Each bench run is one single-threaded ngspice process (the top bench four in a row). The
 times below are the wall times of the runs in the sign-off that made the table above, on
-the 8-core machine, which ran up to a dozen of them at once. `make check` took 636 s in
+the 8-core machine, which ran up to a dozen of them at once. `make check` took 614 s in
 all, sign-off and tests.
 
 | bench | tt | ss_cold | ff_hot | what costs |
 |---|---|---|---|---|
-| top | 503 s | 469 s | 545 s | 500 ns of tones at a fixed 8 ps step with trim_sar in Icarus |
-| conv | 306 s | 301 s | 323 s | 700 ns of tones at a fixed 8 ps step |
-| noise | 14 s | 11 s | 8 s | |
-| stab | 13 s | 8 s | 5 s | |
-| cmp | 11 s | 11 s | 11 s | |
-| match | 11 s | 8 s | 5 s | |
-| start | 9 s | 8 s | 8 s | |
-| loop | 6 s | 5 s | 4 s | |
-| trim | 5 s | 4 s | 4 s | each run; 3 temperatures a corner, and 60 mismatch runs at tt |
+| top | 491 s | 442 s | 525 s | 500 ns of tones at a fixed 8 ps step with trim_sar in Icarus |
+| conv | 291 s | 287 s | 305 s | 700 ns of tones at a fixed 8 ps step |
+| noise | 15 s | 11 s | 8 s | |
+| stab | 10 s | 8 s | 6 s | |
+| cmp | 9 s | 11 s | 9 s | |
+| match | 10 s | 8 s | 4 s | |
+| start | 7 s | 7 s | 7 s | |
+| loop | 5 s | 5 s | 4 s | |
+| trim | 4 s | 4 s | 3 s | each run; 3 temperatures a corner, and 60 mismatch runs at tt |
