@@ -29,7 +29,7 @@ cifp ifp 0 2p
 cifn ifn 0 2p
 
 xlg rfin rfin_core inductor l={lg}
-xcore rfin_core lna_out lop lon ifp ifn vlna vlna vlna 0 isense rfcore
+xcore rfin_core lna_out lop lon ifp ifn vlna vlna vlna 0 isense vdd rfcore
 xregulator vdd 0 vref en code0 code1 code2 code3 code4 vlna sense regulator
 xcomparator vdd 0 iref isense cmp_en cmp comparator
 

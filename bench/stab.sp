@@ -9,7 +9,7 @@ embleed LNA stability factor, RFIN to lna_out
 * embleed built up here, so that port 2 can reach lna_out, with an ammeter on
 * the LNA supply
 xlg RFIN RFIN_CORE inductor l={lg}
-xcore RFIN_CORE LNA_OUT LOP LON IFP IFN VLNA_LNA VLNA VLNA 0 ISENSE rfcore
+xcore RFIN_CORE LNA_OUT LOP LON IFP IFN VLNA_LNA VLNA VLNA 0 ISENSE VDD rfcore
 vilna VLNA VLNA_LNA 0
 xregulator VDD 0 VREF EN CODE0 CODE1 CODE2 CODE3 CODE4 VLNA VLNA regulator
 xcomparator VDD 0 IREF ISENSE CMP_EN CMP comparator

@@ -13,6 +13,7 @@ C {devices/iopin.sym} -700 -350 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -700 -320 0 0 {name=p7 lab=vss}
 C {devices/iopin.sym} -700 -290 0 0 {name=p8 lab=vbp}
 C {devices/iopin.sym} -700 -260 0 0 {name=p9 lab=vblo}
+C {devices/iopin.sym} -700 -230 0 0 {name=p10 lab=vtop}
 T {Single-balanced current-bleeding mixer} -700 -600 0 0 0.4 0.4 {}
 T {Transconductor: 8 unit NMOS, own instances, 150 uA with the pair at its LO-on share} -100 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 -200 0 0 {name=MN1 l=0.25u w=4.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -110 60 -110 {}
-L 4 -60 110 60 110 {}
-L 4 -60 -110 -60 110 {}
-L 4 60 -110 60 110 {}
+L 4 -60 130 60 130 {}
+L 4 -60 -110 -60 130 {}
+L 4 60 -110 60 130 {}
 B 5 -82.5 -82.5 -77.5 -77.5 {name=rf dir=inout}
 L 7 -80 -80 -60 -80 {}
 T {rf} -55 -86 0 0 0.2 0.2 {}
@@ -38,5 +38,8 @@ T {vbp} -55 54 0 0 0.2 0.2 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=vblo dir=inout}
 L 7 -80 80 -60 80 {}
 T {vblo} -55 74 0 0 0.2 0.2 {}
-T {@symname} -55 115 0 0 0.3 0.3 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=vtop dir=inout}
+L 7 -80 100 -60 100 {}
+T {vtop} -55 94 0 0 0.2 0.2 {}
+T {@symname} -55 135 0 0 0.3 0.3 {}
 T {@name} -55 -130 0 0 0.2 0.2 {}

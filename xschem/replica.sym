@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -60 60 -60 {}
-L 4 -60 60 60 60 {}
-L 4 -60 -60 -60 60 {}
-L 4 60 -60 60 60 {}
+L 4 -60 80 60 80 {}
+L 4 -60 -60 -60 80 {}
+L 4 60 -60 60 80 {}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=vdd dir=inout}
 L 7 -80 -40 -60 -40 {}
 T {vdd} -55 -46 0 0 0.2 0.2 {}
@@ -26,5 +26,8 @@ T {vblo} -55 14 0 0 0.2 0.2 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=isense dir=inout}
 L 7 -80 40 -60 40 {}
 T {isense} -55 34 0 0 0.2 0.2 {}
-T {@symname} -55 65 0 0 0.3 0.3 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=well dir=inout}
+L 7 -80 60 -60 60 {}
+T {well} -55 54 0 0 0.2 0.2 {}
+T {@symname} -55 85 0 0 0.3 0.3 {}
 T {@name} -55 -80 0 0 0.2 0.2 {}
