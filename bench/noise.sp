@@ -43,8 +43,8 @@ rmixrfbias MIXRFBIAS MIXRF 1meg
 vmixsource MIXSOURCE 0 dc 0 ac 1
 rmixsource MIXSOURCE MIXPORT 50 noisy=0
 cmixblock MIXPORT MIXRF 10n
-xmixalone MIXRF LOP LON MIXIFP MIXIFN VMIXSUPPLY 0 MIXVBP MIXVBLO mixer
-xrepalone VMIXSUPPLY 0 MIXVBP MIXVBLO MIXISENSE replica
+xmixalone MIXRF LOP LON MIXIFP MIXIFN VMIXSUPPLY 0 MIXVBP MIXVBLO VMIXSUPPLY mixer
+xrepalone VMIXSUPPLY 0 MIXVBP MIXVBLO MIXISENSE VMIXSUPPLY replica
 cmixifp MIXIFP 0 2p
 cmixifn MIXIFN 0 2p
 
