@@ -82,3 +82,10 @@ plots: doc/img/top_waves.png
 doc/img/top_waves.png: bench/top_plot.py
 	@test -f build/top_tt/spec/top/tt/rf_waves.txt || { echo "error: run make first, which leaves the top bench's waveforms"; exit 1; }
 	python3 bench/top_plot.py build/top_tt/spec/top/tt $@ 1.2
+
+# crossed corners, once per block outside CI; doc/corners.rst records the figures
+CROSSED := ff_low,ss_high,tt_res_wcs_cap_bcs,tt_res_bcs_cap_wcs
+CROSSED_BENCHES := trim cmp loop start match stab noise conv
+.PHONY: crossed
+crossed: netlist rtl
+	signoff sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --out build/crossed | tee build/crossed.log

@@ -38,7 +38,7 @@ cblon LONBLOCK LON 2p
 cifp IFP 0 2p
 cifn IFN 0 2p
 
-.save v(RFSOURCE) v(RFIN) v(IFP) v(IFN) i(vsupply) v(CMP) v(tsense) v(xdut.vlna)
+.save v(RFSOURCE) v(RFIN) v(IFP) v(IFN) i(vsupply) v(CMP) v(tsense) v(xdut.vlna) v(xdut.xcore.vblo)
 .save @n.xdut.xcore.xmixer.xsp.nsg13_lv_nmos[ids] @n.xdut.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
 .save @n.xdut.xcore.xmixer.xmb1.nsg13_lv_pmos[ids] @n.xdut.xcore.xmixer.xmb2.nsg13_lv_pmos[ids]
 .save @n.xdut.xcore.xmixer.xmb3.nsg13_lv_pmos[ids] @n.xdut.xcore.xmixer.xmb4.nsg13_lv_pmos[ids]
@@ -60,8 +60,8 @@ print vlna_v i_bleed_op_ua i_pair_op_ua
 set bleed_op = "$&i_bleed_op_ua"
 set pair_op = "$&i_pair_op_ua"
 
-* The LO starts at 0 and pulls VLNA down by about 35 mV for 100 ns while the regulator
-* takes up the pair's current, so the -60 dBm window opens at 400 ns. Both tones fit 100 ns
+* The LO starts at 0 from rest, and the servo then takes vblo from its rest level down
+* to its LO-on level, so the -60 dBm window opens at 400 ns. Both tones fit 100 ns
 * exactly (244 and 243 periods), and each amplitude is a correlation with a reference
 * cosine and sine. The -40 dBm window follows 100 ns after the step. A fixed 8 ps step:
 * left to the truncation error, the small tone came out 1.6 dB high.
@@ -75,6 +75,7 @@ let rf_sin = v(RFIN)*sin(2*pi*2.44e9*time)
 let source_cos = v(RFSOURCE)*cos(2*pi*2.44e9*time)
 let source_sin = v(RFSOURCE)*sin(2*pi*2.44e9*time)
 let supply_current = -i(vsupply)
+let ifcm = (v(IFP) + v(IFN))/2
 let ipair = @n.xdut.xcore.xmixer.xsp.nsg13_lv_nmos[ids] + @n.xdut.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
 let ibleed = @n.xdut.xcore.xmixer.xmb1.nsg13_lv_pmos[ids] + @n.xdut.xcore.xmixer.xmb2.nsg13_lv_pmos[ids] + @n.xdut.xcore.xmixer.xmb3.nsg13_lv_pmos[ids] + @n.xdut.xcore.xmixer.xmb4.nsg13_lv_pmos[ids] + @n.xdut.xcore.xmixer.xmb5.nsg13_lv_pmos[ids]
 let pair_cos = ipair*cos(2*pi*2.44e9*time)
@@ -90,7 +91,21 @@ meas tran source_sin_60 integ source_sin from=400n to=500n
 meas tran supply_average avg supply_current from=400n to=500n
 meas tran pair_average avg ipair from=400n to=500n
 meas tran bleed_average avg ibleed from=400n to=500n
-meas tran vlna_start find v(xdut.vlna) at=400n
+meas tran vblo_average avg v(xdut.xcore.vblo) from=400n to=500n
+
+* settling: each node's mean over the second half of a window against the first
+meas tran vlna_first avg v(xdut.vlna) from=400n to=450n
+meas tran vlna_second avg v(xdut.vlna) from=450n to=500n
+meas tran vblo_first avg v(xdut.xcore.vblo) from=400n to=450n
+meas tran vblo_second avg v(xdut.xcore.vblo) from=450n to=500n
+meas tran ifcm_first avg ifcm from=400n to=450n
+meas tran ifcm_second avg ifcm from=450n to=500n
+meas tran vlna_first_40 avg v(xdut.vlna) from=600n to=650n
+meas tran vlna_second_40 avg v(xdut.vlna) from=650n to=700n
+meas tran vblo_first_40 avg v(xdut.xcore.vblo) from=600n to=650n
+meas tran vblo_second_40 avg v(xdut.xcore.vblo) from=650n to=700n
+meas tran ifcm_first_40 avg ifcm from=600n to=650n
+meas tran ifcm_second_40 avg ifcm from=650n to=700n
 
 * -40 dBm
 meas tran if_cos_40 integ if_cos from=600n to=700n
@@ -101,7 +116,6 @@ meas tran pair_least min ipair from=600n to=700n
 meas tran pair_average_40 avg ipair from=600n to=700n
 meas tran pair_cos_40 integ pair_cos from=600n to=700n
 meas tran pair_sin_40 integ pair_sin from=600n to=700n
-meas tran vlna_end find v(xdut.vlna) at=700n
 
 * S11 with the LO running: the reflection is 2 v(RFIN)/v(RFSOURCE) - 1, both as phasors
 let pin_phasor = rf_cos_60 - j(rf_sin_60)
@@ -123,8 +137,26 @@ let i_pair_min_ua = pair_least*1e6
 let s11_lo_db = 20*log10(mag(reflection))
 let i_pair_rf_ua = 2/100e-9*sqrt(pair_cos_40^2 + pair_sin_40^2)*1e6
 let pair_rf_ratio = i_pair_rf_ua/i_pair_40_ua
-let vlna_drift_mv = 1e3*(vlna_end - vlna_start)
-print cg_db cg_40_db cg_drop_db cg_change_db power_mw s11_lo_db vlna_drift_mv
-print i_bleed_ua i_bleed_op_ua i_pair_ua i_pair_op_ua i_pair_40_ua i_pair_min_ua i_pair_rf_ua pair_rf_ratio
+let vblo_v = vblo_average
+let vlna_drift_mv = 1e3*(vlna_second - vlna_first)
+let vblo_drift_mv = 1e3*(vblo_second - vblo_first)
+let ifcm_drift_mv = 1e3*(ifcm_second - ifcm_first)
+let vlna_drift_40_mv = 1e3*(vlna_second_40 - vlna_first_40)
+let vblo_drift_40_mv = 1e3*(vblo_second_40 - vblo_first_40)
+let ifcm_drift_40_mv = 1e3*(ifcm_second_40 - ifcm_first_40)
+print cg_db cg_40_db cg_drop_db cg_change_db power_mw s11_lo_db
+print i_bleed_ua i_bleed_op_ua i_pair_ua i_pair_op_ua i_pair_40_ua i_pair_min_ua i_pair_rf_ua pair_rf_ratio vblo_v
+print vlna_drift_mv vblo_drift_mv ifcm_drift_mv vlna_drift_40_mv vblo_drift_40_mv ifcm_drift_40_mv
+
+* A window on a node still moving would judge a gain that the chip never settles to. The
+* IF common mode may move by 2 % of the load drop, which is 2 % of the pair current.
+let worst_vlna = max(abs(vlna_drift_mv), abs(vlna_drift_40_mv))
+let worst_bias = max(abs(vblo_drift_mv), abs(vblo_drift_40_mv))
+let worst_ifcm = max(abs(ifcm_drift_mv), abs(ifcm_drift_40_mv))
+let ifcm_limit_mv = 20*(vlna_first + vlna_second - ifcm_first - ifcm_second)/2
+if worst_vlna gt 1 or worst_bias gt 2 or worst_ifcm gt ifcm_limit_mv
+  echo "Error: VLNA, vblo or the IF common mode moved more than 1 mV, 2 mV or 2 % of the load drop across a window"
+  quit 1
+end
 .endc
 .end

@@ -31,13 +31,19 @@ vport2 PORT2SOURCE 0 dc 0 ac 0
 rport2 PORT2SOURCE PORT2 50
 cport2 PORT2 LNA_OUT 10n
 
-* LO pins held at DC. The search below raises LOP, with LON at 0 V, until the
-* switching pair carries its average current under the running LO. A cut-off
-* pair would leave the mixer input in a state that never occurs.
-vlop LOPSOURCE 0 dc 0.6
-rlop LOPSOURCE LOP 50
-vlon LONSOURCE 0 dc 0
-rlon LONSOURCE LON 50
+* LO, 0 dBm per pin in antiphase through DC blocks, and the hold sources on LOP and LON
+* that the held-LO search drives through 50 ohm once the LO is at rest
+.param lo_peak=0 hold_r=1e12
+vlop LOPSOURCE 0 dc 0 sin(0 {lo_peak} 2.43g)
+rlop LOPSOURCE LOPBLOCK 50
+cblop LOPBLOCK LOP 2p
+vlon LONSOURCE 0 dc 0 sin(0 {-lo_peak} 2.43g)
+rlon LONSOURCE LONBLOCK 50
+cblon LONBLOCK LON 2p
+vlophold LOPHOLD 0 dc 0
+rlophold LOPHOLD LOP {hold_r}
+vlonhold LONHOLD 0 dc 0
+rlonhold LONHOLD LON {hold_r}
 
 * IF load
 cifp IFP 0 2p
@@ -46,28 +52,17 @@ cifn IFN 0 2p
 .include $ROOT/bench/search27.inc
 
 .control
-* pair current under the running LO, from the conv bench
-set lo_low = 0.2
-set lo_high = 1.2
-repeat 16
-  let lo_mid = ($lo_low + $lo_high)/2
-  set lo_try = "$&lo_mid"
-  alter vlop dc = $lo_try
-  op
-  let ipair = @n.xcore.xmixer.xsp.nsg13_lv_nmos[ids] + @n.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
-  if ipair gt 45e-6
-    set lo_high = $lo_try
-  else
-    set lo_low = $lo_try
-  end
-end
-if $lo_try gt 1.15 or $lo_try lt 0.25
-  echo "Error: the LO hold search ended at its limit (LOP $lo_try V), so the pair devices were not found or are out of range"
-  quit 1
-end
+set pair_p = @n.xcore.xmixer.xsp.nsg13_lv_nmos[ids]
+set pair_n = @n.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
+set lo_settle = 500e-9
+.endc
+
+.include $ROOT/bench/lorun.inc
+.include $ROOT/bench/lohold.inc
+
+.control
 let vlna = v(VLNA)
 let vlna_out = v(LNA_OUT)
-echo "LO held at LOP $lo_try V, LON 0 V, pair current $&ipair A"
 echo "VLNA $&vlna V, lna_out $&vlna_out V"
 
 * operating point with the ports, then with them removed

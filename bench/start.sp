@@ -7,6 +7,8 @@ embleed start: supply and core settling after enable
 * chip starts from rest in mission mode (comparator off, no tester current)
 .param en_low={vdd}
 .param tester=1
+.param lo_peak=0
+.param t_lo=100n
 
 * supplies and enables
 vsupply vdd 0 {vdd}
@@ -20,14 +22,14 @@ iiref 0 iref {38.63u*tester}
 rtester iref 0 4meg
 ctester iref 0 3p
 
-* RF and LO sources at rest. The LO pins take their DC from vblo inside the mixer,
-* so the LO sources come through DC blocks.
+* RF source at rest. The LO is 0 dBm per pin in antiphase, off until the LO case. The
+* pins take their DC from vblo inside the mixer, so the LO sources come through DC blocks.
 vrf rfsource 0 0
 rrf rfsource rfin 50
-vlop losource_p 0 0
+vlop losource_p 0 dc 0 sin(0 {lo_peak} 2.43g {t_lo})
 rlop losource_p loblock_p 50
 clop loblock_p lop 2p
-vlon losource_n 0 0
+vlon losource_n 0 dc 0 sin(0 {-lo_peak} 2.43g {t_lo})
 rlon losource_n loblock_n 50
 clon loblock_n lon 2p
 cifp ifp 0 2p
@@ -90,5 +92,61 @@ let vlna_settle_us = (vecmax(time*(out_vlna gt 0)) - t_enable)*1e6
 let core_settle_us = (vecmax(time*(out_core gt 0)) - t_enable)*1e6
 let vlna_final_v = v(xdut.vlna)[last]
 print vlna_settle_us core_settle_us vlna_final_v
+
+* LO start on a settled rail
+let supply_v = @vsupply[dc]
+alterparam en_low = $&supply_v
+alterparam lo_peak = 0.632
+reset
+save v(xdut.vlna) @n.xdut.xcore.xmixer.xsp.nsg13_lv_nmos[ids] @n.xdut.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
+tran 20.576p 600n 0 20.576p
+let ipair = @n.xdut.xcore.xmixer.xsp.nsg13_lv_nmos[ids] + @n.xdut.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
+meas tran pair_lo_average avg ipair from=500n to=600n
+let pair_lo_ua = pair_lo_average*1e6
+set pair_lo_ua = "$&pair_lo_ua"
+
+* VLNA in windows of 10 LO periods (20 points a period on the even grid), so the LO ripple
+* does not count. Settled is the rail's level before the LO starts, which the loop holds
+* whatever the load. The pair's bias may still be moving at the end of the run, so the
+* last 100 ns must stay in the band and drift less than 2 mV from the 100 ns before.
+linearize v(xdut.vlna)
+let vlna_even = v(xdut.vlna)
+let points = length(vlna_even)
+let per_window = 200
+let windows = floor(points/per_window)
+let window_mean = vector(windows)
+let window_end = vector(windows)
+let k = 0
+while k < windows
+  let first = k*per_window
+  let last = first + per_window - 1
+  let window_mean[k] = mean(vlna_even[first,last])
+  let window_end[k] = time[last]
+  let k = k + 1
+end
+
+* the LO's delay, t_lo above
+let t_lo = 100e-9
+let vlna_before_v = mean(vlna_even[0, floor(t_lo/20.576e-12) - 1])
+let tail_points = 4860
+let vlna_lo_v = mean(vlna_even[points - tail_points, points - 1])
+let vlna_tail_before = mean(vlna_even[points - 2*tail_points, points - tail_points - 1])
+let vlna_lo_drift_mv = 1e3*abs(vlna_lo_v - vlna_tail_before)
+let band = 0.01*vlna_before_v
+let lo_on = window_end gt t_lo
+let out_lo = lo_on*(abs(window_mean - vlna_before_v) gt band)
+let tail_out = out_lo*(window_end gt (window_end[windows - 1] - 100e-9))
+if vecmax(tail_out) gt 0
+  echo "Error: VLNA is outside 1 % of its level before the LO in the last 100 ns of the run"
+  quit 1
+end
+if vlna_lo_drift_mv gt 2
+  echo "Error: VLNA still moves by $&vlna_lo_drift_mv mV per 100 ns at the end of the LO run"
+  quit 1
+end
+let vlna_lo_settle_us = vecmax(out_lo*(window_end - t_lo))*1e6
+let vlna_lo_dip_mv = (vlna_before_v - vecmin(window_mean + (1 - lo_on)*10))*1e3
+let pair_lo_ua = $pair_lo_ua
+print vlna_before_v vlna_lo_v vlna_lo_drift_mv vlna_lo_dip_mv pair_lo_ua vlna_lo_settle_us
 .endc
 .end

@@ -92,17 +92,25 @@ simulate settle.sp settle.log
 [ -s settled.ic ] || { echo "top: the settling run saved no state" >&2; exit 1; }
 drift_mv=$(field settle.log drift_mv)
 if ! awk -v drift="$drift_mv" 'BEGIN { exit !(drift < 1) }'; then
-  echo "top: VLNA or the LO bias still moved $drift_mv mV in the last 2 us of settling" >&2; exit 1
+  echo "top: VLNA, LOP or vblo still moved $drift_mv mV in the last 2 us of settling" >&2; exit 1
 fi
 compose top_rf.sp rf.sp ".param fuse_code=$code"
 simulate rf.sp rf.log
 code_run=$(printf '%.0f' "$(field rf.log code_run)")
 [ "$code_run" = "$code" ] || { echo "top: the regulator ran code $code_run, not the fused $code" >&2; exit 1; }
+code_logic=$(printf '%.0f' "$(field rf.log code_logic)")
+[ "$code_logic" = "$code" ] || { echo "top: trim_sar drove code $code_logic in the tone run, not the fused $code" >&2; exit 1; }
+lo_bias_drift_mv=$(field rf.log lo_bias_drift_mv)
+if ! awk -v drift="$lo_bias_drift_mv" 'BEGIN { exit !(drift < 1) }'; then
+  echo "top: the LO bias still moved $lo_bias_drift_mv mV across the gain window" >&2; exit 1
+fi
 
 echo "code = $code"
 echo "code_static = $code_static"
 echo "search_us = $search_us"
 echo "vlna_v = $(field rf.log vlna_v)"
+echo "vlna_drift_mv = $(field rf.log vlna_drift_mv)"
+echo "lo_bias_drift_mv = $lo_bias_drift_mv"
 echo "i_lna_ua = $(field rf.log i_lna_ua)"
 echo "power_mw = $(field rf.log power_mw)"
 echo "run_temp = $(field rf.log run_temp)"

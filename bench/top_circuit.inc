@@ -63,11 +63,21 @@ aoutputs [d_code0 d_code1 d_code2 d_code3 d_code4 d_cmp_en d_done d_fail]
 + [code_drive0 code_drive1 code_drive2 code_drive3 code_drive4 cmp_en_drive TRIM_DONE TRIM_FAIL] logic_out
 
 * the logic's output drive into the code and enable pins
-rcode0 code_drive0 CODE0 200
-rcode1 code_drive1 CODE1 200
-rcode2 code_drive2 CODE2 200
-rcode3 code_drive3 CODE3 200
-rcode4 code_drive4 CODE4 200
+* d_cosim reports nothing before its first input event, so a run restarted from a saved
+* state sees code 0 on the pins for about 1.5 ns. The switches' gate charge then kicks the
+* string, and VLNA dipped 75 mV at ss_cold and took over 400 ns to come back. Such a run
+* (code_from_logic = 0) holds the pins at the fuse levels through the same 200 ohm and
+* reads the logic's own code beside them.
+rcode0 code_drive0 CODE0 {code_from_logic ? 200 : 1e12}
+rcode1 code_drive1 CODE1 {code_from_logic ? 200 : 1e12}
+rcode2 code_drive2 CODE2 {code_from_logic ? 200 : 1e12}
+rcode3 code_drive3 CODE3 {code_from_logic ? 200 : 1e12}
+rcode4 code_drive4 CODE4 {code_from_logic ? 200 : 1e12}
+rfusepin0 fusesource0 CODE0 {code_from_logic ? 1e12 : 200}
+rfusepin1 fusesource1 CODE1 {code_from_logic ? 1e12 : 200}
+rfusepin2 fusesource2 CODE2 {code_from_logic ? 1e12 : 200}
+rfusepin3 fusesource3 CODE3 {code_from_logic ? 1e12 : 200}
+rfusepin4 fusesource4 CODE4 {code_from_logic ? 1e12 : 200}
 rcmpen cmp_en_drive CMP_EN 200
 
 * RF port and LO, each a 50 ohm source; the LO pins take their DC from vblo on chip,
@@ -85,9 +95,11 @@ clon lonblock LON 2p
 cifp IFP 0 2p
 cifn IFN 0 2p
 
-* the code on the regulator's pins, read as a number
+* the code on the regulator's pins and the code that the logic drives, read as numbers
 bcode code_read 0 v={(v(CODE0) > vdd/2 ? 1 : 0) + 2*(v(CODE1) > vdd/2 ? 1 : 0) + 4*(v(CODE2) > vdd/2 ? 1 : 0) + 8*(v(CODE3) > vdd/2 ? 1 : 0) + 16*(v(CODE4) > vdd/2 ? 1 : 0)}
 rcode_read code_read 0 1meg
+bcode_logic code_logic 0 v={(v(code_drive0) > vdd/2 ? 1 : 0) + 2*(v(code_drive1) > vdd/2 ? 1 : 0) + 4*(v(code_drive2) > vdd/2 ? 1 : 0) + 8*(v(code_drive3) > vdd/2 ? 1 : 0) + 16*(v(code_drive4) > vdd/2 ? 1 : 0)}
+rcode_logic code_logic 0 1meg
 
 * temperature probe
 btemp tsense 0 v=temper

@@ -66,6 +66,10 @@ def main(folder, image, supply):
     axis.set_ylabel("IFP - IFN (mV)")
     axis.set_title("RF at -60 dBm and LO at 0 dBm: the 10 MHz IF, window 400 to 500 ns")
     axis.axvspan(400, 500, color="tab:green", alpha=0.1)
+    twin = axis.twinx()
+    rail = np.convolve(np.interp(grid, rf_time, rf_vlna), np.ones(width) / width, mode="same")
+    twin.plot(grid[width:-width] * 1e9, rail[width:-width], color="tab:gray", linewidth=0.8)
+    twin.set_ylabel("VLNA (V, grey)")
 
     fig.tight_layout()
     fig.savefig(image, dpi=80)

@@ -1,5 +1,5 @@
 * trim_sar searches at 27 C on the whole circuit
-.param t_enable=100n t_start=600n trim_mode=1 fuse_code=0 iref_on=1 running=0 t_reset=300n
+.param t_enable=100n t_start=600n trim_mode=1 fuse_code=0 iref_on=1 running=0 t_reset=300n code_from_logic=1
 .param rf_peak=0 lo_peak=0 t_rf=0
 .include $ROOT/bench/top_circuit.inc
 

@@ -42,10 +42,11 @@ xcomparator vdd 0 iref isense cmp_en cmp comparator
 * trimmed, at the corner's temperature
 op
 let i_lna_ua = i(vlnameter)*1e6
-let isense_ua = (@n.xcomparator.xmsd1.nsg13_lv_nmos[ids] + @n.xcomparator.xmsd2.nsg13_lv_nmos[ids])*1e6
+let isense_ua = abs(@n.xcomparator.xmclamp.nsg13_lv_pmos[ids])*1e6
 let vlna_v = v(vlna)
+let vbp_v = v(xcore.vbp)
 let run_temp = v(tsense)
-print i_lna_ua isense_ua vlna_v run_temp
+print i_lna_ua isense_ua vlna_v vbp_v run_temp
 
 * untrimmed, mid code at 27 C
 alterparam code = 16

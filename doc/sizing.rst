@@ -18,7 +18,7 @@ unit inverter (PMOS twice the NMOS width) at VLNA = 0.864 V, tt, and the codes a
 the same current is found at ss and ff.
 
 ====== ============================ ============== ============== =========== =========== ============ ============
-L (um) current at 0.864 V, tt       VLNA at ss (V) VLNA at ff (V) code at ss  code at ff  NMOS fT     PMOS fT
+L (um) current at 0.864 V, tt       VLNA at ss (V) VLNA at ff (V) code at ss  code at ff  NMOS fT      PMOS fT
        (uA per um of NMOS)                                                                (GHz)        (GHz)
 ====== ============================ ============== ============== =========== =========== ============ ============
 0.13   1.74                         0.995          0.741          31.9        0.2         3.9          2.4
@@ -52,3 +52,109 @@ The first unit (NMOS 5.5 um, PMOS 11 um, sized from this table for 18.75 uA at 0
 drew 9 % more in the circuit, where the replica also feeds the vblo divider, and the 27 C
 code landed on 13 at tt and below 0 at ff. The unit was scaled by 0.87, which put the
 codes at 16 (tt), 29 (ss_cold) and 3 (ff_hot) in the trim bench.
+
+Trim under mismatch
+-------------------
+
+The search stops at the code where the isense copies reach IREF, so any device that moves
+isense against IREF at a given code also moves the code. Only part of that is an LNA
+error. A shift of vbp (the replica unit) or of VLNA (the regulator's OTA and string) moves
+the LNA and the copies together, and the trim takes it out. The copies against the LNA's
+PMOS and the comparator's own offset are not taken out, and they end up in the trimmed
+current. Both kinds use up the 5-bit range, which at ss_cold is what pushed four first-cut
+samples to code 31 (review C3).
+
+The table gives the spread of the comparator's trip at code 16, in percent of IREF, one
+sigma over the trim bench's 20 samples at 27 C, with mismatch on one group of devices and
+every other device at its nominal instance (``mm_ok=0``). At code 16 one step is 5.8 % of
+isense at tt and 7.4 % at ss_cold. The decks were scratch copies of bench/trim.sp with the
+IREF sweep of bench/cmp.sp added (runs build/trim/decomp_old for the first cut and
+build/trim/decomp_new_run for this one, with the replica NMOS at 5.3 um), so they can't be
+rerun from the repository. Groups that this revision did not touch were run once.
+
+=============================== ============= =========== =========== =========== ===========
+group                           trim takes it first cut   first cut   this one    this one
+                                out           tt (%)      ss_cold (%) tt (%)      ss_cold (%)
+=============================== ============= =========== =========== =========== ===========
+comparator IREF mirror          no            7.9         8.0         0.6         0.8
+comparator clamp                no            \-          \-          0.0         0.0
+comparator pair and bias        no            0.3         0.4         0.2         0.3
+regulator OTA                   yes           3.0         3.8         same        same
+regulator string and switches   yes           0.4         0.5         same        same
+replica unit                    yes           2.3         3.0         2.2         2.9
+isense copies                   no            1.8         2.4         1.7         2.4
+LNA, mixer, vblo divider        \-            below 0.02  below 0.02  same        same
+all together                                  6.2         6.1 (16)    3.4         4.7
+=============================== ============= =========== =========== =========== ===========
+
+The first cut's ss_cold total counts the 16 samples that found a code. Its IREF mirror
+(two 4.8/0.25 um NMOS a side) was 1.4 steps of sigma at tt on its own, more than every
+other group together, and did nothing for the LNA (review C10). The rest is about 0.7 step
+of sigma at both corners, most of it the OTA offset and the replica unit, which the trim
+is there to take out. All together the spread is now 0.6 step of sigma at tt and at
+ss_cold.
+
+Comparator
+~~~~~~~~~~
+
+isense flows through MCLAMP, a 100/0.5 um PMOS with its bulk on its source and its gate on
+enb, which is at 0 V while the comparator is on. The isense node then sits one VSG above
+ground. That VSG follows the VGS of a unit NMOS at the same current per unit within 20 mV
+from 3 to 150 uA of isense, at tt, ss and ff and from 0 to 50 C (scratch sweep,
+build/trim/vgs), and the LNA output's DC is that VGS, because the LNA's NMOS carry their
+PMOS current with the gate on the drain through Rf. The clamp needs no reference from the
+core, and its own mismatch moves the node a few mV but not the current.
+
+From the clamp's drain (sense) the current goes into MCOPY, the output of a 1:1 mirror of
+80/2 um NMOS whose diode MREF takes IREF. The pair compares sense with iref, so at the trip
+MREF and MCOPY see the same VDS. MREF sits at 0.21 to 0.29 V at 38.6 uA, 100 to 150 mV
+below isense, which keeps the clamp saturated. The mirror runs at a gm/ID of about 20 /V,
+so its 320 um2 of gate keep the trip to 0.6 to 0.8 % sigma. With en low, enb turns the
+clamp off and MOFF grounds the mirror's gates, and isense is below 1 pA. CMP is still high
+when isense is above IREF. IREF stays 38.63 uA (2 x 18.75 uA x 1.03), since the copies are
+unchanged.
+
+The cmp bench reads the copies' drain against lna_out at the point of the IREF sweep where
+cmp crosses, because the clamp holds the drain only while isense is at most IREF. Above
+that, sense rises, the clamp leaves saturation and the drain follows it up, which only
+makes the comparator's answer firmer.
+
+Centring the codes
+~~~~~~~~~~~~~~~~~~
+
+With the comparator's offset gone, the 27 C crossing sat at 30.2 steps at ss_cold and 3.3
+at ff_hot (nominal, interpolated between codes), so the range had 0.8 step of room at the
+top and 2.3 at the bottom. The spread in steps is also larger at ss_cold, where one step
+is a smaller part of the current. The replica's NMOS is therefore 5.5 um instead of 4.8 um.
+That lowers vbp at a given VLNA, and since the LNA, the bleeder and the copies all take
+their VSG from vbp, the trimmed currents stay where they were while VLNA, and the code,
+move down by about 1.2 steps. The crossings are now 15.3 (tt), 28.9 (ss_cold) and 2.2
+(ff_hot), about three sigma from both ends of the range, and the codes found are 15, 28
+and 2. Note that VLNA per code is 7.6 mV rather than 8 mV at ss_cold with isense on (6 mV
+high at code 1, 7 mV low at code 31), which the centring already includes.
+
+The mismatch draws follow the order of the devices in the netlist, so a change in any
+block deals each sample a new draw. The margin above is statistical: a block change can
+move a sample by a step or more, so we rerun the trim rows at every corner after each one.
+
+Results
+~~~~~~~
+
+Every sample at every corner finds a code from 1 to 30 and meets both mismatch rows. The
+runs are build/trim/final_tt, final_ss_cold and final_ff_hot, each
+``signoff sim build/trim/scratch.toml trim cmp --corner CORNER -j 1``, where the scratch
+configuration is signoff/embleed.toml with one more row that lists each sample's code.
+
+======== ====== ========= ============ ============ ========== =========
+corner   code   codes of  LNA at 27 C  LNA at 0 and trip error drain to
+                20        (uA)         50 C (uA)    (%)        lna_out
+                samples                                        (mV)
+======== ====== ========= ============ ============ ========== =========
+tt       15     14 to 16  142.7..157.6 109.9..190.7 0.12       9.4
+ss_cold  28     27 to 30  141.5..158.0 110.7..188.4 0.17       5.6
+ff_hot   2      1 to 3    143.7..155.7 109.6..190.1 0.07       6.0
+======== ====== ========= ============ ============ ========== =========
+
+The code and the trip error are those of the nominal run, and the drain column is the worst
+of codes 3, 16, 28 and the found code. At tt the trimmed spread is now 14.9 uA across the
+samples, against 32.4 uA in the first cut.

@@ -14,8 +14,8 @@ C {devices/iopin.sym} -700 -320 0 0 {name=p7 lab=vss}
 C {devices/iopin.sym} -700 -290 0 0 {name=p8 lab=vbp}
 C {devices/iopin.sym} -700 -260 0 0 {name=p9 lab=vblo}
 C {devices/iopin.sym} -700 -230 0 0 {name=p10 lab=vtop}
-T {Single-balanced current-bleeding mixer} -700 -600 0 0 0.4 0.4 {}
-T {Transconductor: 8 unit NMOS, own instances, 150 uA with the pair at its LO-on share} -100 -320 0 0 0.25 0.25 {}
+T {Single-balanced current-bleeding mixer with its LO bias servo} -700 -600 0 0 0.4 0.4 {}
+T {Transconductor: 8 unit NMOS, own instances, about 150 uA with the bleeder and the pair} -100 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 -200 0 0 {name=MN1 l=0.25u w=4.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 -230 0 0 {name=l1 lab=cs}
 C {devices/lab_pin.sym} -120 -200 0 0 {name=l2 lab=gn}
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 830 -200 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/rsil.sym} -400 -200 0 0 {name=R1 w=0.5e-6 l=72e-6 model=rsil body=vss spiceprefix=X b=9 m=1}
 C {devices/lab_pin.sym} -400 -230 0 0 {name=l33 lab=cs}
 C {devices/lab_pin.sym} -400 -170 0 0 {name=l34 lab=gn}
-T {Rf 10 kohm, 9 bends: NMOS gate DC from cs, light RF load on cs} -380 -260 0 0 0.25 0.25 {}
+T {Rf 9.8 kohm, 10 segments of 72 um: NMOS gate DC from cs, light RF load on cs} -380 -260 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -400 -50 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -400 -80 0 0 {name=l35 lab=rf}
 C {devices/lab_pin.sym} -400 -20 0 0 {name=l36 lab=gn}
@@ -98,7 +98,7 @@ C {sg13g2_pr/cap_cmim.sym} -400 -380 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6
 C {devices/lab_pin.sym} -400 -410 0 0 {name=l59 lab=rf}
 C {devices/lab_pin.sym} -400 -350 0 0 {name=l60 lab=gp}
 T {600 fF: the bleeder adds its gm to the RF current} -380 -390 0 0 0.25 0.25 {}
-T {Switching pair: 22u/0.25u ng=8, below threshold at DC, on at the LO crests} 700 -620 0 0 0.25 0.25 {}
+T {Switching pair: 22u/0.25u ng=8, conducting on the LO crests} 700 -620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -500 0 0 {name=sp l=0.25u w=22u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -530 0 0 {name=l61 lab=ifp}
 C {devices/lab_pin.sym} 680 -500 0 0 {name=l62 lab=lop}
@@ -109,42 +109,160 @@ C {devices/lab_pin.sym} 920 -530 0 0 {name=l65 lab=ifn}
 C {devices/lab_pin.sym} 880 -500 0 0 {name=l66 lab=lon}
 C {devices/lab_pin.sym} 920 -470 0 0 {name=l67 lab=cs}
 C {devices/lab_pin.sym} 920 -500 0 0 {name=l68 lab=vss}
-T {Loads 6.4 kohm: about 5 kohm of IF impedance with 2 pF at 10 MHz} 700 -820 0 0 0.25 0.25 {}
+T {Loads 6.4 kohm: about 5 kohm of IF impedance with 2 pF at 10 MHz} 700 -840 0 0 0.25 0.25 {}
+T {On vtop, which rfcore ties to VLNA: from VDD the IF would sit 0.3 V higher and the LO troughs would overstress the switches} 700 -810 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 700 -720 0 0 {name=R3 w=1e-6 l=24.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 700 -750 0 0 {name=l69 lab=vdd}
+C {devices/lab_pin.sym} 700 -750 0 0 {name=l69 lab=vtop}
 C {devices/lab_pin.sym} 700 -690 0 0 {name=l70 lab=ifp}
 C {sg13g2_pr/rppd.sym} 900 -720 0 0 {name=R4 w=1e-6 l=24.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 900 -750 0 0 {name=l71 lab=vdd}
+C {devices/lab_pin.sym} 900 -750 0 0 {name=l71 lab=vtop}
 C {devices/lab_pin.sym} 900 -690 0 0 {name=l72 lab=ifn}
-T {LO bias from vblo, 89 kohm: a light load on the LO, and a bench can force the pins} 1100 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1100 -200 0 0 {name=R5 w=0.5e-6 l=30e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {LO bias from vblo, 2 kohm: a light load on the LO, and the pins follow vblo well beyond the 2 MHz servo crossover} 1100 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1100 -200 0 0 {name=R5 w=1e-6 l=7.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 -230 0 0 {name=l73 lab=vblo}
 C {devices/lab_pin.sym} 1100 -170 0 0 {name=l74 lab=lop}
-C {sg13g2_pr/rhigh.sym} 1300 -200 0 0 {name=R6 w=0.5e-6 l=30e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 -200 0 0 {name=R6 w=1e-6 l=7.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1300 -230 0 0 {name=l75 lab=vblo}
 C {devices/lab_pin.sym} 1300 -170 0 0 {name=l76 lab=lon}
-T {wire} 700 -30 0 0 0.25 0.25 {}
-C {devices/capa.sym} 700 50 0 0 {name=C3 m=1 value=8f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 700 20 0 0 {name=l77 lab=cs}
-C {devices/lab_pin.sym} 700 80 0 0 {name=l78 lab=vss}
-C {devices/capa.sym} 800 50 0 0 {name=C4 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 800 20 0 0 {name=l79 lab=gn}
-C {devices/lab_pin.sym} 800 80 0 0 {name=l80 lab=vss}
-C {devices/capa.sym} 900 50 0 0 {name=C5 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 900 20 0 0 {name=l81 lab=gp}
-C {devices/lab_pin.sym} 900 80 0 0 {name=l82 lab=vss}
-C {devices/capa.sym} 1000 50 0 0 {name=C6 m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1000 20 0 0 {name=l83 lab=ifp}
-C {devices/lab_pin.sym} 1000 80 0 0 {name=l84 lab=vss}
-C {devices/capa.sym} 1100 50 0 0 {name=C7 m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1100 20 0 0 {name=l85 lab=ifn}
-C {devices/lab_pin.sym} 1100 80 0 0 {name=l86 lab=vss}
-C {devices/capa.sym} 1200 50 0 0 {name=C8 m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1200 20 0 0 {name=l87 lab=lop}
-C {devices/lab_pin.sym} 1200 80 0 0 {name=l88 lab=vss}
-C {devices/capa.sym} 1300 50 0 0 {name=C9 m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1300 20 0 0 {name=l89 lab=lon}
-C {devices/lab_pin.sym} 1300 80 0 0 {name=l90 lab=vss}
-C {devices/capa.sym} 1400 50 0 0 {name=C10 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1400 20 0 0 {name=l91 lab=rf}
-C {devices/lab_pin.sym} 1400 80 0 0 {name=l92 lab=vss}
+T {1 pF from each LO pin: with the source 50 ohm and 2 pF block it passes about 0.58 of the} 1100 -480 0 0 0.25 0.25 {}
+T {open-circuit LO to the gate, so the troughs at 3 dB above 0 dBm stay within the 1.32 V rating.} 1100 -455 0 0 0.25 0.25 {}
+T {Returned to vblo, which the antiphase LO leaves quiet, so the servo does not have to move them.} 1100 -430 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 -380 0 0 {name=C11 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -410 0 0 {name=l77 lab=lop}
+C {devices/lab_pin.sym} 1100 -350 0 0 {name=l78 lab=vblo}
+C {sg13g2_pr/cap_cmim.sym} 1300 -380 0 0 {name=C12 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -410 0 0 {name=l79 lab=lon}
+C {devices/lab_pin.sym} 1300 -350 0 0 {name=l80 lab=vblo}
+T {LO bias servo} 1600 -1000 0 0 0.3 0.3 {}
+T {Holds the IF common-mode drop at the drop across R9, which carries the MR current and the R10 current.} 1600 -960 0 0 0.25 0.25 {}
+T {The LO pins and their DC blocks on vblo set the dominant pole, for 2 to 2.5 MHz of crossover.} 1600 -935 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1600 -800 0 0 {name=R7 w=0.5e-6 l=92e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
+C {devices/lab_pin.sym} 1600 -830 0 0 {name=l81 lab=ifp}
+C {devices/lab_pin.sym} 1600 -770 0 0 {name=l82 lab=ifcm}
+C {sg13g2_pr/rhigh.sym} 1750 -800 0 0 {name=R8 w=0.5e-6 l=92e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
+C {devices/lab_pin.sym} 1750 -830 0 0 {name=l83 lab=ifn}
+C {devices/lab_pin.sym} 1750 -770 0 0 {name=l84 lab=ifcm}
+T {Sense 500 kohm each: 0.1 dB of IF load, and 25 MHz with the amplifier input} 1600 -880 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2000 -800 0 0 {name=R9 w=1e-6 l=23.3e-6 model=rppd body=vss spiceprefix=X b=2 m=1}
+C {devices/lab_pin.sym} 2000 -830 0 0 {name=l85 lab=vtop}
+C {devices/lab_pin.sym} 2000 -770 0 0 {name=l86 lab=ref}
+C {sg13g2_pr/rppd.sym} 2150 -660 0 0 {name=R10 w=1e-6 l=88e-6 model=rppd body=vss spiceprefix=X b=5 m=1}
+C {devices/lab_pin.sym} 2150 -690 0 0 {name=l87 lab=ref}
+C {devices/lab_pin.sym} 2150 -630 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -660 0 0 {name=MR l=0.25u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -690 0 0 {name=l89 lab=ref}
+C {devices/lab_pin.sym} 1980 -660 0 0 {name=l90 lab=vbp}
+C {devices/lab_pin.sym} 2020 -630 0 0 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 2020 -660 0 0 {name=l92 lab=vss}
+T {MR: a quarter of an LNA unit NMOS, on vbp, about 5 uA, which rises with the unit current from ss_cold to ff_hot} 2050 -880 0 0 0.25 0.25 {}
+T {R10 138 kohm, 6 x 88 um: 5 uA from the rail, which falls from ss_cold to ff_hot, so the sum spreads less} 2050 -855 0 0 0.25 0.25 {}
+T {R9 18 kohm, 3 x 23.3 um: the load rppd, for 57 uA of pair current at tt} 2050 -830 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -560 0 0 {name=MA3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -590 0 0 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 1580 -560 0 0 {name=l94 lab=da}
+C {devices/lab_pin.sym} 1620 -530 0 0 {name=l95 lab=da}
+C {devices/lab_pin.sym} 1620 -560 0 0 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -560 0 0 {name=MA4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1770 -590 0 0 {name=l97 lab=vdd}
+C {devices/lab_pin.sym} 1730 -560 0 0 {name=l98 lab=db}
+C {devices/lab_pin.sym} 1770 -530 0 0 {name=l99 lab=db}
+C {devices/lab_pin.sym} 1770 -560 0 0 {name=l100 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -440 0 0 {name=MA1 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -470 0 0 {name=l101 lab=da}
+C {devices/lab_pin.sym} 1580 -440 0 0 {name=l102 lab=ref}
+C {devices/lab_pin.sym} 1620 -410 0 0 {name=l103 lab=tail}
+C {devices/lab_pin.sym} 1620 -440 0 0 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -440 0 0 {name=MA2 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1770 -470 0 0 {name=l105 lab=db}
+C {devices/lab_pin.sym} 1730 -440 0 0 {name=l106 lab=ifcm}
+C {devices/lab_pin.sym} 1770 -410 0 0 {name=l107 lab=tail}
+C {devices/lab_pin.sym} 1770 -440 0 0 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -320 0 0 {name=MT l=0.25u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -350 0 0 {name=l109 lab=tail}
+C {devices/lab_pin.sym} 1660 -320 0 0 {name=l110 lab=vbp}
+C {devices/lab_pin.sym} 1700 -290 0 0 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 1700 -320 0 0 {name=l112 lab=vss}
+T {MT on vbp: 5 uA tail. MA1, MA2 3u/1u: 2.3 mV of offset sigma, 0.7 uA of pair current} 1600 -240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 -560 0 0 {name=MA5a l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1970 -590 0 0 {name=l113 lab=vdd}
+C {devices/lab_pin.sym} 1930 -560 0 0 {name=l114 lab=da}
+C {devices/lab_pin.sym} 1970 -530 0 0 {name=l115 lab=dc}
+C {devices/lab_pin.sym} 1970 -560 0 0 {name=l116 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -560 0 0 {name=MA6a l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -590 0 0 {name=l117 lab=vdd}
+C {devices/lab_pin.sym} 2280 -560 0 0 {name=l118 lab=db}
+C {devices/lab_pin.sym} 2320 -530 0 0 {name=l119 lab=vblo}
+C {devices/lab_pin.sym} 2320 -560 0 0 {name=l120 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2060 -560 0 0 {name=MA5b l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2080 -590 0 0 {name=l121 lab=vdd}
+C {devices/lab_pin.sym} 2040 -560 0 0 {name=l122 lab=da}
+C {devices/lab_pin.sym} 2080 -530 0 0 {name=l123 lab=dc}
+C {devices/lab_pin.sym} 2080 -560 0 0 {name=l124 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2410 -560 0 0 {name=MA6b l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2430 -590 0 0 {name=l125 lab=vdd}
+C {devices/lab_pin.sym} 2390 -560 0 0 {name=l126 lab=db}
+C {devices/lab_pin.sym} 2430 -530 0 0 {name=l127 lab=vblo}
+C {devices/lab_pin.sym} 2430 -560 0 0 {name=l128 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2170 -560 0 0 {name=MA5c l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2190 -590 0 0 {name=l129 lab=vdd}
+C {devices/lab_pin.sym} 2150 -560 0 0 {name=l130 lab=da}
+C {devices/lab_pin.sym} 2190 -530 0 0 {name=l131 lab=dc}
+C {devices/lab_pin.sym} 2190 -560 0 0 {name=l132 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -560 0 0 {name=MA6c l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2540 -590 0 0 {name=l133 lab=vdd}
+C {devices/lab_pin.sym} 2500 -560 0 0 {name=l134 lab=db}
+C {devices/lab_pin.sym} 2540 -530 0 0 {name=l135 lab=vblo}
+C {devices/lab_pin.sym} 2540 -560 0 0 {name=l136 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 -320 0 0 {name=MA7 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1970 -350 0 0 {name=l137 lab=dc}
+C {devices/lab_pin.sym} 1930 -320 0 0 {name=l138 lab=dc}
+C {devices/lab_pin.sym} 1970 -290 0 0 {name=l139 lab=vss}
+C {devices/lab_pin.sym} 1970 -320 0 0 {name=l140 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -320 0 0 {name=MA8 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -350 0 0 {name=l141 lab=vblo}
+C {devices/lab_pin.sym} 2280 -320 0 0 {name=l142 lab=dc}
+C {devices/lab_pin.sym} 2320 -290 0 0 {name=l143 lab=vss}
+C {devices/lab_pin.sym} 2320 -320 0 0 {name=l144 lab=vss}
+T {MA5, MA6 three to one over MA3, MA4: 15 uA to swing the LO pins when the LO starts} 1950 -240 0 0 0.25 0.25 {}
+T {MA7, MA8 0.5u/0.5u: the output spans about 0.1 V to VLNA - 0.15 V} 1950 -215 0 0 0.25 0.25 {}
+T {Wire loads for a compact floorplan: pair and loads common-centroid beside the transconductor and bleeder rows, 0.1 fF/um plus fringe} 700 -60 0 0 0.25 0.25 {}
+C {devices/capa.sym} 700 50 0 0 {name=C3 m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 700 20 0 0 {name=l145 lab=cs}
+C {devices/lab_pin.sym} 700 80 0 0 {name=l146 lab=vss}
+T {cs: drain straps of both rows and the pair sources, 80 um} 700 90 0 0 0.15 0.15 {}
+C {devices/capa.sym} 850 50 0 0 {name=C4 m=1 value=6f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 850 20 0 0 {name=l147 lab=gn}
+C {devices/lab_pin.sym} 850 80 0 0 {name=l148 lab=vss}
+T {gn: gate strap, C1 and Rf, 50 um} 850 90 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1000 50 0 0 {name=C5 m=1 value=6f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1000 20 0 0 {name=l149 lab=gp}
+C {devices/lab_pin.sym} 1000 80 0 0 {name=l150 lab=vss}
+T {gp: gate strap, C2 and R2, 50 um} 1000 90 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1150 50 0 0 {name=C6 m=1 value=6f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1150 20 0 0 {name=l151 lab=ifp}
+C {devices/lab_pin.sym} 1150 80 0 0 {name=l152 lab=vss}
+T {ifp: drain, load, sense and port, 50 um} 1150 90 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1300 50 0 0 {name=C7 m=1 value=6f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1300 20 0 0 {name=l153 lab=ifn}
+C {devices/lab_pin.sym} 1300 80 0 0 {name=l154 lab=vss}
+T {ifn: as ifp} 1300 90 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1450 50 0 0 {name=C8 m=1 value=6f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1450 20 0 0 {name=l155 lab=lop}
+C {devices/lab_pin.sym} 1450 80 0 0 {name=l156 lab=vss}
+T {lop: port to interleaved gates, R5, C11, 50 um} 1450 90 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1600 50 0 0 {name=C9 m=1 value=6f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1600 20 0 0 {name=l157 lab=lon}
+C {devices/lab_pin.sym} 1600 80 0 0 {name=l158 lab=vss}
+T {lon: as lop} 1600 90 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1750 50 0 0 {name=C10 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1750 20 0 0 {name=l159 lab=rf}
+C {devices/lab_pin.sym} 1750 80 0 0 {name=l160 lab=vss}
+T {rf: C1 and C2 top plates, 40 um} 1750 90 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1900 50 0 0 {name=C14 m=1 value=4f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1900 20 0 0 {name=l161 lab=vblo}
+C {devices/lab_pin.sym} 1900 80 0 0 {name=l162 lab=vss}
+T {vblo: amplifier to R5 and R6, 40 um} 1900 90 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2050 50 0 0 {name=C15 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2050 20 0 0 {name=l163 lab=ifcm}
+C {devices/lab_pin.sym} 2050 80 0 0 {name=l164 lab=vss}
+T {ifcm: R7, R8 to MA2, 15 um} 2050 90 0 0 0.15 0.15 {}

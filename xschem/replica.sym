@@ -20,14 +20,11 @@ T {vss} -55 -26 0 0 0.2 0.2 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vbp dir=inout}
 L 7 -80 0 -60 0 {}
 T {vbp} -55 -6 0 0 0.2 0.2 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=vblo dir=inout}
+B 5 -82.5 17.5 -77.5 22.5 {name=isense dir=inout}
 L 7 -80 20 -60 20 {}
-T {vblo} -55 14 0 0 0.2 0.2 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=isense dir=inout}
+T {isense} -55 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=well dir=inout}
 L 7 -80 40 -60 40 {}
-T {isense} -55 34 0 0 0.2 0.2 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=well dir=inout}
-L 7 -80 60 -60 60 {}
-T {well} -55 54 0 0 0.2 0.2 {}
+T {well} -55 34 0 0 0.2 0.2 {}
 T {@symname} -55 85 0 0 0.3 0.3 {}
 T {@name} -55 -80 0 0 0.2 0.2 {}

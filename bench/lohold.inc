@@ -1,0 +1,30 @@
+* Held LO, included after lorun.inc. LOP is held through 50 ohm (hold_r) at the level that
+* gives the pair its average under the running LO, with LON at 0 V.
+
+.control
+alterparam hold_r = 50
+reset
+set lo_low = 0.2
+set lo_high = 1.2
+repeat 16
+  let lo_mid = ($lo_low + $lo_high)/2
+  set lo_try = "$&lo_mid"
+  alter vlophold dc = $lo_try
+  op
+  let ipair = $pair_p + $pair_n
+  if ipair gt $pair_target
+    set lo_high = $lo_try
+  else
+    set lo_low = $lo_try
+  end
+end
+if $lo_try gt 1.15 or $lo_try lt 0.25
+  echo "Error: the LO hold search ended at its limit (LOP $lo_try V)"
+  quit 1
+end
+let pair_held_ua = ipair*1e6
+let pair_hold_error_pct = 100*(ipair - $pair_target)/$pair_target
+let lo_hold_v = $lo_try
+echo "pair_running_ua = $pair_running_text"
+print pair_held_ua pair_hold_error_pct lo_hold_v
+.endc
