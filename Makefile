@@ -85,7 +85,7 @@ doc/img/top_waves.png: bench/top_plot.py
 
 # crossed corners, once per block outside CI; doc/corners.rst records the figures
 CROSSED := ff_low,ss_high,tt_res_wcs_cap_bcs,tt_res_bcs_cap_wcs
-CROSSED_BENCHES := trim cmp loop start match stab noise conv
+CROSSED_BENCHES := trim cmp loop start match stab noise servo conv
 .PHONY: crossed
 crossed: netlist rtl
 	signoff sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --out build/crossed | tee build/crossed.log

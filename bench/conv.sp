@@ -128,6 +128,7 @@ let cg_40_db = 20*log10(sqrt(if_cos_40^2 + if_sin_40^2)/sqrt(rf_cos_40^2 + rf_si
 let cg_change_db = cg_40_db - cg_db
 let cg_drop_db = abs(cg_change_db)
 let power_mw = supply_average*@vsupply[dc]*1e3
+let supply_ua = supply_average*1e6
 let i_bleed_ua = bleed_average*1e6
 let i_bleed_op_ua = $bleed_op
 let i_pair_ua = pair_average*1e6
@@ -144,7 +145,7 @@ let ifcm_drift_mv = 1e3*(ifcm_second - ifcm_first)
 let vlna_drift_40_mv = 1e3*(vlna_second_40 - vlna_first_40)
 let vblo_drift_40_mv = 1e3*(vblo_second_40 - vblo_first_40)
 let ifcm_drift_40_mv = 1e3*(ifcm_second_40 - ifcm_first_40)
-print cg_db cg_40_db cg_drop_db cg_change_db power_mw s11_lo_db
+print cg_db cg_40_db cg_drop_db cg_change_db power_mw supply_ua s11_lo_db
 print i_bleed_ua i_bleed_op_ua i_pair_ua i_pair_op_ua i_pair_40_ua i_pair_min_ua i_pair_rf_ua pair_rf_ratio vblo_v
 print vlna_drift_mv vblo_drift_mv ifcm_drift_mv vlna_drift_40_mv vblo_drift_40_mv ifcm_drift_40_mv
 

@@ -152,6 +152,133 @@ Second review
      - conv at every corner (gain_compression): 0.065 dB at most in the sign-off run,
        with the signed change printed.
 
+Review of the first cut
+-----------------------
+
+The first landing was reviewed from its netlists, benches, sign-off run and waveforms, and
+a reviewer worked further cases on the corners and layout plan by hand. "Sign-off run" is
+``signoff run signoff/embleed.toml`` on this revision, on schematics. The cases on the
+drawn core are open until rfcore is drawn (signoff/pending, rfcore-layout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The switching pair is cut off at rest, so the gain follows the LO level: 14.6 dB at
+       tt and -1.8 dB at ss_cold with the LO 3 dB low.
+     - block
+     - A servo in the mixer drives vblo so that the IF common-mode drop equals the drop
+       across a load-type rppd fed from a replica-tracking reference, which holds the
+       pair's average current under the LO.
+     - lolevel bench at every corner (our row lo_level_gain_spread, at most 1 dB). Sign-off
+       run: 0.10 to 0.42 dB, the pair at 44.7 to 70.6 uA over the three LO levels.
+   * - C2
+     - The pair's share spreads from 33.5 to 103.7 uA over the corners, and ss_cold has
+       0.9 dB of gain margin before any wiring is drawn.
+     - block
+     - The servo of C1. Its reference adds a rail-derived current (R10) to the replica's,
+       so that the target spreads less over the corners than the unit current.
+     - conv at every corner (our rows pair_current, 40 to 80 uA, and
+       conversion_gain_schematic_margin, at least 21.5 dB). Sign-off run: 47.7 to 63.6 uA,
+       22.95 to 23.16 dB with the re-estimated wire loads.
+   * - C3
+     - With mismatch at ss_cold, 4 of 20 samples read low on every trial and end on code 31.
+     - block
+     - The comparator's long mirror and clamp (C10) and a 5.5 um replica NMOS, which centres
+       the nominal crossings at 15.3, 28.9 and 2.2 steps.
+     - lna_current_27c_mismatch and lna_current_0c_50c_mismatch at every corner, and our
+       stretch row trim_code_mismatch, which lists each sample's code. Sign-off run: codes 1
+       to 30, 141.4 to 157.4 uA at 27 C, 107.5 to 190.6 uA at 0 and 50 C.
+   * - C4
+     - The top bench measures while VLNA is still 12 to 16 mV low after a 75 mV dip at
+       ss_cold, and prints VLNA as an instant.
+     - risk
+     - The dip came from the logic's code outputs, which are 0 until their first event, so
+       the restarted run put code 0 on the regulator for 1.5 ns. The tone run now holds the
+       pins at the fused levels and checks the logic's code against them, and the window
+       prints averages and drifts.
+     - top at every corner (our row vlna_drift_top, at most 1 mV). Sign-off run: 0.003 to
+       0.016 mV across the window, VLNA 0.960 V at ss_cold.
+   * - C5
+     - The LO start is a load step that the regulator is not checked for.
+     - risk
+     - Checked. With the restart glitch of C4 gone, the LO start dips VLNA 11 to 15 mV and it
+       is back within 1 % in 0.05 us, so the regulator was not changed.
+     - start bench, LO case at every corner (our row vlna_lo_settling, at most 2 us).
+       Sign-off run: 0.023 to 0.048 us.
+   * - C6
+     - The loop is measured in test mode only.
+     - risk
+     - loop also runs mission mode (comparator off, no tester current, the pair held at its
+       LO-running average), and pm_deg, pm31_deg and pm0_deg are the worse of the two.
+     - regulator_phase_margin and our R6 rows at every corner. Sign-off run: 86.1 to
+       95.5 deg, 76.4 deg at code 0, crossover 1.23 MHz at ss_cold with code 31.
+   * - C7
+     - match, noise and stab hold the pair at 45 uA at every corner.
+     - risk
+     - Each deck runs the LO for 600 ns first (bench/lorun.inc), takes the pair's average
+       over the last 100 ns once it moves less than 2 % from the 100 ns before, and holds
+       LOP at the DC level that gives the same current (bench/lohold.inc). loop takes the
+       same LO run for mission mode.
+     - match, noise, stab and loop print pair_running_ua and pair_held_ua: 53.1 to 53.3 uA
+       at tt, 47.5 to 47.6 at ss_cold, 63.3 to 63.4 at ff_hot in the sign-off run.
+   * - C8
+     - A bent resistor reads as one segment's length, so a layout or an LVS reading of l as
+       the total gives a tenth of the resistance.
+     - risk (layout)
+     - Open with the layout: each resistor is drawn by its PCell with the schematic's l and b.
+     - LVS of rfcore and the extracted core's rows (pending, rfcore-layout).
+   * - C9
+     - The LNA runs at 3.9 uA/um, about 45 GHz/V of gm fT/ID against a peak of 104 GHz/V.
+     - accepted
+     - None in the circuit within the specified rail.
+     - The sizing note's table and plot; the datasheet's statement is pending with the
+       datasheet.
+   * - C10
+     - The comparator's IREF mirror is two short units a side and sets half the code
+       spread.
+     - block
+     - isense goes through a 100/0.5 um PMOS clamp, whose VSG follows the LNA output's DC,
+       into an 80/2 um mirror of IREF, with equal VDS on both sides at the trip.
+     - The sizing note's breakdown (mirror 7.9 % sigma of trip before, 0.6 % after), the
+       mismatch rows, and our rows isense_trip_error and isense_offset. Sign-off run: trip
+       error 0.07 to 0.18 %, drain within 9.6 mV of lna_out.
+   * - C11
+     - No open-loop vblo holds the gain over plus and minus 3 dB of LO, and at ff_hot the
+       IF sits 50 mV above cs.
+     - block
+     - The servo of C1. The IF loads stay on VLNA, because from VDD the LO troughs would
+       take the switches past their rating.
+     - lolevel and conv at every corner, as C1 and C2.
+   * - C12
+     - The LNA's Rf is a straight 300 um bar, and its wiring eats the gain and mu margins.
+     - risk
+     - Rf is six 49.4 um segments (b = 5, 4.06 kohm, as before) and the PMOS bias resistor
+       two, both inside the LNA row. The wire loads were redone for the floorplan: lna_out
+       15 fF, ngate 12 fF, pgate 10 fF, 1 fF from out to ngate, and the mixer's nodes.
+     - stab and conv at every corner, on the schematic now and on the extracted core once
+       drawn. Sign-off run: mu_min 1.039 at ss_cold, conversion gain 22.95 dB or more.
+   * - C13
+     - The replica's PMOS share the LNA's n-well but not its bulk net, so LVS fails either
+       way.
+     - block
+     - The replica has a well pin, tied to vlna inside rfcore, while its sources keep vrep.
+     - The trim bench reads the LNA's current alone through its own ammeter; LVS is pending
+       with the layout.
+   * - C14
+     - A threshold-level vblo puts the LO crests at 1.3 to 1.9 V on the switch gates.
+     - risk
+     - The servo keeps vblo at 0.41 to 0.67 V under the LO, and 1 pF from each LO pin to
+       vblo divides the LO at the pins to about 0.58 of the source's open-circuit swing.
+     - lolevel at every corner (our rows switch_vgs_peak and switch_vgd_peak, at most
+       1.32 V). Sign-off run: at most 0.62 V and 0.81 V at 3 dB above 0 dBm.
+
 Top bench without IREF
 ----------------------
 

@@ -3,9 +3,11 @@
 embleed is a 2.4 GHz receive front end for the body-area radio of a skin-worn sensor
 patch, on IHP SG13G2 with sg13_lv MOS only. A self-biased-inverter LNA drives a
 single-balanced current-bleeding mixer, which converts 2.44 GHz to a 10 MHz IF with more
-than 20 dB of conversion gain from about 0.4 mW. Both run from an on-chip rail, VLNA, that
-a small regulator makes from the 1.2 V supply and that is trimmed once at production test,
-at 27 C, so that the LNA draws 150 uA. It ships as a hard macro.
+than 20 dB of conversion gain from about 0.4 mW. A slow servo in the mixer holds the
+switching pair's average current under the LO, so the gain holds over the LO level. Both
+run from an on-chip rail, VLNA, that a small regulator makes from the 1.2 V supply and
+that is trimmed once at production test, at 27 C, so that the LNA draws 150 uA. It ships
+as a hard macro.
 
 ```
                       VDD 1.2 V
@@ -15,8 +17,9 @@ at 27 C, so that the LNA draws 150 uA. It ships as a hard macro.
                 | 5T OTA, PMOS    |     |              |             |
  CODE[4:0] ---->| pass, 5-bit rppd|  +--v--------------v-------------v---+
                 +-----------------+  | rfcore                             |
-                                     |  replica 1/8 --vbp, vblo-->        |
+                                     |  replica 1/8 --vbp-->              |
  RFIN --------- Lg 13.3 nH -------->|  LNA --lna_out--> mixer ----------->|--> IFP, IFN
+                                     |              LO servo --vblo-->    |
                                      |                    ^ LOP, LON       |
                                      +--------------|isense|---------------+
                                                     v
@@ -106,9 +109,9 @@ revision ends OPEN.
 | VREF | input | 0.6 V reference for the regulator |
 | EN | input | regulator enable, VDD logic level |
 | RFIN | input | RF input, matched to 50 ohm through the 13.3 nH gate inductor, DC-blocked on chip |
-| LOP, LON | input | LO, 0 dBm per pin in antiphase; biased on chip from vblo through about 82 kohm, so the source needs a DC block (the benches use 2 pF) |
+| LOP, LON | input | LO, 0 dBm per pin in antiphase, from 3 dB below to 3 dB above; biased on chip from the servo's vblo through 2 kohm, with 1 pF from each pin to vblo, so the source needs a DC block (the benches use 2 pF) |
 | IFP, IFN | output | differential IF, about 5 kohm, for 2 pF per pin |
-| IREF | input | tester current during trim, 38.63 uA (2 x 18.75 uA x 1.03); no current in mission mode, because with the comparator off a driven IREF flows into VDD through its clamp's junction |
+| IREF | input | tester current during trim, 38.63 uA (2 x 18.75 uA x 1.03); no current in mission mode, where the comparator is off and a driven IREF flows to VSS through its off switch |
 | CMP_EN, CMP | input, output | comparator enable and answer; CMP is high when the isense current is above IREF |
 | CODE0 to CODE4 | input | regulator code, from trim_sar |
 
@@ -126,10 +129,10 @@ answers agree. With TRIM_MODE low the code follows FUSE[4:0].
 | xschem/ | leaf schematics and symbols: lna, mixer, replica, regulator, comparator |
 | spice/ | rfcore, embleed and the lumped inductor above the leaves |
 | rtl/ | trim_sar.sv |
-| bench/ | ngspice benches, the shared 27 C search (search27.inc), the top bench (top.sh and its decks), the gm fT / ID sweep |
-| signoff/ | embleed.toml, the locked limits (embleed.limits.toml) and the pending list |
+| bench/ | ngspice benches, the shared 27 C search (search27.inc), the short LO run and the held LO of the AC benches (lorun.inc, lohold.inc), the top bench (top.sh and its decks), the gm fT / ID sweep |
+| signoff/ | embleed.toml, the locked limits (embleed.limits.toml), the pending list, and the crossed corners (crossed/, run by `make crossed`, outside CI) |
 | tests/ | trim_sar's Icarus test, the sweep reduction's tests, and planted faults in faults/ |
-| doc/ | sizing note, design review, design failures, plots |
+| doc/ | sizing note, design review, design failures, crossed corners, plots |
 
 ## Run time
 
