@@ -37,8 +37,8 @@ Every row is met at every crossed corner. The table gives the figures closest to
 limits.
 
 ================================= ========= ========= ========= ========= =========
-row (limit)                       ff_low    ss_high   tt_res_   tt_res_   unit
-                                                      wcs_cap_  bcs_cap_
+row (limit)                       ff_low    ss_high   tt, res   tt, res   unit
+                                                      wcs, cap  bcs, cap
                                                       bcs       wcs
 ================================= ========= ========= ========= ========= =========
 conversion_gain (>= 20)           23.07     22.73     22.89     22.57     dB
