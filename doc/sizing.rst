@@ -83,7 +83,7 @@ regulator OTA                   yes           3.0         3.8         same      
 regulator string and switches   yes           0.4         0.5         same        same
 replica unit                    yes           2.3         3.0         2.2         2.9
 isense copies                   no            1.8         2.4         1.7         2.4
-LNA, mixer, vblo divider        \-            below 0.02  below 0.02  same        same
+LNA, mixer, old vblo divider    \-            below 0.02  below 0.02  same        same
 all together                                  6.2         6.1 (16)    3.4         4.7
 =============================== ============= =========== =========== =========== ===========
 
@@ -128,9 +128,10 @@ top and 2.3 at the bottom. The spread in steps is also larger at ss_cold, where 
 is a smaller part of the current. The replica's NMOS is therefore 5.5 um instead of 4.8 um.
 That lowers vbp at a given VLNA, and since the LNA, the bleeder and the copies all take
 their VSG from vbp, the trimmed currents stay where they were while VLNA, and the code,
-move down by about 1.2 steps. The crossings are now 15.3 (tt), 28.9 (ss_cold) and 2.2
-(ff_hot), about three sigma from both ends of the range, and the codes found are 15, 28
-and 2. Note that VLNA per code is 7.6 mV rather than 8 mV at ss_cold with isense on (6 mV
+move down by about 1.2 steps. The crossings were then 15.3 (tt), 28.9 (ss_cold) and 2.2
+(ff_hot), about three sigma from both ends of the range (scratch runs under build/trim).
+Removing the replica's old vblo divider, which the servo made unused, took 0.8 uA off vbp
+and moved the ss_cold code back to 29 in the sign-off run. Note that VLNA per code is 7.6 mV rather than 8 mV at ss_cold with isense on (6 mV
 high at code 1, 7 mV low at code 31), which the centring already includes.
 
 The mismatch draws follow the order of the devices in the netlist, so a change in any
@@ -140,21 +141,19 @@ move a sample by a step or more, so we rerun the trim rows at every corner after
 Results
 ~~~~~~~
 
-Every sample at every corner finds a code from 1 to 30 and meets both mismatch rows. The
-runs are build/trim/final_tt, final_ss_cold and final_ff_hot, each
-``signoff sim build/trim/scratch.toml trim cmp --corner CORNER -j 1``, where the scratch
-configuration is signoff/embleed.toml with one more row that lists each sample's code.
+Every sample at every corner finds a code from 1 to 30 and meets both mismatch rows in the
+sign-off run (``signoff run signoff/embleed.toml`` on a clean clone of this revision, the
+run of the README's table). The codes fill the whole range: ff_hot samples reach code 1
+and ss_cold samples code 30, so the range has no step to spare at either end. The spread
+left is mostly the regulator's OTA offset and the replica unit, which the trim takes out,
+so narrowing it further means a longer OTA input pair rather than another centring.
 
 ======== ====== ========= ============ ============ ========== =========
 corner   code   codes of  LNA at 27 C  LNA at 0 and trip error drain to
                 20        (uA)         50 C (uA)    (%)        lna_out
                 samples                                        (mV)
 ======== ====== ========= ============ ============ ========== =========
-tt       15     14 to 16  142.7..157.6 109.9..190.7 0.12       9.4
-ss_cold  28     27 to 30  141.5..158.0 110.7..188.4 0.17       5.6
-ff_hot   2      1 to 3    143.7..155.7 109.6..190.1 0.07       6.0
+tt       15     14 to 16  141.4..157.4 108.5..190.6 0.12       9.6
+ss_cold  29     27 to 30  141.7..155.8 110.9..185.8 0.18       5.6
+ff_hot   2      1 to 3    141.5..154.7 107.5..188.9 0.07       6.1
 ======== ====== ========= ============ ============ ========== =========
-
-The code and the trip error are those of the nominal run, and the drain column is the worst
-of codes 3, 16, 28 and the found code. At tt the trimmed spread is now 14.9 uA across the
-samples, against 32.4 uA in the first cut.

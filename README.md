@@ -29,36 +29,38 @@ as a hard macro.
 
 ## Results
 
-Every figure below is from the schematics, with junction areas and estimated wire loads;
-no block is drawn yet, so the rows that the specification holds on the extracted core are
-met on the schematic only. The table is signoff's spec/table.md from the
-`signoff run signoff/embleed.toml` that `.ci/run` made on a clean clone of this revision,
-copied as it was written. The last seven rows are the project's own, from the design
-review (doc/design_review.rst). The logic's bench, reset test and flow, and the model, are
-not built yet (signoff/pending).
+Every figure below is from the schematics, with junction areas and estimated wire loads
+redone for the planned floorplan. No block is drawn yet, so the rows that the
+specification holds on the extracted core are met on the schematic only. The table is
+signoff's spec/table.md from the `signoff run signoff/embleed.toml` that `.ci/run` made on
+a clean clone of the revision before this table was copied in, as it was written. The rows
+after the model and logic rows are the project's own, from the design reviews
+(doc/design_review.rst). The logic's bench, reset test and flow, and the model, are not
+built yet, and the supply current is 10 uA over the specification's 340 uA budget
+(signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, matched RF pin to differential IF, on the extracted core | at least 20 | 20.891 | dB | ss_cold | 20.891 | 24.145 | met on the schematic |
-| Conversion gain at -40 dBm input, distance from its small-signal value | at most 1 | 0.065431 | dB | ff_hot | 0.0024965 | 0.065431 | met on the schematic |
-| LNA noise figure at 2.44 GHz by .noise, mixer as load, on the extracted core | at most 7 | 4.9596 | dB | ff_hot | 4.6586 | 4.9596 | met on the schematic |
-| Mixer noise figure, an estimate from .noise with the LO held at its bias; ngspice has no periodic noise analysis | no limit | 12.839 | dB | tt | 12.556 | 13.12 | measured on the schematic (stretch) |
-| Worst S11 from 2.40 to 2.48 GHz, on the extracted core | at most -7 | -12.122 | dB | ff_hot | -15.7 | -12.122 | met on the schematic |
-| Worst S11 from 2.40 to 2.48 GHz, stretch | at most -10 | -12.122 | dB | ff_hot | -15.7 | -12.122 | met on the schematic (stretch) |
-| LNA current at 27 C after trim | at least 120, at most 180 | 145.99 | uA | ss_cold temp=27 | 145.99 | 152.99 | met on the schematic |
-| LNA current at 27 C after trim, mismatch samples | at least 120, at most 180 | 130.04 | uA | tt temp=27 sample 5 | 130.04 | 162.45 | met on the schematic |
-| LNA current at 0 C and 50 C with the code found at 27 C | at least 85, at most 250 | 115.71 | uA | ss_cold temp=0 | 115.71 | 186.08 | met on the schematic |
-| LNA current at 0 C and 50 C with the code found at 27 C, mismatch samples | at least 85, at most 250 | 99.483 | uA | tt temp=0 sample 5 | 99.483 | 194.95 | met on the schematic |
-| LNA current at 27 C at mid code 16, before trim | no limit | 152.09 | uA | tt temp=27 | 60.978 | 309.48 | measured on the schematic (stretch) |
-| LNA current at 27 C at mid code 16, before trim, mismatch samples | no limit | 137.55 | uA | tt temp=27 sample 1 | 137.55 | 162.89 | measured on the schematic (stretch) |
-| Code found at 27 C | no limit | 16 |  | tt temp=27 | 3 | 29 | measured on the schematic (stretch) |
-| Regulator loop phase margin with the LNA, replica and mixer as load | at least 50 | 87.114 | deg | ff_hot | 87.114 | 95.783 | met on the schematic |
-| LNA supply within 1% of final, time after enable | at most 2 | 0.94394 | us | ss_cold | 0.19186 | 0.94394 | met on the schematic |
-| Smallest stability factor mu of the LNA two-port, mixer attached, 0.1 to 10 GHz | at least 1 | 1.0414 |  | ss_cold | 1.0414 | 1.0519 | met on the schematic |
-| Self-biased nodes of replica, LNA and mixer within 1% of their operating point, time after enable | at most 10 | 3.4939 | us | ss_cold | 1.6519 | 3.4939 | met on the schematic |
-| Total power from VDD with the LO running | at most 0.82 | 0.41225 | mW | tt | 0.41225 | 0.41225 | met on the schematic |
-| Whole circuit: logic trims the supply at 27 C, then conversion gain at the typical corner | at least 20 | 24.369 | dB | tt | 24.369 | 24.369 | met on the schematic |
-| Whole circuit: logic trims the supply at 27 C, then conversion gain at every corner | at least 20 | 20.931 | dB | ss_cold | 20.931 | 24.369 | met on the schematic |
+| Conversion gain, matched RF pin to differential IF, on the extracted core | at least 20 | 22.952 | dB | tt | 22.952 | 23.161 | met on the schematic |
+| Conversion gain at -40 dBm input, distance from its small-signal value | at most 1 | 0.016508 | dB | tt | 0.00026956 | 0.016508 | met on the schematic |
+| LNA noise figure at 2.44 GHz by .noise, mixer as load, on the extracted core | at most 7 | 4.9601 | dB | ff_hot | 4.6248 | 4.9601 | met on the schematic |
+| Mixer noise figure, an estimate from .noise with the LO held at its bias; ngspice has no periodic noise analysis | no limit | 12.552 | dB | tt | 12.275 | 12.552 | measured on the schematic (stretch) |
+| Worst S11 from 2.40 to 2.48 GHz, on the extracted core | at most -7 | -13.791 | dB | ff_hot | -19.999 | -13.791 | met on the schematic |
+| Worst S11 from 2.40 to 2.48 GHz, stretch | at most -10 | -13.791 | dB | ff_hot | -19.999 | -13.791 | met on the schematic (stretch) |
+| LNA current at 27 C after trim | at least 120, at most 180 | 153.43 | uA | ss_cold temp=27 | 149.83 | 153.43 | met on the schematic |
+| LNA current at 27 C after trim, mismatch samples | at least 120, at most 180 | 141.35 | uA | tt temp=27 sample 8 | 141.35 | 157.41 | met on the schematic |
+| LNA current at 0 C and 50 C with the code found at 27 C | at least 85, at most 250 | 115.56 | uA | ff_hot temp=0 | 115.56 | 184.77 | met on the schematic |
+| LNA current at 0 C and 50 C with the code found at 27 C, mismatch samples | at least 85, at most 250 | 107.46 | uA | ff_hot temp=0 sample 8 | 107.46 | 190.6 | met on the schematic |
+| LNA current at 27 C at mid code 16, before trim | no limit | 159.91 | uA | tt temp=27 | 63.492 | 326.08 | measured on the schematic (stretch) |
+| LNA current at 27 C at mid code 16, before trim, mismatch samples | no limit | 147.05 | uA | tt temp=27 sample 1 | 56.915 | 340.01 | measured on the schematic (stretch) |
+| Code found at 27 C | no limit | 15 |  | tt temp=27 | 2 | 29 | measured on the schematic (stretch) |
+| Regulator loop phase margin with the LNA, replica and mixer as load | at least 50 | 86.078 | deg | ff_hot | 86.078 | 95.513 | met on the schematic |
+| LNA supply within 1% of final, time after enable | at most 2 | 0.9625 | us | ss_cold | 0.18831 | 0.9625 | met on the schematic |
+| Smallest stability factor mu of the LNA two-port, mixer attached, 0.1 to 10 GHz | at least 1 | 1.0392 |  | ss_cold | 1.0392 | 1.0408 | met on the schematic |
+| Self-biased nodes of replica, LNA and mixer within 1% of their operating point, time after enable | at most 10 | 2.4525 | us | ss_cold | 1.4533 | 2.4525 | met on the schematic |
+| Total power from VDD with the LO running | at most 0.82 | 0.42035 | mW | tt | 0.42035 | 0.42035 | met on the schematic |
+| Whole circuit: logic trims the supply at 27 C, then conversion gain at the typical corner | at least 20 | 22.922 | dB | tt | 22.922 | 22.922 | met on the schematic |
+| Whole circuit: logic trims the supply at 27 C, then conversion gain at every corner | at least 20 | 22.922 | dB | tt | 22.922 | 23.155 | met on the schematic |
 | Two-tone input IP3 from the real-number model | at least -27 |  | dBm |  |  |  | not measured (stretch) |
 | Model conversion gain against the transistors | at most 1 |  | dB |  |  |  | not measured (stretch) |
 | Failed checks in the self-checking trim bench around the model | at most 0 |  |  |  |  |  | not measured |
@@ -66,18 +68,35 @@ not built yet (signoff/pending).
 | Violations after detailed routing in the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Comparator trip against the isense current at the code found at 27 C, within half a step (review R8) | at most 3 | 0.4744 | % | ss_cold | 0.27445 | 0.4744 | met on the schematic |
-| isense node against the LNA output's DC at codes 3, 16 and 28 and the code found at 27 C, the worst (review R8) | at most 50 | 9.299 | mV | ff_hot | 2.3724 | 9.299 | met on the schematic |
-| Switching pair's 2.44 GHz current at -40 dBm over its average current (review R5) | at most 0.4 | 0.21801 |  | ss_cold | 0.12395 | 0.21801 | met on the schematic |
-| Regulator phase margin with code 31 forced (review R6) | at least 50 | 94.311 | deg | ff_hot | 94.311 | 97.859 | met on the schematic |
-| Regulator phase margin with code 0 forced (review R6) | at least 50 | 75.619 | deg | ss_cold | 75.619 | 86.069 | met on the schematic |
-| Regulator crossover with code 31 forced (review R6) | at least 1 | 1.2832 | MHz | ss_cold | 1.2832 | 3.8963 | met on the schematic |
-| LNA current with the stability bench's ports against without them (review R10) | at most 1 | 0.00029181 | % | tt | 0.00016575 | 0.00029181 | met on the schematic |
+| Comparator trip against the isense current at the code found at 27 C, within half a step (review R8) | at most 3 | 0.1752 | % | ss_cold | 0.073032 | 0.1752 | met on the schematic |
+| isense node against the LNA output's DC at codes 3, 16 and 28 and the code found at 27 C, the worst (review R8) | at most 50 | 9.5631 | mV | tt | 5.6402 | 9.5631 | met on the schematic |
+| Switching pair's 2.44 GHz current at -40 dBm over its average current (review R5) | at most 0.4 | 0.20945 |  | ss_cold | 0.20076 | 0.20945 | met on the schematic |
+| Regulator phase margin with code 31 forced (review R6) | at least 50 | 94.117 | deg | ff_hot | 94.117 | 97.689 | met on the schematic |
+| Regulator phase margin with code 0 forced (review R6) | at least 50 | 76.378 | deg | ss_cold | 76.378 | 85.916 | met on the schematic |
+| Regulator crossover with code 31 forced (review R6) | at least 1 | 1.2289 | MHz | ss_cold | 1.2289 | 3.9155 | met on the schematic |
+| LNA current with the stability bench's ports against without them (review R10) | at most 1 | 0.00029777 | % | tt | 7.6841e-05 | 0.00029777 | met on the schematic |
+| Code found at 27 C, mismatch samples | no limit | 16 |  | tt temp=27 sample 1 | 1 | 30 | measured on the schematic (stretch) |
+| isense with the comparator off (CMP_EN low), as in mission mode | at most 10 | 0.24731 | pA | ss_cold | 0.0024505 | 0.24731 | met on the schematic |
+| VLNA drift across the whole-circuit bench's gain window (review C4) | at most 1 | 0.0156 | mV | tt | 0.0034 | 0.0156 | met on the schematic |
+| LNA supply back within 1% of its level after the LO starts on a settled rail (review C5) | at most 2 | 0.048127 | us | ss_cold | 0.023435 | 0.048127 | met on the schematic |
+| Conversion gain at 3 dB below and above 0 dBm of LO, largest distance from the 0 dBm gain (review C1, C11) | at most 1 | 0.41612 | dB | ff_hot | 0.098458 | 0.41612 | met on the schematic |
+| Switching pair's peak gate-to-source voltage with the LO 3 dB above 0 dBm (review C14) | at most 1.32 | 0.62316 | V | ff_hot | 0.52384 | 0.62316 | met on the schematic |
+| Switching pair's peak gate-to-drain voltage with the LO 3 dB above 0 dBm (review C14) | at most 1.32 | 0.80865 | V | ff_hot | 0.73338 | 0.80865 | met on the schematic |
+| Switching pair's average current with the LO at 0 dBm (review C2) | at least 40, at most 80 | 47.682 | uA | ss_cold | 47.682 | 63.583 | met on the schematic |
+| Switching pair's average current, least of the LO at 3 dB below, at and 3 dB above 0 dBm (review C1, C2) | at least 40 | 44.733 | uA | ss_cold | 44.733 | 57.138 | met on the schematic |
+| Switching pair's average current, greatest of the LO at 3 dB below, at and 3 dB above 0 dBm (review C1, C2) | at most 80 | 70.586 | uA | ff_hot | 50.631 | 70.586 | met on the schematic |
+| LO bias servo loop phase margin, LO at rest with both gates lifted over vblo by bench currents | at least 50 | 57.597 | deg | ss_cold | 57.597 | 79.156 | met on the schematic |
+| LO bias servo: vblo within 1 % and the pair current within 2 % of final, time after the LO starts | at most 0.35 | 0.2716 | us | ss_cold | 0.11934 | 0.2716 | met on the schematic |
+| Conversion gain on the schematic with estimated wire loads, with room for the drawn core's wiring (review C2, C12) | at least 21.5 | 22.952 | dB | tt | 22.952 | 23.161 | met on the schematic |
+| Current from VDD with the LO running, against the specification's 340 uA budget | at most 340 | 350.29 | uA | tt | 350.29 | 350.29 | missed on the schematic |
 
-At tt the top bench's logic found code 16, the same as the deck-level search, and the
-fused code gave VLNA = 0.870 V, 151 uA in the LNA, 0.410 mW from VDD and 24.4 dB of
-conversion gain, in that same run. Its waveforms below were drawn from that run by
-bench/top_plot.py (`make plots` draws them from the run that `make` leaves).
+At tt the top bench's logic found code 15, the same as the deck-level search, and the
+fused code gave VLNA = 0.862 V averaged over the gain window, 150 uA in the LNA, 0.420 mW
+from VDD and 22.9 dB of conversion gain, in that same run, with VLNA moving 0.016 mV across
+the window. Its waveforms below were drawn from that run by bench/top_plot.py (`make
+plots` draws them from the run that `make` leaves). The crossed corners (fast at 1.08 V
+and 50 C, slow at 1.32 V and 0 C, and resistors against capacitors at tt) meet every row
+too; doc/corners.rst has their figures.
 
 ![top bench waveforms](doc/img/top_waves.png)
 
@@ -138,17 +157,19 @@ answers agree. With TRIM_MODE low the code follows FUSE[4:0].
 
 Each bench run is one single-threaded ngspice process (the top bench four in a row). The
 times below are the wall times of the runs in the sign-off that made the table above, on
-the 8-core machine, which ran up to a dozen of them at once. `make check` took 614 s in
+the 8-core machine, which ran up to eight of them at once. `make check` took 1272 s in
 all, sign-off and tests.
 
 | bench | tt | ss_cold | ff_hot | what costs |
 |---|---|---|---|---|
-| top | 491 s | 442 s | 525 s | 500 ns of tones at a fixed 8 ps step with trim_sar in Icarus |
-| conv | 291 s | 287 s | 305 s | 700 ns of tones at a fixed 8 ps step |
-| noise | 15 s | 11 s | 8 s | |
-| stab | 10 s | 8 s | 6 s | |
-| cmp | 9 s | 11 s | 9 s | |
-| match | 10 s | 8 s | 4 s | |
-| start | 7 s | 7 s | 7 s | |
-| loop | 5 s | 5 s | 4 s | |
-| trim | 4 s | 4 s | 3 s | each run; 3 temperatures a corner, and 60 mismatch runs at tt |
+| lolevel | 643 s | 636 s | 640 s | 1.9 us of tones at a fixed 12 ps step, three LO levels |
+| top | 463 s | 451 s | 467 s | 500 ns of tones at a fixed 8 ps step with trim_sar in Icarus |
+| servo | 407 s | 405 s | 366 s | the servo's settling after the LO starts |
+| start | 298 s | 287 s | 300 s | 600 ns with the LO running, after the enable run |
+| conv | 288 s | 281 s | 277 s | 700 ns of tones at a fixed 8 ps step |
+| noise | 198 s | 187 s | 200 s | 600 ns of LO for the held pair current |
+| match | 139 s | 136 s | 144 s | the same |
+| loop | 132 s | 123 s | 153 s | the same |
+| stab | 110 s | 119 s | 104 s | the same |
+| cmp | 11 s | 11 s | 13 s | |
+| trim | 4 s | 5 s | 4 s | each run; 3 temperatures a corner, and 60 mismatch runs at each corner |
