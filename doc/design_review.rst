@@ -204,11 +204,11 @@ drawn core are open until rfcore is drawn (signoff/pending, rfcore-layout).
        pins at the fused levels and checks the logic's code against them, and the window
        prints averages and drifts.
      - top at every corner (our row vlna_drift_top, at most 1 mV). Sign-off run: 0.003 to
-       0.016 mV across the window, VLNA 0.960 V at ss_cold.
+       0.016 mV across the window, VLNA 0.967 V at ss_cold.
    * - C5
      - The LO start is a load step that the regulator is not checked for.
      - risk
-     - Checked. With the restart glitch of C4 gone, the LO start dips VLNA 11 to 15 mV and it
+     - Checked. With the restart glitch of C4 gone, the LO start dips VLNA 11 to 14 mV and it
        is back within 1 % in 0.05 us, so the regulator was not changed.
      - start bench, LO case at every corner (our row vlna_lo_settling, at most 2 us).
        Sign-off run: 0.023 to 0.048 us.

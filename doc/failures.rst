@@ -170,7 +170,7 @@ after each step and read 3.2 mV of drift at tt against its 2.9 mV check. They no
 its first input event, so the run restarted from the saved state put code 0 on the
 regulator for about 1.5 ns, and the switch gates' charge kicked the string. The tone run
 now holds the code pins at the fused levels through the same 200 ohm and stops unless the
-logic's own code equals them. With the LO started from .op, VLNA dips 11 to 15 mV and is
+logic's own code equals them. With the LO started from .op, VLNA dips 11 to 14 mV and is
 back within 1 % in 0.05 us (row vlna_lo_settling).
 
 **A parameter default in an included file overrode the deck's.** The first pin fix had no
