@@ -93,13 +93,19 @@ let core_settle_us = (vecmax(time*(out_core gt 0)) - t_enable)*1e6
 let vlna_final_v = v(xdut.vlna)[last]
 print vlna_settle_us core_settle_us vlna_final_v
 
-* LO start on a settled rail
+* LO start on a settled rail. The LO's delay and the step are set here alone, and the step
+* is 20 points of an LO period.
 let supply_v = @vsupply[dc]
+let t_lo = 100e-9
+let lo_step = 1/(20*2.43e9)
+set t_lo_text = "$&t_lo"
+set lo_step_text = "$&lo_step"
 alterparam en_low = $&supply_v
+alterparam t_lo = $t_lo_text
 alterparam lo_peak = 0.632
 reset
 save v(xdut.vlna) @n.xdut.xcore.xmixer.xsp.nsg13_lv_nmos[ids] @n.xdut.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
-tran 20.576p 600n 0 20.576p
+tran $lo_step_text 600n 0 $lo_step_text
 let ipair = @n.xdut.xcore.xmixer.xsp.nsg13_lv_nmos[ids] + @n.xdut.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
 meas tran pair_lo_average avg ipair from=500n to=600n
 let pair_lo_ua = pair_lo_average*1e6
@@ -125,10 +131,10 @@ while k < windows
   let k = k + 1
 end
 
-* the LO's delay, t_lo above
-let t_lo = 100e-9
-let vlna_before_v = mean(vlna_even[0, floor(t_lo/20.576e-12) - 1])
-let tail_points = 4860
+let t_lo = $t_lo_text
+let lo_step = $lo_step_text
+let vlna_before_v = mean(vlna_even[0, floor(t_lo/lo_step) - 1])
+let tail_points = floor(100e-9/lo_step)
 let vlna_lo_v = mean(vlna_even[points - tail_points, points - 1])
 let vlna_tail_before = mean(vlna_even[points - 2*tail_points, points - tail_points - 1])
 let vlna_lo_drift_mv = 1e3*abs(vlna_lo_v - vlna_tail_before)
