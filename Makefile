@@ -23,6 +23,31 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym | check-env
 	  -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "error: xschem wrote no subcircuit $* (see build/xschem/$*.log)"; exit 1; }
 
+# rfcore's schematic for LVS: its three leaves under the hand-written level
+netlist: build/xschem/rfcore.spice
+build/xschem/rfcore.spice: build/xschem/lna.spice build/xschem/mixer.spice build/xschem/replica.spice spice/rfcore.spice
+	cat $^ > $@
+
+# the drawn core and its picture
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+.PHONY: layout
+layout: build/layout/rfcore.gds
+build/layout/rfcore.gds: layout/rfcore.py | check-env
+	@command -v klayout >/dev/null || { echo "error: klayout is not on PATH"; exit 1; }
+	@test -d $(KLAYOUT_TECH)/python/sg13g2_pycell_lib || { echo "error: the kit's KLayout PCells are missing under $(KLAYOUT_TECH)/python"; exit 1; }
+	@mkdir -p build/layout doc/img
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd gds=$@ -rd png=doc/img/rfcore_layout.png -r layout/rfcore.py
+	@test -s $@ || { echo "error: layout/rfcore.py wrote no $@"; exit 1; }
+
+# Magic's extraction of the drawn core, its fingers regrouped into the schematic's devices:
+# the benches simulate this netlist, which keeps all of Magic's capacitance
+.PHONY: extract
+extract: build/extracted/rfcore_merged.spice
+build/extracted/rfcore.spice: build/layout/rfcore.gds build/xschem/rfcore.spice signoff/rfcore.toml
+	signoff extract signoff/rfcore.toml rfcore -D core_netlist=
+build/extracted/rfcore_merged.spice: build/extracted/rfcore.spice build/xschem/rfcore.spice layout/merge_parallel.py
+	python3 layout/merge_parallel.py build/extracted/rfcore.spice build/xschem/rfcore.spice $@
+
 # gm fT / ID sweep: three corners at 27 C, then the plot and the trim-span table
 GMFT_CORNERS := tt ss ff
 .PHONY: gmft
@@ -51,7 +76,7 @@ build/rtl/trim_sar_cosim.vvp: $(RTL) bench/trim_sar_cosim.sv | check-env
 
 # the whole circuit at typical: trim_sar finds the code, then the fused code runs
 .PHONY: top
-top: netlist rtl
+top: netlist rtl layout extract
 	signoff sim signoff/embleed.toml top --corner tt --out build/top_tt | tee build/top_tt.log
 	@grep -q '^top tt:.*cg_db=' build/top_tt.log || { echo "error: the top bench printed no conversion gain"; exit 1; }
 
@@ -68,7 +93,7 @@ test: check-env
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: check signoff
-signoff: netlist rtl
+signoff: netlist rtl layout extract
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -3,6 +3,7 @@ embleed conversion gain, compression and mixer currents with the LO running
 .include $ROOT/spice/embleed.spice
 .include $ROOT/spice/inductor.spice
 .include $ROOT/spice/rfcore.spice
+.include $ROOT/bench/pairsense.inc
 
 .param iref=38.625u
 .param comparator_on=1
@@ -34,15 +35,15 @@ vlon LONSOURCE 0 dc 0 sin(0 -0.632 2.43g)
 rlon LONSOURCE LONBLOCK 50
 cblon LONBLOCK LON 2p
 
-* IF load
-cifp IFP 0 2p
-cifn IFN 0 2p
+* IF load, with its current sensed for the pair's RF share
+vcifp IFP IFPLOAD 0
+cifp IFPLOAD 0 2p
+vcifn IFN IFNLOAD 0
+cifn IFNLOAD 0 2p
+xpair xdut.vlna IFP IFN 0 PAIRP PAIRN pairsense
 
 .save v(RFSOURCE) v(RFIN) v(IFP) v(IFN) i(vsupply) v(CMP) v(tsense) v(xdut.vlna) v(xdut.xcore.vblo)
-.save @n.xdut.xcore.xmixer.xsp.nsg13_lv_nmos[ids] @n.xdut.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
-.save @n.xdut.xcore.xmixer.xmb1.nsg13_lv_pmos[ids] @n.xdut.xcore.xmixer.xmb2.nsg13_lv_pmos[ids]
-.save @n.xdut.xcore.xmixer.xmb3.nsg13_lv_pmos[ids] @n.xdut.xcore.xmixer.xmb4.nsg13_lv_pmos[ids]
-.save @n.xdut.xcore.xmixer.xmb5.nsg13_lv_pmos[ids]
+.save v(PAIRP) v(PAIRN) i(vcifp) i(vcifn)
 
 .include $ROOT/bench/search27.inc
 
@@ -53,11 +54,9 @@ reset
 
 * LO at rest
 op
-let i_bleed_op_ua = (@n.xdut.xcore.xmixer.xmb1.nsg13_lv_pmos[ids] + @n.xdut.xcore.xmixer.xmb2.nsg13_lv_pmos[ids] + @n.xdut.xcore.xmixer.xmb3.nsg13_lv_pmos[ids] + @n.xdut.xcore.xmixer.xmb4.nsg13_lv_pmos[ids] + @n.xdut.xcore.xmixer.xmb5.nsg13_lv_pmos[ids])*1e6
-let i_pair_op_ua = (@n.xdut.xcore.xmixer.xsp.nsg13_lv_nmos[ids] + @n.xdut.xcore.xmixer.xsn.nsg13_lv_nmos[ids])*1e6
+let i_pair_op_ua = (v(PAIRP) + v(PAIRN))*1e6
 let vlna_v = v(xdut.vlna)
-print vlna_v i_bleed_op_ua i_pair_op_ua
-set bleed_op = "$&i_bleed_op_ua"
+print vlna_v i_pair_op_ua
 set pair_op = "$&i_pair_op_ua"
 
 * The LO starts at 0 from rest, and the servo then takes vblo from its rest level down
@@ -76,8 +75,10 @@ let source_cos = v(RFSOURCE)*cos(2*pi*2.44e9*time)
 let source_sin = v(RFSOURCE)*sin(2*pi*2.44e9*time)
 let supply_current = -i(vsupply)
 let ifcm = (v(IFP) + v(IFN))/2
-let ipair = @n.xdut.xcore.xmixer.xsp.nsg13_lv_nmos[ids] + @n.xdut.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
-let ibleed = @n.xdut.xcore.xmixer.xmb1.nsg13_lv_pmos[ids] + @n.xdut.xcore.xmixer.xmb2.nsg13_lv_pmos[ids] + @n.xdut.xcore.xmixer.xmb3.nsg13_lv_pmos[ids] + @n.xdut.xcore.xmixer.xmb4.nsg13_lv_pmos[ids] + @n.xdut.xcore.xmixer.xmb5.nsg13_lv_pmos[ids]
+* The pair's drain current as the IF nodes see it: what the load copies carry, less what
+* leaves into the IF capacitors. On the schematic it read the switches' channel current
+* within 0.1 % on average and 3 % low at RF, the share of the nodes' own capacitance.
+let ipair = v(PAIRP) + v(PAIRN) - i(vcifp) - i(vcifn)
 let pair_cos = ipair*cos(2*pi*2.44e9*time)
 let pair_sin = ipair*sin(2*pi*2.44e9*time)
 
@@ -90,7 +91,6 @@ meas tran source_cos_60 integ source_cos from=400n to=500n
 meas tran source_sin_60 integ source_sin from=400n to=500n
 meas tran supply_average avg supply_current from=400n to=500n
 meas tran pair_average avg ipair from=400n to=500n
-meas tran bleed_average avg ibleed from=400n to=500n
 meas tran vblo_average avg v(xdut.xcore.vblo) from=400n to=500n
 
 * settling: each node's mean over the second half of a window against the first
@@ -129,8 +129,6 @@ let cg_change_db = cg_40_db - cg_db
 let cg_drop_db = abs(cg_change_db)
 let power_mw = supply_average*@vsupply[dc]*1e3
 let supply_ua = supply_average*1e6
-let i_bleed_ua = bleed_average*1e6
-let i_bleed_op_ua = $bleed_op
 let i_pair_ua = pair_average*1e6
 let i_pair_op_ua = $pair_op
 let i_pair_40_ua = pair_average_40*1e6
@@ -146,7 +144,7 @@ let vlna_drift_40_mv = 1e3*(vlna_second_40 - vlna_first_40)
 let vblo_drift_40_mv = 1e3*(vblo_second_40 - vblo_first_40)
 let ifcm_drift_40_mv = 1e3*(ifcm_second_40 - ifcm_first_40)
 print cg_db cg_40_db cg_drop_db cg_change_db power_mw supply_ua s11_lo_db
-print i_bleed_ua i_bleed_op_ua i_pair_ua i_pair_op_ua i_pair_40_ua i_pair_min_ua i_pair_rf_ua pair_rf_ratio vblo_v
+print i_pair_ua i_pair_op_ua i_pair_40_ua i_pair_min_ua i_pair_rf_ua pair_rf_ratio vblo_v
 print vlna_drift_mv vblo_drift_mv ifcm_drift_mv vlna_drift_40_mv vblo_drift_40_mv ifcm_drift_40_mv
 
 * A window on a node still moving would judge a gain that the chip never settles to. The

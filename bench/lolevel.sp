@@ -3,6 +3,7 @@ embleed conversion gain over the LO level, and the switches' terminal voltages
 .include $ROOT/spice/embleed.spice
 .include $ROOT/spice/inductor.spice
 .include $ROOT/spice/rfcore.spice
+.include $ROOT/bench/pairsense.inc
 
 .param iref=38.625u
 .param comparator_on=1
@@ -41,9 +42,12 @@ cblon LONBLOCK LON 2p
 cifp IFP 0 2p
 cifn IFN 0 2p
 
+* the pair's current, read from the IF nodes
+xpair xdut.vlna IFP IFN 0 PAIRP PAIRN pairsense
+
 .save v(CMP) v(tsense) v(RFIN) v(IFP) v(IFN) v(LOP) v(LON) v(xdut.vlna) v(xdut.xcore.vblo)
 .save v(xdut.xcore.xmixer.cs)
-.save @n.xdut.xcore.xmixer.xsp.nsg13_lv_nmos[ids] @n.xdut.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
+.save v(PAIRP) v(PAIRN)
 
 .include $ROOT/bench/search27.inc
 
@@ -65,7 +69,7 @@ let if_cos = vif*cos(2*pi*10e6*time)
 let if_sin = vif*sin(2*pi*10e6*time)
 let rf_cos = v(RFIN)*cos(2*pi*2.44e9*time)
 let rf_sin = v(RFIN)*sin(2*pi*2.44e9*time)
-let ipair = @n.xdut.xcore.xmixer.xsp.nsg13_lv_nmos[ids] + @n.xdut.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
+let ipair = v(PAIRP) + v(PAIRN)
 let ifcm = (v(IFP) + v(IFN))/2
 let vgs_p = abs(v(LOP) - v(xdut.xcore.xmixer.cs))
 let vgs_n = abs(v(LON) - v(xdut.xcore.xmixer.cs))

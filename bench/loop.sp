@@ -1,6 +1,7 @@
 embleed loop: regulator phase margin by a Tian probe at sense, full load, test and mission mode
 .include $ROOT/spice/embleed.spice
 .include $ROOT/spice/rfcore.spice
+.include $ROOT/bench/pairsense.inc
 .include $ROOT/spice/inductor.spice
 
 * tester = 1 is test mode (comparator on, tester current in), 0 is mission mode. held = 1
@@ -38,7 +39,10 @@ cifp ifp 0 2p
 cifn ifn 0 2p
 
 xlg rfin rfin_core inductor l={lg}
-xcore rfin_core lna_out lop lon ifp ifn vlna vlna vlna 0 isense vdd rfcore
+xcore rfin_core lna_out lop lon ifp ifn vlna vlna vlna 0 isense rfcore
+
+* the pair's current, read from the IF nodes
+xpair vlna ifp ifn 0 PAIRP PAIRN pairsense
 xregulator vdd 0 vref en code0 code1 code2 code3 code4 vlna sense regulator
 xcomparator vdd 0 iref isense cmp_en cmp comparator
 
@@ -51,8 +55,8 @@ iprobe 0 sense dc 0 ac 0
 .control
 * the pair's average under the running LO, in mission mode at the found code
 alterparam tester = 0
-set pair_p = @n.xcore.xmixer.xsp.nsg13_lv_nmos[ids]
-set pair_n = @n.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
+set pair_p = v(PAIRP)
+set pair_n = v(PAIRN)
 set lo_settle = 500e-9
 .endc
 
@@ -100,7 +104,7 @@ foreach mission 0 1
         set lo_try = "$&lo_mid"
         alter vlop dc = $lo_try
         op
-        let ipair = @n.xcore.xmixer.xsp.nsg13_lv_nmos[ids] + @n.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
+        let ipair = v(PAIRP) + v(PAIRN)
         if ipair gt $pair_target
           set lo_high = $lo_try
         else

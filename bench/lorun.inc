@@ -1,5 +1,5 @@
 * LO running, included after search27.inc. It needs the LO sources on .param lo_peak, the
-* hold path open, and the variables pair_p and pair_n naming the switches' drain currents
+* hold path open, and the variables pair_p and pair_n naming the pair's two halves' currents
 * and lo_settle the wait in seconds. It leaves the pair's average in pair_target (A).
 
 .control

@@ -3,6 +3,7 @@ embleed input match at RFIN
 .include $ROOT/spice/embleed.spice
 .include $ROOT/spice/inductor.spice
 .include $ROOT/spice/rfcore.spice
+.include $ROOT/bench/pairsense.inc
 
 .param iref=38.625u
 
@@ -39,11 +40,14 @@ rlonhold LONHOLD LON {hold_r}
 cifp IFP 0 2p
 cifn IFN 0 2p
 
+* the pair's current, read from the IF nodes
+xpair xdut.vlna IFP IFN 0 PAIRP PAIRN pairsense
+
 .include $ROOT/bench/search27.inc
 
 .control
-set pair_p = @n.xdut.xcore.xmixer.xsp.nsg13_lv_nmos[ids]
-set pair_n = @n.xdut.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
+set pair_p = v(PAIRP)
+set pair_n = v(PAIRN)
 set lo_settle = 500e-9
 .endc
 

@@ -3,6 +3,10 @@ embleed LNA noise figure at 2.44 GHz
 .include $ROOT/spice/embleed.spice
 .include $ROOT/spice/inductor.spice
 .include $ROOT/spice/rfcore.spice
+.include $ROOT/bench/pairsense.inc
+* The mixer alone below is the schematic's, because the drawn core is one cell
+.include $ROOT/build/xschem/mixer.spice
+.include $ROOT/build/xschem/replica.spice
 
 .param iref=38.625u
 .param vlna_alone=0.864 rf_bias_alone=0.4
@@ -41,6 +45,9 @@ rlonhold LONHOLD LON {hold_r}
 cifp IFP 0 2p
 cifn IFN 0 2p
 
+* the pair's current, read from the IF nodes
+xpair xdut.vlna IFP IFN 0 PAIRP PAIRN pairsense
+
 * mixer alone from a 50 ohm source, for its estimate, on its own replica and a
 * supply copied from the trimmed VLNA
 vmixsupply VMIXSUPPLY 0 {vlna_alone}
@@ -72,8 +79,8 @@ rppdload CHECKPPD 0 50k noisy=0
 .include $ROOT/bench/search27.inc
 
 .control
-set pair_p = @n.xdut.xcore.xmixer.xsp.nsg13_lv_nmos[ids]
-set pair_n = @n.xdut.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
+set pair_p = v(PAIRP)
+set pair_n = v(PAIRN)
 set lo_settle = 500e-9
 .endc
 

@@ -3,6 +3,7 @@ embleed LO bias servo: loop gain and settling after the LO starts
 .include $ROOT/spice/embleed.spice
 .include $ROOT/spice/inductor.spice
 .include $ROOT/spice/rfcore.spice
+.include $ROOT/bench/pairsense.inc
 
 .param iref=38.625u
 .param comparator_on=1
@@ -37,6 +38,9 @@ cblon LONBLOCK LON 2p
 cifp IFP 0 2p
 cifn IFN 0 2p
 
+* the pair's current, read from the IF nodes
+xpair xdut.vlna IFP IFN 0 PAIRP PAIRN pairsense
+
 * Loop probes. With the LO at rest the servo drives vblo to its upper limit. For the loop
 * gain, currents from vblo into the pins (lift) raise both gates above vblo, as the LO
 * crests do, until vblo sits near its LO-on level and the amplifier works in its linear
@@ -49,7 +53,7 @@ iprobe 0 xdut.xcore.vblo dc 0 ac 1
 cbreak xdut.xcore.xmixer.ifcm 0 {break}
 
 .save v(CMP) v(tsense) v(IFP) v(IFN) v(LOP) v(LON) v(xdut.vlna) v(xdut.xcore.vblo)
-.save @n.xdut.xcore.xmixer.xsp.nsg13_lv_nmos[ids] @n.xdut.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
+.save v(PAIRP) v(PAIRN)
 
 .include $ROOT/bench/search27.inc
 
@@ -61,7 +65,7 @@ reset
 * operating point at rest
 op
 let vblo_rest_v = v(xdut.xcore.vblo)
-let i_pair_rest_ua = (@n.xdut.xcore.xmixer.xsp.nsg13_lv_nmos[ids] + @n.xdut.xcore.xmixer.xsn.nsg13_lv_nmos[ids])*1e6
+let i_pair_rest_ua = (v(PAIRP) + v(PAIRN))*1e6
 let vlna_v = v(xdut.vlna)
 print vlna_v vblo_rest_v i_pair_rest_ua
 set vlna_rest = "$&vlna_v"
@@ -72,7 +76,7 @@ reset
 op
 let vblo_lift_v = v(xdut.xcore.vblo)
 let lop_lift_v = v(LOP)
-let i_pair_lift_ua = (@n.xdut.xcore.xmixer.xsp.nsg13_lv_nmos[ids] + @n.xdut.xcore.xmixer.xsn.nsg13_lv_nmos[ids])*1e6
+let i_pair_lift_ua = (v(PAIRP) + v(PAIRN))*1e6
 print vblo_lift_v lop_lift_v i_pair_lift_ua
 if vblo_lift_v gt $vlna_rest - 0.2
   echo "Error: vblo stays near its upper limit with the gates lifted, so the loop gain would be that of a clipped amplifier"
@@ -104,7 +108,7 @@ alterparam break = 1e-18
 alterparam lo_peak = 0.632
 reset
 tran 20p 720n 0 20p
-let ipair = @n.xdut.xcore.xmixer.xsp.nsg13_lv_nmos[ids] + @n.xdut.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
+let ipair = v(PAIRP) + v(PAIRN)
 meas tran vblo_final avg v(xdut.xcore.vblo) from=620n to=720n
 meas tran pair_final avg ipair from=620n to=720n
 

@@ -3,13 +3,14 @@ embleed LNA stability factor, RFIN to lna_out
 .include $ROOT/spice/embleed.spice
 .include $ROOT/spice/inductor.spice
 .include $ROOT/spice/rfcore.spice
+.include $ROOT/bench/pairsense.inc
 
 .param iref=38.625u
 
 * embleed built up here, so that port 2 can reach lna_out, with an ammeter on
 * the LNA supply
 xlg RFIN RFIN_CORE inductor l={lg}
-xcore RFIN_CORE LNA_OUT LOP LON IFP IFN VLNA_LNA VLNA VLNA 0 ISENSE VDD rfcore
+xcore RFIN_CORE LNA_OUT LOP LON IFP IFN VLNA_LNA VLNA VLNA 0 ISENSE rfcore
 vilna VLNA VLNA_LNA 0
 xregulator VDD 0 VREF EN CODE0 CODE1 CODE2 CODE3 CODE4 VLNA VLNA regulator
 xcomparator VDD 0 IREF ISENSE CMP_EN CMP comparator
@@ -49,11 +50,14 @@ rlonhold LONHOLD LON {hold_r}
 cifp IFP 0 2p
 cifn IFN 0 2p
 
+* the pair's current, read from the IF nodes
+xpair VLNA IFP IFN 0 PAIRP PAIRN pairsense
+
 .include $ROOT/bench/search27.inc
 
 .control
-set pair_p = @n.xcore.xmixer.xsp.nsg13_lv_nmos[ids]
-set pair_n = @n.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
+set pair_p = v(PAIRP)
+set pair_n = v(PAIRN)
 set lo_settle = 500e-9
 .endc
 

@@ -1,6 +1,7 @@
 embleed start: supply and core settling after enable
 .include $ROOT/spice/embleed.spice
 .include $ROOT/spice/rfcore.spice
+.include $ROOT/bench/pairsense.inc
 .include $ROOT/spice/inductor.spice
 
 * en_low and tester stay at their search values until the transient, when the
@@ -36,6 +37,9 @@ cifp ifp 0 2p
 cifn ifn 0 2p
 
 xdut vdd 0 rfin lop lon ifp ifn vref en iref cmp_en cmp code0 code1 code2 code3 code4 embleed
+
+* the pair's current, read from the IF nodes
+xpair xdut.vlna ifp ifn 0 PAIRP PAIRN pairsense
 
 .include $ROOT/bench/search27.inc
 
@@ -104,9 +108,9 @@ alterparam en_low = $&supply_v
 alterparam t_lo = $t_lo_text
 alterparam lo_peak = 0.632
 reset
-save v(xdut.vlna) @n.xdut.xcore.xmixer.xsp.nsg13_lv_nmos[ids] @n.xdut.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
+save v(xdut.vlna) v(PAIRP) v(PAIRN)
 tran $lo_step_text 600n 0 $lo_step_text
-let ipair = @n.xdut.xcore.xmixer.xsp.nsg13_lv_nmos[ids] + @n.xdut.xcore.xmixer.xsn.nsg13_lv_nmos[ids]
+let ipair = v(PAIRP) + v(PAIRN)
 meas tran pair_lo_average avg ipair from=500n to=600n
 let pair_lo_ua = pair_lo_average*1e6
 set pair_lo_ua = "$&pair_lo_ua"

@@ -14,16 +14,33 @@ vvp_file=$root/build/rtl/trim_sar_cosim.vvp
 cd "$SIGNOFF_DIR"
 cp "$vvp_file" trim_sar_cosim.vvp
 
-# .include $ROOT/... lines are inlined, as signoff does for plain decks
+# .include $ROOT/... lines are inlined, as signoff does for plain decks, and a cell that
+# signoff's netlist already defines (the extracted rfcore) is not included twice
 inline() {
-  local line
+  local line file
   while IFS= read -r line || [ -n "$line" ]; do
     if [[ $line =~ ^\.include\ \$ROOT/(.*)$ ]]; then
-      inline "$root/${BASH_REMATCH[1]}"
+      file=${BASH_REMATCH[1]}
+      if [[ $file == spice/rfcore.spice ]] && grep -qi '^\.subckt rfcore ' "$SIGNOFF_NETLIST"; then
+        continue
+      fi
+      if [[ $file == spice/embleed.spice ]]; then
+        probe_lna "$root/$file"
+      else
+        inline "$root/$file"
+      fi
     else
       printf '%s\n' "$line"
     fi
   done < "$1"
+}
+
+# The LNA's current is read through a 0 V source in the bench's copy of embleed, in the
+# core's vlna pin alone, because the extracted core's devices cannot be probed by name.
+probe_lna() {
+  local pattern='^(xcore( [^ ]+){6}) vlna (.* rfcore)$'
+  grep -Eq "$pattern" "$1" || { echo "top: no rfcore instance with its vlna pin in $1" >&2; exit 2; }
+  sed -E -e "s/$pattern/\1 vlna_lna \3\nvlnaprobe vlna vlna_lna 0/" "$1"
 }
 
 compose() {

@@ -7,7 +7,7 @@
 .save v(code_read) v(code_logic)
 .save v(RFIN) v(IFP) v(IFN) i(vsupply) v(xdut.vlna) v(tsense) v(LOP) v(LON) v(xdut.xcore.vblo)
 * the LNA inverter's eight PMOS
-.save @n.xdut.xcore.xlna.xm9.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xm10.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xm11.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xm12.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xm13.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xm14.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xm15.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xm16.nsg13_lv_pmos[ids]
+.save i(v.xdut.vlnaprobe)
 
 .control
 * The saved state holds every node while ngspice finds the operating point and is released
@@ -58,7 +58,7 @@ let lo_bias_drift = 1e3*max(abs(lop_last - lop_first), max(abs(lon_last - lon_fi
 * supply and LNA currents over the window
 let supply_current = -i(vsupply)
 meas tran supply_average avg supply_current from=$&window_start to=$&window_end
-let lna_current = @n.xdut.xcore.xlna.xm9.nsg13_lv_pmos[ids] + @n.xdut.xcore.xlna.xm10.nsg13_lv_pmos[ids] + @n.xdut.xcore.xlna.xm11.nsg13_lv_pmos[ids] + @n.xdut.xcore.xlna.xm12.nsg13_lv_pmos[ids] + @n.xdut.xcore.xlna.xm13.nsg13_lv_pmos[ids] + @n.xdut.xcore.xlna.xm14.nsg13_lv_pmos[ids] + @n.xdut.xcore.xlna.xm15.nsg13_lv_pmos[ids] + @n.xdut.xcore.xlna.xm16.nsg13_lv_pmos[ids]
+let lna_current = i(v.xdut.vlnaprobe)
 meas tran lna_average avg lna_current from=$&window_start to=$&window_end
 let i_lna = abs(lna_average)*1e6
 let power = supply_average*supply*1e3

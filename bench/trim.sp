@@ -31,7 +31,7 @@ cifn ifn 0 2p
 * The LNA takes its supply through vlnameter, so the deck reads the inverter's current
 * without touching the LNA.
 xlg rfin rfin_core inductor l={lg}
-xcore rfin_core lna_out lop lon ifp ifn vlna_lna vlna vlna 0 isense vdd rfcore
+xcore rfin_core lna_out lop lon ifp ifn vlna_lna vlna vlna 0 isense rfcore
 vlnameter vlna vlna_lna 0
 xregulator vdd 0 vref en code0 code1 code2 code3 code4 vlna vlna regulator
 xcomparator vdd 0 iref isense cmp_en cmp comparator

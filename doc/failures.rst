@@ -188,3 +188,48 @@ the core, so two servos drove the same pins through 2 kohm and the pair's averag
 truncation error whatever the largest step is. The 400 ns LO run in the AC benches runs
 at reltol 1e-3 for that analysis alone, which gives the pair's average within 0.1 % in a
 third of the time (match, tt, a scratch copy of the deck).
+
+**A one-cut via stack failed the minimum metal area.** The kit's via_stack PCell draws
+only the cut's own enclosure on the metals in between, which is under the M2.d and M4.d
+areas. Every stack of one or two cuts now gets a 0.4 um pad on each metal it passes
+(``via()`` in layout/rfcore.py).
+
+**KLayout's batch mode exits 0 after sys.exit.** The first layout scripts stopped on a
+missing PCell library with status 0, so make went on to an empty GDS. layout/rfcore.py
+leaves through ``os._exit(1)`` after printing the error, and the Makefile checks that the
+GDS is written.
+
+**Two scratch sign-off configurations shared one report folder.** signoff names the folder
+after the configuration, and two block checks both called scratch.toml emptied each other's
+reports. Each block check got its own name.
+
+**The rsil cell draws no bends.** The kit's rsil PCell has no bends parameter, so the LNA's
+Rf (b = 5) and the mixer's Rf (b = 9) could not be drawn as the schematic had them. Both
+are now chains of straight segments in the schematic too: six of 49 um and ten of 71.5 um,
+whose lengths keep the bent resistors' values (4.14 and 9.99 kohm) from the kit's model.
+
+**The drawn LNA's gate node carried three times its wire-load estimate.** ngate came out at
+33.7 fF against 12 fF, because C2's bottom plate (Metal5, 30 um square) is on ngate and
+gives 10.6 fF to the substrate, and C3's top-plate fringe adds 4.7 fF. lna_out came out at
+30 fF against 15 fF, a third of it inside the transistor cells. The extracted core still
+meets the match, noise and stability rows (figures in the README), so the plate order was
+kept.
+
+**Magic's netlist misread the drawn transistors.** Magic writes each finger as a device of
+its own, and the kit's model gives a lone finger more drain capacitance than the same
+finger inside a multi-finger device: 17 % more on a 9.6u ng=4 PMOS at 2.44 GHz (a
+two-device deck at tt). On that netlist the LNA's gain into the mixer read 0.8 dB below the
+schematic's, and the benches ran two to three times longer than on the schematic. Merging
+every parallel finger into one device overshot the other way, since eight ng=2 units then
+read as one ng=16 device, 0.35 dB above the schematic. layout/merge_parallel.py now shares
+the fingers out over the schematic's own devices, each with its drawn junction areas, and
+the benches simulate that netlist (make extract). It keeps every capacitor that Magic
+extracted.
+
+**Device probes do not survive extraction.** The benches read the switching pair's current
+as the sum of its two switches' drain currents, and the top bench the LNA's as the sum of
+its eight PMOS, but the extracted core's devices are renumbered. The pair's current is now
+read from the IF nodes by copies of the loads outside the core (bench/pairsense.inc), which
+matched the switches' channel current within 0.1 % on average and 3 % at RF on the
+schematic (conv, tt). The top bench reads the LNA through a 0 V source that it puts into its
+own copy of embleed, on the core's vlna pin.

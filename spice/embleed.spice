@@ -8,7 +8,7 @@
 * gate inductor, off the drawn core
 xlg RFIN rfin_core inductor l={lg}
 
-xcore rfin_core lna_out LOP LON IFP IFN vlna vlna vlna VSS isense VDD rfcore
+xcore rfin_core lna_out LOP LON IFP IFN vlna vlna vlna VSS isense rfcore
 
 * vout and sense join here; the loop bench opens them
 xregulator VDD VSS VREF EN CODE0 CODE1 CODE2 CODE3 CODE4 vlna vlna regulator

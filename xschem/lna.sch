@@ -22,10 +22,25 @@ C {sg13g2_pr/cap_cmim.sym} -400 300 0 0 {name=C3 model=cap_cmim w=30e-6 l=30e-6 
 C {devices/lab_pin.sym} -400 270 0 0 {name=l5 lab=ngate}
 C {devices/lab_pin.sym} -400 330 0 0 {name=l6 lab=pgate}
 T {1.35 pF split, 7x the PMOS gates so both see the RF} -380 290 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} -400 450 0 0 {name=R1 w=0.5e-6 l=49.4e-6 model=rsil body=vss spiceprefix=X b=5 m=1}
-C {devices/lab_pin.sym} -400 420 0 0 {name=l7 lab=out}
-C {devices/lab_pin.sym} -400 480 0 0 {name=l8 lab=ngate}
-T {Rf 4.1 kohm, highest that keeps mu above 1 (8 kohm gave 0.93); six 49.4 um segments fold it into the 60 um row} -380 440 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} -400 450 0 0 {name=R1a w=0.5e-6 l=49.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -400 420 0 0 {name=l_r10 lab=out}
+C {devices/lab_pin.sym} -400 480 0 0 {name=l_r11 lab=rf1}
+C {sg13g2_pr/rsil.sym} -340 450 0 0 {name=R1b w=0.5e-6 l=49.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -340 420 0 0 {name=l_r12 lab=rf1}
+C {devices/lab_pin.sym} -340 480 0 0 {name=l_r13 lab=rf2}
+C {sg13g2_pr/rsil.sym} -280 450 0 0 {name=R1c w=0.5e-6 l=49.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -280 420 0 0 {name=l_r14 lab=rf2}
+C {devices/lab_pin.sym} -280 480 0 0 {name=l_r15 lab=rf3}
+C {sg13g2_pr/rsil.sym} -220 450 0 0 {name=R1d w=0.5e-6 l=49.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -220 420 0 0 {name=l_r16 lab=rf3}
+C {devices/lab_pin.sym} -220 480 0 0 {name=l_r17 lab=rf4}
+C {sg13g2_pr/rsil.sym} -160 450 0 0 {name=R1e w=0.5e-6 l=49.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -160 420 0 0 {name=l_r18 lab=rf4}
+C {devices/lab_pin.sym} -160 480 0 0 {name=l_r19 lab=rf5}
+C {sg13g2_pr/rsil.sym} -100 450 0 0 {name=R1f w=0.5e-6 l=49.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -100 420 0 0 {name=l_r110 lab=rf5}
+C {devices/lab_pin.sym} -100 480 0 0 {name=l_r111 lab=ngate}
+T {Rf 4.1 kohm, highest that keeps mu above 1 (8 kohm gave 0.93). Six straight 49 um segments, because the rsil cell draws no bends; 49 um keeps the bent resistor's 4.14 kohm} -400 360 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -400 600 0 0 {name=R2 w=0.5e-6 l=49.6e-6 model=rppd body=vss spiceprefix=X b=1 m=1}
 C {devices/lab_pin.sym} -400 570 0 0 {name=l9 lab=vbp}
 C {devices/lab_pin.sym} -400 630 0 0 {name=l10 lab=pgate}
@@ -111,19 +126,3 @@ C {devices/lab_pin.sym} 1130 -50 0 0 {name=l72 lab=ngate}
 C {devices/lab_pin.sym} 1170 -20 0 0 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 1170 -50 0 0 {name=l74 lab=vss}
 T {8 units of NMOS 4.8u ng=2 and PMOS 9.6u ng=4 at L 0.25u, 150 uA at the trimmed VLNA} 80 -300 0 0 0.25 0.25 {}
-C {devices/capa.sym} 100 150 0 0 {name=C4 m=1 value=15f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 100 120 0 0 {name=l75 lab=out}
-C {devices/lab_pin.sym} 100 180 0 0 {name=l76 lab=vss}
-T {wire, out strap along the 60 um row and 30 um to the mixer's coupling caps} 120 140 0 0 0.25 0.25 {}
-C {devices/capa.sym} 400 150 0 0 {name=C5 m=1 value=12f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 400 120 0 0 {name=l77 lab=ngate}
-C {devices/lab_pin.sym} 400 180 0 0 {name=l78 lab=vss}
-T {wire, NMOS gate bus along the row and the bottom plates of C2 and C3} 420 140 0 0 0.25 0.25 {}
-C {devices/capa.sym} 700 150 0 0 {name=C6 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 700 120 0 0 {name=l79 lab=pgate}
-C {devices/lab_pin.sym} 700 180 0 0 {name=l80 lab=vss}
-T {wire, PMOS gate bus along the row and C3's top plate} 720 140 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1000 150 0 0 {name=C7 m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1000 120 0 0 {name=l_c7a lab=out}
-C {devices/lab_pin.sym} 1000 180 0 0 {name=l_c7b lab=ngate}
-T {coupling, Rf's ends on the out and ngate straps} 1020 140 0 0 0.25 0.25 {}

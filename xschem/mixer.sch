@@ -56,10 +56,37 @@ C {devices/lab_pin.sym} 830 -230 0 0 {name=l29 lab=cs}
 C {devices/lab_pin.sym} 790 -200 0 0 {name=l30 lab=gn}
 C {devices/lab_pin.sym} 830 -170 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 830 -200 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/rsil.sym} -400 -200 0 0 {name=R1 w=0.5e-6 l=72e-6 model=rsil body=vss spiceprefix=X b=9 m=1}
-C {devices/lab_pin.sym} -400 -230 0 0 {name=l33 lab=cs}
-C {devices/lab_pin.sym} -400 -170 0 0 {name=l34 lab=gn}
-T {Rf 9.8 kohm, 10 segments of 72 um: NMOS gate DC from cs, light RF load on cs} -380 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} -400 -200 0 0 {name=R1a w=0.5e-6 l=71.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -400 -230 0 0 {name=l_r10 lab=cs}
+C {devices/lab_pin.sym} -400 -170 0 0 {name=l_r11 lab=rfb1}
+C {sg13g2_pr/rsil.sym} -340 -200 0 0 {name=R1b w=0.5e-6 l=71.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -340 -230 0 0 {name=l_r12 lab=rfb1}
+C {devices/lab_pin.sym} -340 -170 0 0 {name=l_r13 lab=rfb2}
+C {sg13g2_pr/rsil.sym} -280 -200 0 0 {name=R1c w=0.5e-6 l=71.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -280 -230 0 0 {name=l_r14 lab=rfb2}
+C {devices/lab_pin.sym} -280 -170 0 0 {name=l_r15 lab=rfb3}
+C {sg13g2_pr/rsil.sym} -220 -200 0 0 {name=R1d w=0.5e-6 l=71.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -220 -230 0 0 {name=l_r16 lab=rfb3}
+C {devices/lab_pin.sym} -220 -170 0 0 {name=l_r17 lab=rfb4}
+C {sg13g2_pr/rsil.sym} -160 -200 0 0 {name=R1e w=0.5e-6 l=71.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -160 -230 0 0 {name=l_r18 lab=rfb4}
+C {devices/lab_pin.sym} -160 -170 0 0 {name=l_r19 lab=rfb5}
+C {sg13g2_pr/rsil.sym} -100 -200 0 0 {name=R1f w=0.5e-6 l=71.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -100 -230 0 0 {name=l_r110 lab=rfb5}
+C {devices/lab_pin.sym} -100 -170 0 0 {name=l_r111 lab=rfb6}
+C {sg13g2_pr/rsil.sym} -40 -200 0 0 {name=R1g w=0.5e-6 l=71.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -40 -230 0 0 {name=l_r112 lab=rfb6}
+C {devices/lab_pin.sym} -40 -170 0 0 {name=l_r113 lab=rfb7}
+C {sg13g2_pr/rsil.sym} 20 -200 0 0 {name=R1h w=0.5e-6 l=71.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 20 -230 0 0 {name=l_r114 lab=rfb7}
+C {devices/lab_pin.sym} 20 -170 0 0 {name=l_r115 lab=rfb8}
+C {sg13g2_pr/rsil.sym} 80 -200 0 0 {name=R1i w=0.5e-6 l=71.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 80 -230 0 0 {name=l_r116 lab=rfb8}
+C {devices/lab_pin.sym} 80 -170 0 0 {name=l_r117 lab=rfb9}
+C {sg13g2_pr/rsil.sym} 140 -200 0 0 {name=R1j w=0.5e-6 l=71.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 140 -230 0 0 {name=l_r118 lab=rfb9}
+C {devices/lab_pin.sym} 140 -170 0 0 {name=l_r119 lab=gn}
+T {Rf 9.99 kohm: NMOS gate DC from cs, light RF load on cs. Ten straight 71.5 um segments keep the bent resistor's value} -400 -290 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -400 -50 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -400 -80 0 0 {name=l35 lab=rf}
 C {devices/lab_pin.sym} -400 -20 0 0 {name=l36 lab=gn}
@@ -111,12 +138,19 @@ C {devices/lab_pin.sym} 920 -470 0 0 {name=l67 lab=cs}
 C {devices/lab_pin.sym} 920 -500 0 0 {name=l68 lab=vss}
 T {Loads 6.4 kohm: about 5 kohm of IF impedance with 2 pF at 10 MHz} 700 -840 0 0 0.25 0.25 {}
 T {On vtop, which rfcore ties to VLNA: from VDD the IF would sit 0.3 V higher and the LO troughs would overstress the switches} 700 -810 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 700 -720 0 0 {name=R3 w=1e-6 l=24.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -720 0 0 {name=R3a w=1e-6 l=12.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 -750 0 0 {name=l69 lab=vtop}
-C {devices/lab_pin.sym} 700 -690 0 0 {name=l70 lab=ifp}
-C {sg13g2_pr/rppd.sym} 900 -720 0 0 {name=R4 w=1e-6 l=24.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 700 -690 0 0 {name=l70 lab=ifpm}
+C {sg13g2_pr/rppd.sym} 780 -720 0 0 {name=R3b w=1e-6 l=12.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 780 -750 0 0 {name=l69b lab=ifpm}
+C {devices/lab_pin.sym} 780 -690 0 0 {name=l70b lab=ifp}
+C {sg13g2_pr/rppd.sym} 900 -720 0 0 {name=R4a w=1e-6 l=12.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -750 0 0 {name=l71 lab=vtop}
-C {devices/lab_pin.sym} 900 -690 0 0 {name=l72 lab=ifn}
+C {devices/lab_pin.sym} 900 -690 0 0 {name=l72 lab=ifnm}
+C {sg13g2_pr/rppd.sym} 980 -720 0 0 {name=R4b w=1e-6 l=12.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 980 -750 0 0 {name=l71b lab=ifnm}
+C {devices/lab_pin.sym} 980 -690 0 0 {name=l72b lab=ifn}
+T {Each load is two 12.11 um halves in series for the A B B A layout, within 0.03 % of one 24.5 um rppd} 700 -780 0 0 0.25 0.25 {}
 T {LO bias from vblo, 2 kohm: a light load on the LO, and the pins follow vblo well beyond the 2 MHz servo crossover} 1100 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1100 -200 0 0 {name=R5 w=1e-6 l=7.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 -230 0 0 {name=l73 lab=vblo}
@@ -225,44 +259,3 @@ C {devices/lab_pin.sym} 2320 -290 0 0 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 2320 -320 0 0 {name=l144 lab=vss}
 T {MA5, MA6 three to one over MA3, MA4: 15 uA to swing the LO pins when the LO starts} 1950 -240 0 0 0.25 0.25 {}
 T {MA7, MA8 0.5u/0.5u: the output spans about 0.1 V to VLNA - 0.15 V} 1950 -215 0 0 0.25 0.25 {}
-T {Wire loads for a compact floorplan: pair and loads common-centroid beside the transconductor and bleeder rows, 0.1 fF/um plus fringe} 700 -60 0 0 0.25 0.25 {}
-C {devices/capa.sym} 700 50 0 0 {name=C3 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 700 20 0 0 {name=l145 lab=cs}
-C {devices/lab_pin.sym} 700 80 0 0 {name=l146 lab=vss}
-T {cs: drain straps of both rows and the pair sources, 80 um} 700 90 0 0 0.15 0.15 {}
-C {devices/capa.sym} 850 50 0 0 {name=C4 m=1 value=6f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 850 20 0 0 {name=l147 lab=gn}
-C {devices/lab_pin.sym} 850 80 0 0 {name=l148 lab=vss}
-T {gn: gate strap, C1 and Rf, 50 um} 850 90 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1000 50 0 0 {name=C5 m=1 value=6f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1000 20 0 0 {name=l149 lab=gp}
-C {devices/lab_pin.sym} 1000 80 0 0 {name=l150 lab=vss}
-T {gp: gate strap, C2 and R2, 50 um} 1000 90 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1150 50 0 0 {name=C6 m=1 value=6f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1150 20 0 0 {name=l151 lab=ifp}
-C {devices/lab_pin.sym} 1150 80 0 0 {name=l152 lab=vss}
-T {ifp: drain, load, sense and port, 50 um} 1150 90 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1300 50 0 0 {name=C7 m=1 value=6f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1300 20 0 0 {name=l153 lab=ifn}
-C {devices/lab_pin.sym} 1300 80 0 0 {name=l154 lab=vss}
-T {ifn: as ifp} 1300 90 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1450 50 0 0 {name=C8 m=1 value=6f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1450 20 0 0 {name=l155 lab=lop}
-C {devices/lab_pin.sym} 1450 80 0 0 {name=l156 lab=vss}
-T {lop: port to interleaved gates, R5, C11, 50 um} 1450 90 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1600 50 0 0 {name=C9 m=1 value=6f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1600 20 0 0 {name=l157 lab=lon}
-C {devices/lab_pin.sym} 1600 80 0 0 {name=l158 lab=vss}
-T {lon: as lop} 1600 90 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1750 50 0 0 {name=C10 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1750 20 0 0 {name=l159 lab=rf}
-C {devices/lab_pin.sym} 1750 80 0 0 {name=l160 lab=vss}
-T {rf: C1 and C2 top plates, 40 um} 1750 90 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1900 50 0 0 {name=C14 m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1900 20 0 0 {name=l161 lab=vblo}
-C {devices/lab_pin.sym} 1900 80 0 0 {name=l162 lab=vss}
-T {vblo: amplifier to R5 and R6, 40 um} 1900 90 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2050 50 0 0 {name=C15 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2050 20 0 0 {name=l163 lab=ifcm}
-C {devices/lab_pin.sym} 2050 80 0 0 {name=l164 lab=vss}
-T {ifcm: R7, R8 to MA2, 15 um} 2050 90 0 0 0.15 0.15 {}

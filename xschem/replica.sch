@@ -32,7 +32,3 @@ C {devices/lab_pin.sym} 570 -170 0 0 {name=l14 lab=isense}
 C {devices/lab_pin.sym} 530 -200 0 0 {name=l15 lab=vbp}
 C {devices/lab_pin.sym} 570 -200 0 0 {name=l16 lab=well}
 T {2 unit PMOS copies for isense, own instances, 2 x 18.75 uA. The comparator's clamp holds their drain at the LNA output's DC} 380 -300 0 0 0.25 0.25 {}
-C {devices/capa.sym} 100 150 0 0 {name=C1 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 100 120 0 0 {name=l21 lab=vbp}
-C {devices/lab_pin.sym} 100 180 0 0 {name=l22 lab=vss}
-T {wire, vbp to LNA, bleeder and copies} 120 140 0 0 0.25 0.25 {}

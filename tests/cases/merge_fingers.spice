@@ -1,0 +1,12 @@
+* four fingers of two devices, written in both orientations, a dummy, and one finger on another gate
+.subckt pair a b c vss
+X0 a g b vss sg13_lv_nmos ad=1p pd=2u as=2p ps=3u w=2.4u l=0.25u pre_layout=0
+X1 b g a vss sg13_lv_nmos ad=10p pd=20u as=20p ps=30u w=2.4u l=0.25u pre_layout=0
+X2 vss vss vss vss sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=2.4u l=0.25u pre_layout=0
+X3 a c b vss sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=2.4u l=0.25u pre_layout=0
+X4 a c vss rsil l=49u w=0.5u
+X5 a g b vss sg13_lv_nmos ad=1p pd=2u as=2p ps=3u w=2.4u l=0.25u pre_layout=0
+X6 b g a vss sg13_lv_nmos ad=10p pd=20u as=20p ps=30u w=2.4u l=0.25u pre_layout=0
+Cw0 a b 1.5e-15
+Cw1 g vss 2.5e-15
+.ends pair

@@ -114,8 +114,8 @@ signoff/, and runs the project's own tests.
     make check
 
 Both need the IHP SG13G2 PDK in `PDK_ROOT`, ngspice 45 with its XSPICE code models,
-xschem, Icarus Verilog, Python 3 with matplotlib and pytest, and `signoff`, the sign-off
-command installed on this machine. signoff judges every row of the specification from the
+xschem, KLayout, Icarus Verilog, Python 3 with matplotlib and pytest, and `signoff`, the
+sign-off command installed on this machine, which also runs Magic and netgen. signoff judges every row of the specification from the
 project's benches. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is on the pending list (signoff/pending), and this
 revision ends OPEN.
@@ -141,16 +141,32 @@ TRIM_FAIL is raised when all five answers agree, which is how a missing IREF or 
 outside the range shows. A search that ends on code 0 or 31 raises it too, since its five
 answers agree. With TRIM_MODE low the code follows FUSE[4:0].
 
+## The drawn core
+
+rfcore (the LNA, the mixer with its LO servo, and the replica) is drawn as one cell by
+layout/rfcore.py from the kit's PCells, with explicit wires and no router. The LNA's eight
+units sit in one PMOS and one NMOS row, with the replica and the two isense copies among
+them and a dummy at each end, so that the trim sees the LNA's own devices. The switching
+pair and the IF loads are common-centroid, and the long resistors are folded into their
+blocks. `make layout` writes build/layout/rfcore.gds and the picture below, and `make
+extract` has Magic extract it (capacitance only) and regroups its fingers into the
+schematic's devices (layout/merge_parallel.py). Every bench simulates that netlist.
+signoff/rfcore.toml holds the core alone to DRC, LVS, a planted layout fault and one row
+of its own.
+
+![rfcore layout](doc/img/rfcore_layout.png)
+
 ## Where things are
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics and symbols: lna, mixer, replica, regulator, comparator |
 | spice/ | rfcore, embleed and the lumped inductor above the leaves |
+| layout/ | rfcore.py, which draws the core and its picture, and merge_parallel.py, which regroups the extracted fingers |
 | rtl/ | trim_sar.sv |
 | bench/ | ngspice benches, the shared 27 C search (search27.inc), the short LO run and the held LO of the AC benches (lorun.inc, lohold.inc), the top bench (top.sh and its decks), the gm fT / ID sweep |
-| signoff/ | embleed.toml, the locked limits (embleed.limits.toml), the pending list, and the crossed corners (crossed/, run by `make crossed`, outside CI) |
-| tests/ | trim_sar's Icarus test, the sweep reduction's tests, and planted faults in faults/ |
+| signoff/ | embleed.toml, the locked limits (embleed.limits.toml), rfcore.toml for the drawn core alone, the pending list, and the crossed corners (crossed/, run by `make crossed`, outside CI) |
+| tests/ | trim_sar's Icarus test, the tests of the sweep reduction and the finger regrouping with their inputs in cases/, and planted faults in faults/ |
 | doc/ | sizing note, design review, design failures, crossed corners, plots |
 
 ## Run time
