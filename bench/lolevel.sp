@@ -24,17 +24,18 @@ ctester IREF 0 3p
 vrf RFSOURCE 0 dc 0 sin(0 {rf_peak} 2.44g)
 rrf RFSOURCE RFIN 50
 
-* LO per pin, open-circuit peak: 0 dBm (0.632 V) from 0, 3 dB below (0.447 V) from
-* 500 ns and 3 dB above (0.893 V) from 1200 ns. Each change is one more sine in series
-* that starts on a whole number of LO periods, so the phase runs on unbroken.
-vlop0 LOPSOURCE LOPSTEP1 dc 0 sin(0 0.632 2.43g)
-vlop1 LOPSTEP1 LOPSTEP2 dc 0 sin(0 -0.185 2.43g 500n)
-vlop2 LOPSTEP2 0 dc 0 sin(0 0.446 2.43g 1200n)
+* LO per pin, open-circuit peak: 0 dBm (0.632 V) from 0, then from 500 ns 3 dB below
+* (0.447 V) with lo_step = -1 or 3 dB above (0.893 V) with lo_step = 1. Each run takes one
+* step, so the two run side by side. The change is one more sine in series that starts on
+* a whole number of LO periods, so the phase runs on unbroken.
+.param lo_step=1
+.param lo_change={lo_step > 0 ? 0.261 : -0.185}
+vlop0 LOPSOURCE LOPSTEP dc 0 sin(0 0.632 2.43g)
+vlop1 LOPSTEP 0 dc 0 sin(0 {lo_change} 2.43g 500n)
 rlop LOPSOURCE LOPBLOCK 50
 cblop LOPBLOCK LOP 2p
-vlon0 LONSOURCE LONSTEP1 dc 0 sin(0 -0.632 2.43g)
-vlon1 LONSTEP1 LONSTEP2 dc 0 sin(0 0.185 2.43g 500n)
-vlon2 LONSTEP2 0 dc 0 sin(0 -0.446 2.43g 1200n)
+vlon0 LONSOURCE LONSTEP dc 0 sin(0 -0.632 2.43g)
+vlon1 LONSTEP 0 dc 0 sin(0 {-lo_change} 2.43g 500n)
 rlon LONSOURCE LONBLOCK 50
 cblon LONBLOCK LON 2p
 
@@ -46,7 +47,7 @@ cifn IFN 0 2p
 xpair xdut.vlna IFP IFN 0 PAIRP PAIRN pairsense
 
 .save v(CMP) v(tsense) v(RFIN) v(IFP) v(IFN) v(LOP) v(LON) v(xdut.vlna) v(xdut.xcore.vblo)
-.save v(xdut.xcore.xmixer.cs)
+.save v(xdut.xcore.xmixer_cs)
 .save v(PAIRP) v(PAIRN)
 
 .include $ROOT/bench/search27.inc
@@ -57,12 +58,11 @@ alterparam comparator_on = 0
 reset
 
 * The LO starts from rest and the servo takes vblo from its rest level down to its
-* LO-on level, so the first window opens 400 ns later, as in conv. After a 3 dB step
-* the IF common mode still creeps by 2 % of its load drop at 400 ns, so those windows
-* open 600 ns after the step. Both tones and the 10 MHz IF fit 100 ns exactly. A fixed
-* step, because the truncation error control lifts the small tone; 12 ps keeps the run
-* under 10 minutes.
-tran 12p 1900n 0 12p
+* LO-on level, so the first window opens 400 ns later, as in conv. After the 3 dB step
+* the IF common mode still creeps by 2 % of its load drop at 400 ns, so that window opens
+* 600 ns after the step. Both tones and the 10 MHz IF fit 100 ns exactly. A fixed step,
+* because the truncation error control lifts the small tone.
+tran 12p 1200n 0 12p
 
 let vif = v(IFP) - v(IFN)
 let if_cos = vif*cos(2*pi*10e6*time)
@@ -71,18 +71,25 @@ let rf_cos = v(RFIN)*cos(2*pi*2.44e9*time)
 let rf_sin = v(RFIN)*sin(2*pi*2.44e9*time)
 let ipair = v(PAIRP) + v(PAIRN)
 let ifcm = (v(IFP) + v(IFN))/2
-let vgs_p = abs(v(LOP) - v(xdut.xcore.xmixer.cs))
-let vgs_n = abs(v(LON) - v(xdut.xcore.xmixer.cs))
+* the pair's source is the core's inner net xmixer_cs, by its flattened name
+let source_points = 0
+let source_points = length(v(xdut.xcore.xmixer_cs))
+if source_points eq 0
+  echo "Error: the core's net xmixer_cs is missing, so the switches' VGS cannot be read"
+  quit 1
+end
+let vgs_p = abs(v(LOP) - v(xdut.xcore.xmixer_cs))
+let vgs_n = abs(v(LON) - v(xdut.xcore.xmixer_cs))
 let vgd_p = abs(v(LOP) - v(IFP))
 let vgd_n = abs(v(LON) - v(IFN))
 
-* windows at 0 dBm, 3 dB below and 3 dB above
-set names = ( mid low high )
-set starts = ( 400n 1100n 1800n )
-set middles = ( 450n 1150n 1850n )
-set ends = ( 500n 1200n 1900n )
+* windows at 0 dBm and after the step
+set names = ( mid step )
+set starts = ( 400n 1100n )
+set middles = ( 450n 1150n )
+set ends = ( 500n 1200n )
 let index = 1
-repeat 3
+repeat 2
   set name = $names[$&index]
   set from = $starts[$&index]
   set middle = $middles[$&index]
@@ -102,41 +109,37 @@ repeat 3
   let index = index + 1
 end
 
-* switch terminals at 3 dB above 0 dBm
-meas tran vgs_p_peak max vgs_p from=1800n to=1900n
-meas tran vgs_n_peak max vgs_n from=1800n to=1900n
-meas tran vgd_p_peak max vgd_p from=1800n to=1900n
-meas tran vgd_n_peak max vgd_n from=1800n to=1900n
+* switch terminals after the step; the rows take the worse run, 3 dB above 0 dBm
+meas tran vgs_p_peak max vgs_p from=1100n to=1200n
+meas tran vgs_n_peak max vgs_n from=1100n to=1200n
+meas tran vgd_p_peak max vgd_p from=1100n to=1200n
+meas tran vgd_n_peak max vgd_n from=1100n to=1200n
 
 * figures
 let cg_mid_db = 20*log10(sqrt(if_cos_mid^2 + if_sin_mid^2)/sqrt(rf_cos_mid^2 + rf_sin_mid^2))
-let cg_low_db = 20*log10(sqrt(if_cos_low^2 + if_sin_low^2)/sqrt(rf_cos_low^2 + rf_sin_low^2))
-let cg_high_db = 20*log10(sqrt(if_cos_high^2 + if_sin_high^2)/sqrt(rf_cos_high^2 + rf_sin_high^2))
-let lo_gain_spread_db = max(abs(cg_low_db - cg_mid_db), abs(cg_high_db - cg_mid_db))
+let cg_step_db = 20*log10(sqrt(if_cos_step^2 + if_sin_step^2)/sqrt(rf_cos_step^2 + rf_sin_step^2))
+let lo_gain_spread_db = abs(cg_step_db - cg_mid_db)
 let switch_vgs_peak_v = max(vgs_p_peak, vgs_n_peak)
 let switch_vgd_peak_v = max(vgd_p_peak, vgd_n_peak)
 let i_pair_mid_ua = pair_mid*1e6
-let i_pair_low_ua = pair_low*1e6
-let i_pair_high_ua = pair_high*1e6
+let i_pair_step_ua = pair_step*1e6
 let vblo_mid_v = vblo_mid
-let vblo_low_v = vblo_low
-let vblo_high_v = vblo_high
-let i_pair_lo_min_ua = min(min(i_pair_mid_ua, i_pair_low_ua), i_pair_high_ua)
-let i_pair_lo_max_ua = max(max(i_pair_mid_ua, i_pair_low_ua), i_pair_high_ua)
+let vblo_step_v = vblo_step
+let i_pair_lo_min_ua = min(i_pair_mid_ua, i_pair_step_ua)
+let i_pair_lo_max_ua = max(i_pair_mid_ua, i_pair_step_ua)
 
 * drift across each window, second half against first
-let vblo_drift_mv = 1e3*max(max(abs(vblo_second_mid - vblo_first_mid), abs(vblo_second_low - vblo_first_low)), abs(vblo_second_high - vblo_first_high))
-let ifcm_drift_mv = 1e3*max(max(abs(ifcm_second_mid - ifcm_first_mid), abs(ifcm_second_low - ifcm_first_low)), abs(ifcm_second_high - ifcm_first_high))
-let vlna_drift_mv = 1e3*max(max(abs(vlna_second_mid - vlna_first_mid), abs(vlna_second_low - vlna_first_low)), abs(vlna_second_high - vlna_first_high))
-print cg_mid_db cg_low_db cg_high_db lo_gain_spread_db switch_vgs_peak_v switch_vgd_peak_v
-print i_pair_mid_ua i_pair_low_ua i_pair_high_ua i_pair_lo_min_ua i_pair_lo_max_ua vblo_mid_v vblo_low_v vblo_high_v
+let vblo_drift_mv = 1e3*max(abs(vblo_second_mid - vblo_first_mid), abs(vblo_second_step - vblo_first_step))
+let ifcm_drift_mv = 1e3*max(abs(ifcm_second_mid - ifcm_first_mid), abs(ifcm_second_step - ifcm_first_step))
+let vlna_drift_mv = 1e3*max(abs(vlna_second_mid - vlna_first_mid), abs(vlna_second_step - vlna_first_step))
+print cg_mid_db cg_step_db lo_gain_spread_db switch_vgs_peak_v switch_vgd_peak_v
+print i_pair_mid_ua i_pair_step_ua i_pair_lo_min_ua i_pair_lo_max_ua vblo_mid_v vblo_step_v
 
 * The IF common mode may move by 2 % of the load drop, which is 2 % of the pair current
 * and about 0.05 dB of gain.
 let drop_mid = (vlna_first_mid + vlna_second_mid - ifcm_first_mid - ifcm_second_mid)/2
-let drop_low = (vlna_first_low + vlna_second_low - ifcm_first_low - ifcm_second_low)/2
-let drop_high = (vlna_first_high + vlna_second_high - ifcm_first_high - ifcm_second_high)/2
-let ifcm_limit_mv = 20*min(min(drop_mid, drop_low), drop_high)
+let drop_step = (vlna_first_step + vlna_second_step - ifcm_first_step - ifcm_second_step)/2
+let ifcm_limit_mv = 20*min(drop_mid, drop_step)
 print vblo_drift_mv ifcm_drift_mv ifcm_limit_mv vlna_drift_mv
 if vblo_drift_mv gt 2 or ifcm_drift_mv gt ifcm_limit_mv or vlna_drift_mv gt 1
   echo "Error: vblo, the IF common mode or VLNA still moves across a window (limits 2 mV, 2 % of the load drop and 1 mV)"

@@ -50,7 +50,7 @@ xpair xdut.vlna IFP IFN 0 PAIRP PAIRN pairsense
 iloplift xdut.xcore.vblo LOP dc {lift}
 ilonlift xdut.xcore.vblo LON dc {lift}
 iprobe 0 xdut.xcore.vblo dc 0 ac 1
-cbreak xdut.xcore.xmixer.ifcm 0 {break}
+cbreak xdut.xcore.xmixer_ifcm 0 {break}
 
 .save v(CMP) v(tsense) v(IFP) v(IFN) v(LOP) v(LON) v(xdut.vlna) v(xdut.xcore.vblo)
 .save v(PAIRP) v(PAIRN)
@@ -107,7 +107,11 @@ alterparam lift = 0
 alterparam break = 1e-18
 alterparam lo_peak = 0.632
 reset
+* A loose reltol for this run alone, as in bench/lorun.inc, where it moved the pair's
+* average by less than 0.1 %: the settling figures are averages over LO periods too.
+option reltol=1e-3
 tran 20p 720n 0 20p
+option reltol=1e-4
 let ipair = v(PAIRP) + v(PAIRN)
 meas tran vblo_final avg v(xdut.xcore.vblo) from=620n to=720n
 meas tran pair_final avg ipair from=620n to=720n

@@ -48,17 +48,27 @@ xpair xdut.vlna ifp ifn 0 PAIRP PAIRN pairsense
 alterparam tester = 0
 reset
 op
+* The drawn core's inner nets carry their flattened names (xlna_ngate), which the schematic
+* lacks; a probe that reads nothing leaves its -1 and stops the run.
+let op_ngate = -1
+let op_pgate = -1
+let op_source = -1
+let op_ngate_mixer = -1
 let op_vlna = v(xdut.vlna)
 let op_vbp = v(xdut.xcore.vbp)
 let op_vblo = v(xdut.xcore.vblo)
 let op_lna_out = v(xdut.lna_out)
-let op_ngate = v(xdut.xcore.xlna.ngate)
-let op_pgate = v(xdut.xcore.xlna.pgate)
+let op_ngate = v(xdut.xcore.xlna_ngate)
+let op_pgate = v(xdut.xcore.xlna_pgate)
 let op_ifp = v(ifp)
 let op_ifn = v(ifn)
-let op_source = v(xdut.xcore.xmixer.cs)
-let op_ngate_mixer = v(xdut.xcore.xmixer.gn)
+let op_source = v(xdut.xcore.xmixer_cs)
+let op_ngate_mixer = v(xdut.xcore.xmixer_gn)
 let op_lop = v(lop)
+if op_ngate lt 0 or op_pgate lt 0 or op_source lt 0 or op_ngate_mixer lt 0
+  echo "Error: an inner net of the core (xlna_ngate, xlna_pgate, xmixer_cs, xmixer_gn) is missing"
+  quit 1
+end
 let i_supply_ua = -i(vsupply)*1e6
 print op_vlna op_vbp op_lna_out i_supply_ua
 set op_plot = $curplot
@@ -66,7 +76,7 @@ set op_plot = $curplot
 * from rest, enable rises at 100 ns
 alterparam en_low = 0
 reset
-save v(xdut.vlna) v(xdut.xcore.vbp) v(xdut.xcore.vblo) v(xdut.lna_out) v(xdut.xcore.xlna.ngate) v(xdut.xcore.xlna.pgate) v(ifp) v(ifn) v(xdut.xcore.xmixer.cs) v(xdut.xcore.xmixer.gn) v(lop) v(en)
+save v(xdut.vlna) v(xdut.xcore.vbp) v(xdut.xcore.vblo) v(xdut.lna_out) v(xdut.xcore.xlna_ngate) v(xdut.xcore.xlna_pgate) v(ifp) v(ifn) v(xdut.xcore.xmixer_cs) v(xdut.xcore.xmixer_gn) v(lop) v(en)
 tran 1n 8u 0 5n uic
 let t_enable = 100e-9
 
@@ -76,12 +86,12 @@ let out_vlna = abs(v(xdut.vlna) - {$op_plot}.op_vlna) gt 0.01*abs({$op_plot}.op_
 let out_core = abs(v(xdut.xcore.vbp) - {$op_plot}.op_vbp) gt 0.01*abs({$op_plot}.op_vbp)
 let out_core = out_core + (abs(v(xdut.xcore.vblo) - {$op_plot}.op_vblo) gt 0.01*abs({$op_plot}.op_vblo))
 let out_core = out_core + (abs(v(xdut.lna_out) - {$op_plot}.op_lna_out) gt 0.01*abs({$op_plot}.op_lna_out))
-let out_core = out_core + (abs(v(xdut.xcore.xlna.ngate) - {$op_plot}.op_ngate) gt 0.01*abs({$op_plot}.op_ngate))
-let out_core = out_core + (abs(v(xdut.xcore.xlna.pgate) - {$op_plot}.op_pgate) gt 0.01*abs({$op_plot}.op_pgate))
+let out_core = out_core + (abs(v(xdut.xcore.xlna_ngate) - {$op_plot}.op_ngate) gt 0.01*abs({$op_plot}.op_ngate))
+let out_core = out_core + (abs(v(xdut.xcore.xlna_pgate) - {$op_plot}.op_pgate) gt 0.01*abs({$op_plot}.op_pgate))
 let out_core = out_core + (abs(v(ifp) - {$op_plot}.op_ifp) gt 0.01*abs({$op_plot}.op_ifp))
 let out_core = out_core + (abs(v(ifn) - {$op_plot}.op_ifn) gt 0.01*abs({$op_plot}.op_ifn))
-let out_core = out_core + (abs(v(xdut.xcore.xmixer.cs) - {$op_plot}.op_source) gt 0.01*abs({$op_plot}.op_source))
-let out_core = out_core + (abs(v(xdut.xcore.xmixer.gn) - {$op_plot}.op_ngate_mixer) gt 0.01*abs({$op_plot}.op_ngate_mixer))
+let out_core = out_core + (abs(v(xdut.xcore.xmixer_cs) - {$op_plot}.op_source) gt 0.01*abs({$op_plot}.op_source))
+let out_core = out_core + (abs(v(xdut.xcore.xmixer_gn) - {$op_plot}.op_ngate_mixer) gt 0.01*abs({$op_plot}.op_ngate_mixer))
 let out_core = out_core + (abs(v(lop) - {$op_plot}.op_lop) gt 0.01*abs({$op_plot}.op_lop))
 let last = length(time) - 1
 if out_vlna[last] gt 0
@@ -109,7 +119,11 @@ alterparam t_lo = $t_lo_text
 alterparam lo_peak = 0.632
 reset
 save v(xdut.vlna) v(PAIRP) v(PAIRN)
+* a loose reltol for the LO run alone, as in bench/lorun.inc: VLNA and the pair's average
+* are read over many LO periods
+option reltol=1e-3
 tran $lo_step_text 600n 0 $lo_step_text
+option reltol=1e-4
 let ipair = v(PAIRP) + v(PAIRN)
 meas tran pair_lo_average avg ipair from=500n to=600n
 let pair_lo_ua = pair_lo_average*1e6

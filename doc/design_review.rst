@@ -157,8 +157,10 @@ Review of the first cut
 
 The first landing was reviewed from its netlists, benches, sign-off run and waveforms, and
 a reviewer worked further cases on the corners and layout plan by hand. "Sign-off run" is
-``signoff run signoff/embleed.toml`` on this revision, on schematics. The cases on the
-drawn core are open until rfcore is drawn (signoff/pending, rfcore-layout).
+``signoff run signoff/embleed.toml`` in the clean-clone CI run of the revision that closed
+the corners, on schematics with estimated wire loads, before rfcore was drawn. The same
+rows now hold on the extracted core, and the README's table gives their figures from the
+CI run of the drawn revision. C8, C12 and C13 are covered by the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -185,7 +187,8 @@ drawn core are open until rfcore is drawn (signoff/pending, rfcore-layout).
      - The servo of C1. Its reference adds a rail-derived current (R10) to the replica's,
        so that the target spreads less over the corners than the unit current.
      - conv at every corner (our rows pair_current, 40 to 80 uA, and
-       conversion_gain_schematic_margin, at least 21.5 dB). Sign-off run: 47.7 to 63.6 uA,
+       conversion_gain_margin, at least 21.5 dB, then named
+       conversion_gain_schematic_margin). Sign-off run: 47.7 to 63.6 uA,
        22.95 to 23.16 dB with the re-estimated wire loads.
    * - C3
      - With mismatch at ss_cold, 4 of 20 samples read low on every trial and end on code 31.
@@ -232,8 +235,11 @@ drawn core are open until rfcore is drawn (signoff/pending, rfcore-layout).
      - A bent resistor reads as one segment's length, so a layout or an LVS reading of l as
        the total gives a tenth of the resistance.
      - risk (layout)
-     - Open with the layout: each resistor is drawn by its PCell with the schematic's l and b.
-     - LVS of rfcore and the extracted core's rows (pending, rfcore-layout).
+     - rppd and rhigh are drawn by their PCells with the schematic's l and b, and come out
+       of extraction with both. The kit's rsil PCell draws no bends, so both Rf are chains
+       of straight segments in the schematic and the layout alike (six of 49 um and ten of
+       71.5 um, whose lengths keep the bent values from the kit's model).
+     - LVS of rfcore in signoff/rfcore.toml, and every row on the extracted core.
    * - C9
      - The LNA runs at 3.9 uA/um, about 45 GHz/V of gm fT/ID against a peak of 104 GHz/V.
      - accepted
@@ -259,18 +265,21 @@ drawn core are open until rfcore is drawn (signoff/pending, rfcore-layout).
    * - C12
      - The LNA's Rf is a straight 300 um bar, and its wiring eats the gain and mu margins.
      - risk
-     - Rf is six 49.4 um segments (b = 5, 4.06 kohm, as before) and the PMOS bias resistor
-       two, both inside the LNA row. The wire loads were redone for the floorplan: lna_out
-       15 fF, ngate 12 fF, pgate 10 fF, 1 fF from out to ngate, and the mixer's nodes.
-     - stab and conv at every corner, on the schematic now and on the extracted core once
-       drawn. Sign-off run: mu_min 1.039 at ss_cold, conversion gain 22.95 dB or more.
+     - Rf is folded into six segments beside the LNA's rows with its ends on the out and
+       ngate risers. The drawn core's extraction puts 30 fF on lna_out and 33.7 fF on ngate
+       (the estimates were 15 and 12 fF), most of ngate from C2's bottom plate. The match,
+       noise and stability rows still hold on it, so the plate order was kept.
+     - stab, match, noise and conv at every corner on the extracted core, and our row
+       lna_gain_alone in signoff/rfcore.toml (the LNA's gain into the mixer on the core
+       alone).
    * - C13
      - The replica's PMOS share the LNA's n-well but not its bulk net, so LVS fails either
        way.
      - block
      - The replica has a well pin, tied to vlna inside rfcore, while its sources keep vrep.
-     - The trim bench reads the LNA's current alone through its own ammeter; LVS is pending
-       with the layout.
+       The replica and the isense copies sit in the LNA's PMOS row, in its n-well.
+     - LVS of rfcore in signoff/rfcore.toml. The trim bench reads the LNA's current alone
+       through its own source on the core's vlna pin.
    * - C14
      - A threshold-level vblo puts the LO crests at 1.3 to 1.9 V on the switch gates.
      - risk

@@ -233,3 +233,24 @@ read from the IF nodes by copies of the loads outside the core (bench/pairsense.
 matched the switches' channel current within 0.1 % on average and 3 % at RF on the
 schematic (conv, tt). The top bench reads the LNA through a 0 V source that it puts into its
 own copy of embleed, on the core's vlna pin.
+
+**Probes of the core's inner nets read nothing on the extracted netlist.** The extracted
+core is flat, so the schematic's v(xdut.xcore.xlna.ngate) is v(xdut.xcore.xlna_ngate)
+there. The start bench's settling check printed "RHS invalid" for four nodes and still
+gave a figure from the others, and the servo bench's loop break landed on a new, floating
+node. The benches now name those nets in the flat form and stop when one is missing.
+
+**The LO-level bench set the length of the sign-off run.** On the extracted core lolevel
+ran for more than 11 minutes a corner, and it was queued behind the locked rows' benches. It now
+takes one 3 dB step a run, below or above 0 dBm (parameter lo_step, both runs side by side),
+which cuts each run to 1.2 us of simulated time.
+
+**A planted regulator fault errored instead of failing.** The first replacement for the
+circuit fault crossed the error amplifier's inputs. At tt the rail fell to 0.4 mV and the
+LNA drew nothing, but at ff_hot the 27 C search read low on every trial and the trim bench
+stopped, as it must, so the row gave no value there and signoff counted no catch. The
+Miller capacitor's lower plate on vss was caught by the regulator's phase margin (29 deg at
+ff_hot, a loop run on a patched copy), but its loop runs add three minutes at the end of
+CI. The planted fault is now the comparator's clamp entered 10 um wide for 100 um, caught by
+the isense offset row (144 to 269 mV against 50 mV, cmp on a patched copy), whose bench takes
+15 s.

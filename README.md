@@ -29,15 +29,16 @@ as a hard macro.
 
 ## Results
 
-Every figure below is from the schematics, with junction areas and estimated wire loads
-redone for the planned floorplan. No block is drawn yet, so the rows that the
-specification holds on the extracted core are met on the schematic only. The table is
-signoff's spec/table.md from the `signoff run signoff/embleed.toml` that `.ci/run` made on
-a clean clone of the revision before this table was copied in, as it was written. The rows
-after the model and logic rows are the project's own, from the design reviews
-(doc/design_review.rst). The logic's bench, reset test and flow, and the model, are not
-built yet, and the supply current is 10 uA over the specification's 340 uA budget
-(signoff/pending).
+rfcore (LNA, mixer and replica) is drawn, and every row below is simulated on its
+extracted netlist (capacitance only, with the fingers regrouped into the schematic's
+devices) together with the regulator and comparator schematics, which are not drawn. The
+mixer noise estimate alone takes a schematic copy of the mixer, because the drawn core is
+one cell. The table is signoff's spec/table.md from the `signoff run
+signoff/embleed.toml` that `.ci/run` made on a clean clone of the revision before this
+table was copied in, as it was written. The rows after the model and logic rows are the
+project's own, from the design reviews (doc/design_review.rst). The logic's bench, reset
+test and flow, and the model, are not built yet, and the supply current is 10 uA over the
+specification's 340 uA budget (signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
