@@ -93,11 +93,17 @@ test: check-env
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: check signoff
+# The configurations run side by side, each into its own log, printed in turn afterwards.
 signoff: netlist rtl layout extract
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/check
+	@pids=""; for config in $(CONFIGS); do \
+	  signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; cat build/check/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 check: test signoff
 

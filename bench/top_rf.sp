@@ -6,7 +6,7 @@
 
 .save v(code_read) v(code_logic)
 .save v(RFIN) v(IFP) v(IFN) i(vsupply) v(xdut.vlna) v(tsense) v(LOP) v(LON) v(xdut.xcore.vblo)
-* the LNA inverter's eight PMOS
+* the LNA's own supply pin, through the bench's probe
 .save i(v.xdut.vlnaprobe)
 
 .control

@@ -241,9 +241,13 @@ gave a figure from the others, and the servo bench's loop break landed on a new,
 node. The benches now name those nets in the flat form and stop when one is missing.
 
 **The LO-level bench set the length of the sign-off run.** On the extracted core lolevel
-ran for more than 11 minutes a corner, and it was queued behind the locked rows' benches. It now
-takes one 3 dB step a run, below or above 0 dBm (parameter lo_step, both runs side by side),
-which cuts each run to 1.2 us of simulated time.
+ran for more than 11 minutes a corner, queued behind the locked rows' benches. Split into
+one run for each 3 dB step (1.2 us each), its six runs met the whole circuit's three on an
+eight-core machine, and the CI run took 33 minutes. A 16 ps step instead of 12 ps read the
+0 dBm gain 0.75 dB low at tt. With 300 ns after each step, the IF common mode still moved
+5.6 mV across the window after the fall to 3 dB below (tt, limit 2.9 mV), while after the
+rise it had settled. It now runs once a corner, with 600 ns after the fall and 300 ns after
+the rise, 1.6 us in all.
 
 **A planted regulator fault errored instead of failing.** The first replacement for the
 circuit fault crossed the error amplifier's inputs. At tt the rail fell to 0.4 mV and the

@@ -11,7 +11,10 @@ with the same gate, bulk, model and length between the same two nets are paralle
 them out over as many devices as the schematic has on those nets, each with ng fingers and
 its share of the width, junction areas and perimeters, which the model then takes as drawn.
 Fingers with every terminal on one net (shorted dummies) are dropped, as LVS drops them.
-Every other line, the wiring capacitors among them, is copied unchanged.
+Magic gives each resistor's body, the substrate under it, a floating net of its own, held
+by a 1e15 ohm resistor to ground, which left ngspice's operating point to its transient
+fallback. Those nets are tied to vss, the body of every resistor in the schematic. Every
+other line, the wiring capacitors among them, is copied unchanged.
 """
 import re
 import sys
@@ -95,12 +98,37 @@ def schematic_devices(lines, top):
     return counts
 
 
+def tie_floating(lines, substrate="vss"):
+    """Drop Magic's Rfloat lines and put their nets on the substrate net."""
+    floating = set()
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower().startswith("rfloat"):
+            floating.add(fields[1])
+    header = next((line.split() for line in lines if line.lower().startswith(".subckt")), [])
+    if floating and substrate not in header[2:]:
+        raise ValueError("floating nets to tie, but %s is not a port" % substrate)
+    tied = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower().startswith("rfloat"):
+            continue
+        if fields and fields[0][0] in "xXcC" and any(field in floating for field in fields[1:]):
+            fields = [substrate if field in floating else field for field in fields]
+            if fields[0][0] in "cC" and fields[1] == fields[2]:
+                continue
+            line = " ".join(fields)
+        tied.append(line)
+    return tied
+
+
 def merge(lines, schematic_counts):
-    """Return the netlist's lines with fingers regrouped and shorted dummies dropped."""
+    """Return the netlist's lines with fingers regrouped, shorted dummies dropped and
+    floating resistor bodies tied to vss."""
     output = []
     groups = {}
     order = []
-    for line in lines:
+    for line in tie_floating(lines):
         mos = parse_mos(line)
         if mos is None:
             output.append(line)

@@ -53,6 +53,9 @@ def test_other_gate_stays_apart_and_dummy_goes(tmp_path):
     assert all(device[0] in ("c", "g") for device in devices(out))
     text = out.read_text()
     assert "X4 a c vss rsil" in text
+    assert "Rfloat" not in text and "net_body" not in text
+    # the body's capacitors land on vss, and one from the body to vss itself goes
+    assert "Cw3 vss a 0.25e-15" in text and "Cw2" not in text
     assert "Cw0 a b 1.5e-15" in text and "Cw1 g vss 2.5e-15" in text
     assert text.rstrip().endswith(".ends pair")
 
