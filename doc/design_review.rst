@@ -271,7 +271,9 @@ CI run of the drawn revision. C8, C12 and C13 are covered by the drawn core.
        noise and stability rows still hold on it, so the plate order was kept.
      - stab, match, noise and conv at every corner on the extracted core, and our row
        lna_gain_alone in signoff/rfcore.toml (the LNA's gain into the mixer on the core
-       alone).
+       alone). CI run of the drawn core: mu_min 1.049 at ss_cold, S11 -11.7 dB or lower,
+       NF 4.99 dB or lower, conversion gain 25.3 dB or more, lna_gain_alone -1.66 dB or
+       more.
    * - C13
      - The replica's PMOS share the LNA's n-well but not its bulk net, so LVS fails either
        way.

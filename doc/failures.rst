@@ -212,8 +212,8 @@ whose lengths keep the bent resistors' values (4.14 and 9.99 kohm) from the kit'
 33.7 fF against 12 fF, because C2's bottom plate (Metal5, 30 um square) is on ngate and
 gives 10.6 fF to the substrate, and C3's top-plate fringe adds 4.7 fF. lna_out came out at
 30 fF against 15 fF, a third of it inside the transistor cells. The extracted core still
-meets the match, noise and stability rows (figures in the README), so the plate order was
-kept.
+meets the match, noise and stability rows (mu_min 1.049, S11 -11.7 dB or lower in the CI
+run of the drawn core), so the plate order was kept.
 
 **Magic's netlist misread the drawn transistors.** Magic writes each finger as a device of
 its own, and the kit's model gives a lone finger more drain capacitance than the same
@@ -258,3 +258,13 @@ ff_hot, a loop run on a patched copy), but its loop runs add three minutes at th
 CI. The planted fault is now the comparator's clamp entered 10 um wide for 100 um, caught by
 the isense offset row (144 to 269 mV against 50 mV, cmp on a patched copy), whose bench takes
 15 s.
+
+**The extracted conversion gain read 0.9 dB above the schematic's.** conv at tt gave
+25.34 dB on the extracted core against 24.40 dB on the schematic, and 25.44 dB with every
+wiring capacitor of the extraction removed, so the devices, not the wiring, make the
+difference. Magic writes its transistors with pre_layout=0, which takes out the kit's
+estimate of the gate's fringe and overlap capacitance, and the extraction puts back only
+part of it. With pre_layout=1 on the same netlist, which counts that capacitance twice,
+conv gave 22.94 dB at tt and stab gave mu_min 1.043 at ss_cold (copies of the CI run's
+decks, run by hand). The gain and stability rows hold at both bounds, so the extraction is
+kept as Magic writes it, and the gap is stated with the results.

@@ -34,78 +34,94 @@ extracted netlist (capacitance only, with the fingers regrouped into the schemat
 devices) together with the regulator and comparator schematics, which are not drawn. The
 mixer noise estimate alone takes a schematic copy of the mixer, because the drawn core is
 one cell. The table is signoff's spec/table.md from the `signoff run
-signoff/embleed.toml` that `.ci/run` made on a clean clone of the revision before this
-table was copied in, as it was written. The rows after the model and logic rows are the
-project's own, from the design reviews (doc/design_review.rst). The logic's bench, reset
-test and flow, and the model, are not built yet, and the supply current is 10 uA over the
-specification's 340 uA budget (signoff/pending).
+signoff/embleed.toml` that `.ci/run` made on a clean clone of 45790cd, the revision before
+this table was copied in. Only the Netlist column is ours: signoff marks a row "on the
+schematic" when any cell of its bench is a schematic, as the regulator and comparator
+are, and that mark is dropped from the Status column. The rows after the model and logic
+rows are the project's own, from the design reviews (doc/design_review.rst). The logic's
+bench, reset test and flow, and the model, are not built yet, and the supply current is
+10 uA over the specification's 340 uA budget (signoff/pending).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Conversion gain, matched RF pin to differential IF, on the extracted core | at least 20 | 22.952 | dB | tt | 22.952 | 23.161 | met on the schematic |
-| Conversion gain at -40 dBm input, distance from its small-signal value | at most 1 | 0.016508 | dB | tt | 0.00026956 | 0.016508 | met on the schematic |
-| LNA noise figure at 2.44 GHz by .noise, mixer as load, on the extracted core | at most 7 | 4.9601 | dB | ff_hot | 4.6248 | 4.9601 | met on the schematic |
-| Mixer noise figure, an estimate from .noise with the LO held at its bias; ngspice has no periodic noise analysis | no limit | 12.552 | dB | tt | 12.275 | 12.552 | measured on the schematic (stretch) |
-| Worst S11 from 2.40 to 2.48 GHz, on the extracted core | at most -7 | -13.791 | dB | ff_hot | -19.999 | -13.791 | met on the schematic |
-| Worst S11 from 2.40 to 2.48 GHz, stretch | at most -10 | -13.791 | dB | ff_hot | -19.999 | -13.791 | met on the schematic (stretch) |
-| LNA current at 27 C after trim | at least 120, at most 180 | 153.43 | uA | ss_cold temp=27 | 149.83 | 153.43 | met on the schematic |
-| LNA current at 27 C after trim, mismatch samples | at least 120, at most 180 | 141.35 | uA | tt temp=27 sample 8 | 141.35 | 157.41 | met on the schematic |
-| LNA current at 0 C and 50 C with the code found at 27 C | at least 85, at most 250 | 115.56 | uA | ff_hot temp=0 | 115.56 | 184.77 | met on the schematic |
-| LNA current at 0 C and 50 C with the code found at 27 C, mismatch samples | at least 85, at most 250 | 107.46 | uA | ff_hot temp=0 sample 8 | 107.46 | 190.6 | met on the schematic |
-| LNA current at 27 C at mid code 16, before trim | no limit | 159.91 | uA | tt temp=27 | 63.492 | 326.08 | measured on the schematic (stretch) |
-| LNA current at 27 C at mid code 16, before trim, mismatch samples | no limit | 147.05 | uA | tt temp=27 sample 1 | 56.915 | 340.01 | measured on the schematic (stretch) |
-| Code found at 27 C | no limit | 15 |  | tt temp=27 | 2 | 29 | measured on the schematic (stretch) |
-| Regulator loop phase margin with the LNA, replica and mixer as load | at least 50 | 86.078 | deg | ff_hot | 86.078 | 95.513 | met on the schematic |
-| LNA supply within 1% of final, time after enable | at most 2 | 0.9625 | us | ss_cold | 0.18831 | 0.9625 | met on the schematic |
-| Smallest stability factor mu of the LNA two-port, mixer attached, 0.1 to 10 GHz | at least 1 | 1.0392 |  | ss_cold | 1.0392 | 1.0408 | met on the schematic |
-| Self-biased nodes of replica, LNA and mixer within 1% of their operating point, time after enable | at most 10 | 2.4525 | us | ss_cold | 1.4533 | 2.4525 | met on the schematic |
-| Total power from VDD with the LO running | at most 0.82 | 0.42035 | mW | tt | 0.42035 | 0.42035 | met on the schematic |
-| Whole circuit: logic trims the supply at 27 C, then conversion gain at the typical corner | at least 20 | 22.922 | dB | tt | 22.922 | 22.922 | met on the schematic |
-| Whole circuit: logic trims the supply at 27 C, then conversion gain at every corner | at least 20 | 22.922 | dB | tt | 22.922 | 23.155 | met on the schematic |
-| Two-tone input IP3 from the real-number model | at least -27 |  | dBm |  |  |  | not measured (stretch) |
-| Model conversion gain against the transistors | at most 1 |  | dB |  |  |  | not measured (stretch) |
-| Failed checks in the self-checking trim bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Violations after detailed routing in the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Comparator trip against the isense current at the code found at 27 C, within half a step (review R8) | at most 3 | 0.1752 | % | ss_cold | 0.073032 | 0.1752 | met on the schematic |
-| isense node against the LNA output's DC at codes 3, 16 and 28 and the code found at 27 C, the worst (review R8) | at most 50 | 9.5631 | mV | tt | 5.6402 | 9.5631 | met on the schematic |
-| Switching pair's 2.44 GHz current at -40 dBm over its average current (review R5) | at most 0.4 | 0.20945 |  | ss_cold | 0.20076 | 0.20945 | met on the schematic |
-| Regulator phase margin with code 31 forced (review R6) | at least 50 | 94.117 | deg | ff_hot | 94.117 | 97.689 | met on the schematic |
-| Regulator phase margin with code 0 forced (review R6) | at least 50 | 76.378 | deg | ss_cold | 76.378 | 85.916 | met on the schematic |
-| Regulator crossover with code 31 forced (review R6) | at least 1 | 1.2289 | MHz | ss_cold | 1.2289 | 3.9155 | met on the schematic |
-| LNA current with the stability bench's ports against without them (review R10) | at most 1 | 0.00029777 | % | tt | 7.6841e-05 | 0.00029777 | met on the schematic |
-| Code found at 27 C, mismatch samples | no limit | 16 |  | tt temp=27 sample 1 | 1 | 30 | measured on the schematic (stretch) |
-| isense with the comparator off (CMP_EN low), as in mission mode | at most 10 | 0.24731 | pA | ss_cold | 0.0024505 | 0.24731 | met on the schematic |
-| VLNA drift across the whole-circuit bench's gain window (review C4) | at most 1 | 0.0156 | mV | tt | 0.0034 | 0.0156 | met on the schematic |
-| LNA supply back within 1% of its level after the LO starts on a settled rail (review C5) | at most 2 | 0.048127 | us | ss_cold | 0.023435 | 0.048127 | met on the schematic |
-| Conversion gain at 3 dB below and above 0 dBm of LO, largest distance from the 0 dBm gain (review C1, C11) | at most 1 | 0.41612 | dB | ff_hot | 0.098458 | 0.41612 | met on the schematic |
-| Switching pair's peak gate-to-source voltage with the LO 3 dB above 0 dBm (review C14) | at most 1.32 | 0.62316 | V | ff_hot | 0.52384 | 0.62316 | met on the schematic |
-| Switching pair's peak gate-to-drain voltage with the LO 3 dB above 0 dBm (review C14) | at most 1.32 | 0.80865 | V | ff_hot | 0.73338 | 0.80865 | met on the schematic |
-| Switching pair's average current with the LO at 0 dBm (review C2) | at least 40, at most 80 | 47.682 | uA | ss_cold | 47.682 | 63.583 | met on the schematic |
-| Switching pair's average current, least of the LO at 3 dB below, at and 3 dB above 0 dBm (review C1, C2) | at least 40 | 44.733 | uA | ss_cold | 44.733 | 57.138 | met on the schematic |
-| Switching pair's average current, greatest of the LO at 3 dB below, at and 3 dB above 0 dBm (review C1, C2) | at most 80 | 70.586 | uA | ff_hot | 50.631 | 70.586 | met on the schematic |
-| LO bias servo loop phase margin, LO at rest with both gates lifted over vblo by bench currents | at least 50 | 57.597 | deg | ss_cold | 57.597 | 79.156 | met on the schematic |
-| LO bias servo: vblo within 1 % and the pair current within 2 % of final, time after the LO starts | at most 0.35 | 0.2716 | us | ss_cold | 0.11934 | 0.2716 | met on the schematic |
-| Conversion gain on the schematic with estimated wire loads, with room for the drawn core's wiring (review C2, C12) | at least 21.5 | 22.952 | dB | tt | 22.952 | 23.161 | met on the schematic |
-| Current from VDD with the LO running, against the specification's 340 uA budget | at most 340 | 350.29 | uA | tt | 350.29 | 350.29 | missed on the schematic |
+Note that the extracted gain reads about 0.9 dB above the schematic's (25.3 against
+24.4 dB at tt). Magic writes the transistors with pre_layout=0, which drops the kit's
+estimate of gate fringe and overlap capacitance, and its extraction restores only part of
+it. Counting that capacitance twice instead (pre_layout=1 on the extracted netlist) gives
+22.9 dB at tt and mu_min 1.043 at ss_cold, so the gain and stability rows hold at either
+bound (doc/failures.rst).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Conversion gain, matched RF pin to differential IF, on the extracted core | at least 20 | 25.345 | dB | tt | 25.345 | 25.492 | core extracted | met |
+| Conversion gain at -40 dBm input, distance from its small-signal value | at most 1 | 0.043544 | dB | ss_cold | 0.025674 | 0.043544 | core extracted | met |
+| LNA noise figure at 2.44 GHz by .noise, mixer as load, on the extracted core | at most 7 | 4.9887 | dB | ff_hot | 4.684 | 4.9887 | core extracted | met |
+| Mixer noise figure, an estimate from .noise with the LO held at its bias; ngspice has no periodic noise analysis | no limit | 11.654 | dB | tt | 11.38 | 11.654 | mixer schematic | measured (stretch) |
+| Worst S11 from 2.40 to 2.48 GHz, on the extracted core | at most -7 | -11.743 | dB | ff_hot | -16.442 | -11.743 | core extracted | met |
+| Worst S11 from 2.40 to 2.48 GHz, stretch | at most -10 | -11.743 | dB | ff_hot | -16.442 | -11.743 | core extracted | met (stretch) |
+| LNA current at 27 C after trim | at least 120, at most 180 | 153.36 | uA | ss_cold temp=27 | 149.79 | 153.36 | core extracted | met |
+| LNA current at 27 C after trim, mismatch samples | at least 120, at most 180 | 141.5 | uA | ff_hot temp=27 sample 11 | 141.5 | 156.36 | core extracted | met |
+| LNA current at 0 C and 50 C with the code found at 27 C | at least 85, at most 250 | 115.54 | uA | ff_hot temp=0 | 115.54 | 184.76 | core extracted | met |
+| LNA current at 0 C and 50 C with the code found at 27 C, mismatch samples | at least 85, at most 250 | 107.48 | uA | ff_hot temp=0 sample 11 | 107.48 | 190.81 | core extracted | met |
+| LNA current at 27 C at mid code 16, before trim | no limit | 159.87 | uA | tt temp=27 | 63.441 | 326.07 | core extracted | measured (stretch) |
+| LNA current at 27 C at mid code 16, before trim, mismatch samples | no limit | 161.12 | uA | tt temp=27 sample 1 | 60.124 | 344.73 | core extracted | measured (stretch) |
+| Code found at 27 C | no limit | 15 |  | tt temp=27 | 2 | 29 | core extracted | measured (stretch) |
+| Regulator loop phase margin with the LNA, replica and mixer as load | at least 50 | 86.046 | deg | ff_hot | 86.046 | 95.473 | core extracted | met |
+| LNA supply within 1% of final, time after enable | at most 2 | 0.95855 | us | ss_cold | 0.18907 | 0.95855 | core extracted | met |
+| Smallest stability factor mu of the LNA two-port, mixer attached, 0.1 to 10 GHz | at least 1 | 1.0485 |  | ss_cold | 1.0485 | 1.0587 | core extracted | met |
+| Self-biased nodes of replica, LNA and mixer within 1% of their operating point, time after enable | at most 10 | 2.1936 | us | ss_cold | 1.3941 | 2.1936 | core extracted | met |
+| Total power from VDD with the LO running | at most 0.82 | 0.42031 | mW | tt | 0.42031 | 0.42031 | core extracted | met |
+| Whole circuit: logic trims the supply at 27 C, then conversion gain at the typical corner | at least 20 | 25.411 | dB | tt | 25.411 | 25.411 | core extracted | met |
+| Whole circuit: logic trims the supply at 27 C, then conversion gain at every corner | at least 20 | 25.411 | dB | tt | 25.411 | 25.581 | core extracted | met |
+| Two-tone input IP3 from the real-number model | at least -27 |  | dBm |  |  |  |  | not measured (stretch) |
+| Model conversion gain against the transistors | at most 1 |  | dB |  |  |  |  | not measured (stretch) |
+| Failed checks in the self-checking trim bench around the model | at most 0 |  |  |  |  |  |  | not measured |
+| Outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  |  | not measured |
+| Violations after detailed routing in the stock OpenROAD flow | at most 0 |  |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  |  | not measured |
+| Comparator trip against the isense current at the code found at 27 C, within half a step (review R8) | at most 3 | 0.17488 | % | ss_cold | 0.073038 | 0.17488 | core extracted | met |
+| isense node against the LNA output's DC at codes 3, 16 and 28 and the code found at 27 C, the worst (review R8) | at most 50 | 9.5643 | mV | tt | 5.6403 | 9.5643 | core extracted | met |
+| Switching pair's 2.44 GHz current at -40 dBm over its average current (review R5) | at most 0.4 | 0.26329 |  | ss_cold | 0.25578 | 0.26329 | core extracted | met |
+| Regulator phase margin with code 31 forced (review R6) | at least 50 | 94.058 | deg | ff_hot | 94.058 | 97.649 | core extracted | met |
+| Regulator phase margin with code 0 forced (review R6) | at least 50 | 76.092 | deg | ss_cold | 76.092 | 85.879 | core extracted | met |
+| Regulator crossover with code 31 forced (review R6) | at least 1 | 1.2207 | MHz | ss_cold | 1.2207 | 3.9054 | core extracted | met |
+| LNA current with the stability bench's ports against without them (review R10) | at most 1 | 0.00037514 | % | ss_cold | 0.00019403 | 0.00037514 | core extracted | met |
+| Code found at 27 C, mismatch samples | no limit | 15 |  | tt temp=27 sample 1 | 1 | 30 | core extracted | measured (stretch) |
+| isense with the comparator off (CMP_EN low), as in mission mode | at most 10 | 0.24672 | pA | ss_cold | 0.0024497 | 0.24672 | core extracted | met |
+| VLNA drift across the whole-circuit bench's gain window (review C4) | at most 1 | 0.0092 | mV | tt | 0.0013 | 0.0092 | core extracted | met |
+| LNA supply back within 1% of its level after the LO starts on a settled rail (review C5) | at most 2 | 0.048127 | us | ss_cold | 0.023436 | 0.048127 | core extracted | met |
+| Conversion gain at 3 dB below and above 0 dBm of LO, largest distance from the 0 dBm gain (review C1, C11) | at most 1 | 0.30904 | dB | ff_hot | 0.11037 | 0.30904 | core extracted | met |
+| Switching pair's peak gate-to-source voltage with the LO 3 dB above 0 dBm (review C14) | at most 1.32 | 0.62176 | V | ff_hot | 0.52226 | 0.62176 | core extracted | met |
+| Switching pair's peak gate-to-drain voltage with the LO 3 dB above 0 dBm (review C14) | at most 1.32 | 0.80595 | V | ff_hot | 0.72687 | 0.80595 | core extracted | met |
+| Switching pair's average current with the LO at 0 dBm (review C2) | at least 40, at most 80 | 48.152 | uA | ss_cold | 48.152 | 63.101 | core extracted | met |
+| Switching pair's average current, least of the LO at 3 dB below, at and 3 dB above 0 dBm (review C1, C2) | at least 40 | 45.801 | uA | ss_cold | 45.801 | 57.073 | core extracted | met |
+| Switching pair's average current, greatest of the LO at 3 dB below, at and 3 dB above 0 dBm (review C1, C2) | at most 80 | 69.781 | uA | ff_hot | 51.182 | 69.781 | core extracted | met |
+| LO bias servo loop phase margin, LO at rest with both gates lifted over vblo by bench currents | at least 50 | 50.174 | deg | ss_cold | 50.174 | 77.247 | core extracted | met |
+| LO bias servo: vblo within 1 % and the pair current within 2 % of final, time after the LO starts | at most 0.35 | 0.27984 | us | ss_cold | 0.21811 | 0.27984 | core extracted | met |
+| Conversion gain with 1.5 dB over the specification's 20 dB, first held on the schematic to leave room for the wiring (review C2, C12) | at least 21.5 | 25.345 | dB | tt | 25.345 | 25.492 | core extracted | met |
+| Current from VDD with the LO running, against the specification's 340 uA budget | at most 340 | 350.26 | uA | tt | 350.26 | 350.26 | core extracted | missed |
 
 At tt the top bench's logic found code 15, the same as the deck-level search, and the
 fused code gave VLNA = 0.862 V averaged over the gain window, 150 uA in the LNA, 0.420 mW
-from VDD and 22.9 dB of conversion gain, in that same run, with VLNA moving 0.016 mV across
-the window. Its waveforms below were drawn from that run by bench/top_plot.py (`make
-plots` draws them from the run that `make` leaves). The crossed corners (fast at 1.08 V
-and 50 C, slow at 1.32 V and 0 C, and resistors against capacitors at tt) meet every row
-too; doc/corners.rst has their figures.
+from VDD and 25.4 dB of conversion gain, with VLNA moving 0.009 mV across the window, in
+the same CI run. The waveforms below were drawn by bench/top_plot.py from that run's tt
+folder (`make plots` draws them from the run that `make` leaves). The crossed corners
+(fast at 1.08 V and 50 C, slow at 1.32 V and 0 C, and resistors against capacitors at tt)
+met every row on the schematic, before the core was drawn; doc/corners.rst has their
+figures. The drawn core alone, in signoff/rfcore.toml, passes
+DRC, LVS and its planted layout fault, with this row in the same CI run:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| LNA voltage gain at 2.44 GHz into the mixer, on the rail that the trim finds at each corner, from 50 ohm | at least -2.5 | -1.6636 | dB | ff_hot | -1.6636 | -0.78228 | met |
 
 ![top bench waveforms](doc/img/top_waves.png)
 
 ## Running it
 
-`make` builds the netlists and the logic and runs the whole circuit at typical: trim_sar
-finds the code at 27 C, then the fused code runs with -60 dBm at RFIN and the LO at
-0 dBm. It prints the code, VLNA, the LNA current and the conversion gain.
+`make` builds the netlists, the logic, the drawn core and its extraction, and runs the
+whole circuit at typical: trim_sar finds the code at 27 C, then the fused code runs with
+-60 dBm at RFIN and the LO at 0 dBm. It prints the code, VLNA, the LNA current and the
+conversion gain.
 
     make
 
@@ -116,10 +132,11 @@ signoff/, and runs the project's own tests.
 
 Both need the IHP SG13G2 PDK in `PDK_ROOT`, ngspice 45 with its XSPICE code models,
 xschem, KLayout, Icarus Verilog, Python 3 with matplotlib and pytest, and `signoff`, the
-sign-off command installed on this machine, which also runs Magic and netgen. signoff judges every row of the specification from the
-project's benches. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
-means that everything that failed is on the pending list (signoff/pending), and this
-revision ends OPEN.
+sign-off command installed on this machine, which also runs Magic and netgen. signoff
+judges every row of the specification from the project's benches. Only a run whose last
+line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
+the pending list (signoff/pending). embleed's configuration ends OPEN in this revision,
+and rfcore's ends PASS.
 
 ## Pins
 
@@ -165,7 +182,7 @@ of its own.
 | spice/ | rfcore, embleed and the lumped inductor above the leaves |
 | layout/ | rfcore.py, which draws the core and its picture, and merge_parallel.py, which regroups the extracted fingers |
 | rtl/ | trim_sar.sv |
-| bench/ | ngspice benches, the shared 27 C search (search27.inc), the short LO run and the held LO of the AC benches (lorun.inc, lohold.inc), the top bench (top.sh and its decks), the gm fT / ID sweep |
+| bench/ | ngspice benches, the shared 27 C search (search27.inc), the short LO run and the held LO of the AC benches (lorun.inc, lohold.inc), the pair's current read from the IF nodes (pairsense.inc), the drawn core alone (core.sp), the top bench (top.sh and its decks), the gm fT / ID sweep |
 | signoff/ | embleed.toml, the locked limits (embleed.limits.toml), rfcore.toml for the drawn core alone, the pending list, and the crossed corners (crossed/, run by `make crossed`, outside CI) |
 | tests/ | trim_sar's Icarus test, the tests of the sweep reduction and the finger regrouping with their inputs in cases/, and planted faults in faults/ |
 | doc/ | sizing note, design review, design failures, crossed corners, plots |
@@ -174,19 +191,19 @@ of its own.
 
 Each bench run is one single-threaded ngspice process (the top bench four in a row). The
 times below are the wall times of the runs in the sign-off that made the table above, on
-the 8-core machine, which ran up to eight of them at once. `make check` took 1272 s in
-all, sign-off and tests.
+the 8-core machine, which ran up to eight of them at once, all on the extracted core.
+`make check` took 1292 s in all, with the two configurations side by side and the tests.
 
 | bench | tt | ss_cold | ff_hot | what costs |
 |---|---|---|---|---|
-| lolevel | 643 s | 636 s | 640 s | 1.9 us of tones at a fixed 12 ps step, three LO levels |
-| top | 463 s | 451 s | 467 s | 500 ns of tones at a fixed 8 ps step with trim_sar in Icarus |
-| servo | 407 s | 405 s | 366 s | the servo's settling after the LO starts |
-| start | 298 s | 287 s | 300 s | 600 ns with the LO running, after the enable run |
-| conv | 288 s | 281 s | 277 s | 700 ns of tones at a fixed 8 ps step |
-| noise | 198 s | 187 s | 200 s | 600 ns of LO for the held pair current |
-| match | 139 s | 136 s | 144 s | the same |
-| loop | 132 s | 123 s | 153 s | the same |
-| stab | 110 s | 119 s | 104 s | the same |
-| cmp | 11 s | 11 s | 13 s | |
-| trim | 4 s | 5 s | 4 s | each run; 3 temperatures a corner, and 60 mismatch runs at each corner |
+| lolevel | 626 s | 633 s | 628 s | 1.6 us of tones at a fixed 12 ps step, three LO levels |
+| top | 518 s | 519 s | 555 s | 500 ns of tones at a fixed 8 ps step with trim_sar in Icarus |
+| conv | 420 s | 415 s | 405 s | 700 ns of tones at a fixed 8 ps step |
+| noise | 274 s | 262 s | 257 s | 600 ns of LO for the held pair current |
+| match | 184 s | 179 s | 191 s | the same |
+| loop | 177 s | 189 s | 182 s | the same |
+| servo | 165 s | 169 s | 159 s | the servo's settling after the LO starts |
+| start | 159 s | 156 s | 162 s | the enable run, then 600 ns with the LO running |
+| stab | 160 s | 157 s | 141 s | 600 ns of LO for the held pair current |
+| cmp | 16 s | 15 s | 10 s | |
+| trim | 6 s | 4 s | 4 s | each run; 3 temperatures a corner, and 60 mismatch runs at each corner |
