@@ -211,7 +211,8 @@ whose lengths keep the bent resistors' values (4.14 and 9.99 kohm) from the kit'
 **The drawn LNA's gate node carried three times its wire-load estimate.** ngate came out at
 33.7 fF against 12 fF, because C2's bottom plate (Metal5, 30 um square) is on ngate and
 gives 10.6 fF to the substrate, and C3's top-plate fringe adds 4.7 fF. lna_out came out at
-30 fF against 15 fF, a third of it inside the transistor cells. The extracted core still
+30 fF against 15 fF, a third of it inside the transistor cells (pex of the LNA block's own
+check and of signoff/rfcore.toml). The extracted core still
 meets the match, noise and stability rows (mu_min 1.049, S11 -11.7 dB or lower in the CI
 run of the drawn core), so the plate order was kept.
 
@@ -219,7 +220,7 @@ run of the drawn core), so the plate order was kept.
 its own, and the kit's model gives a lone finger more drain capacitance than the same
 finger inside a multi-finger device: 17 % more on a 9.6u ng=4 PMOS at 2.44 GHz (a
 two-device deck at tt). On that netlist the LNA's gain into the mixer read 0.8 dB below the
-schematic's, and the benches ran two to three times longer than on the schematic. Merging
+schematic's (core bench at tt, one scratch run on each netlist), and the benches ran two to three times longer than on the schematic. Merging
 every parallel finger into one device overshot the other way, since eight ng=2 units then
 read as one ng=16 device, 0.35 dB above the schematic. layout/merge_parallel.py now shares
 the fingers out over the schematic's own devices, each with its drawn junction areas, and
@@ -241,17 +242,19 @@ gave a figure from the others, and the servo bench's loop break landed on a new,
 node. The benches now name those nets in the flat form and stop when one is missing.
 
 **The LO-level bench set the length of the sign-off run.** On the extracted core lolevel
-ran for more than 11 minutes a corner, queued behind the locked rows' benches. Split into
-one run for each 3 dB step (1.2 us each), its six runs met the whole circuit's three on an
-eight-core machine, and the CI run took 33 minutes. A 16 ps step instead of 12 ps read the
-0 dBm gain 0.75 dB low at tt. With 300 ns after each step, the IF common mode still moved
-5.6 mV across the window after the fall to 3 dB below (tt, limit 2.9 mV), while after the
-rise it had settled. It now runs once a corner, with 600 ns after the fall and 300 ns after
-the rise, 1.6 us in all.
+ran for more than 11 minutes a corner in a scratch sign-off run, queued behind the locked
+rows' benches. Split into one run for each 3 dB step (1.2 us each), its six runs met the
+whole circuit's three on an eight-core machine, and the clean-clone CI run of 1fdfb29 took
+33 minutes. In scratch lolevel runs, a 16 ps step instead of 12 ps read the 0 dBm gain
+0.75 dB low at tt, and with 300 ns after each step the IF common mode still moved 5.6 mV
+across the window after the fall to 3 dB below (tt, limit 2.9 mV), while after the rise it
+had settled. It now runs once a corner, with 600 ns after the fall and 300 ns after the
+rise, 1.6 us in all.
 
 **A planted regulator fault errored instead of failing.** The first replacement for the
 circuit fault crossed the error amplifier's inputs. At tt the rail fell to 0.4 mV and the
-LNA drew nothing, but at ff_hot the 27 C search read low on every trial and the trim bench
+LNA drew nothing (the sign-off's fault run), but at ff_hot the 27 C search read low on
+every trial and the trim bench
 stopped, as it must, so the row gave no value there and signoff counted no catch. The
 Miller capacitor's lower plate on vss was caught by the regulator's phase margin (29 deg at
 ff_hot, a loop run on a patched copy), but its loop runs add three minutes at the end of
@@ -260,8 +263,9 @@ the isense offset row (144 to 269 mV against 50 mV, cmp on a patched copy), whos
 15 s.
 
 **The extracted conversion gain read 0.9 dB above the schematic's.** conv at tt gave
-25.34 dB on the extracted core against 24.40 dB on the schematic, and 25.44 dB with every
-wiring capacitor of the extraction removed, so the devices, not the wiring, make the
+25.34 dB on the extracted core against 24.40 dB on the schematic (signoff sim, with and
+without --schematic), and 25.44 dB with every wiring capacitor of the extraction removed
+(a copy of that deck), so the devices, not the wiring, make the
 difference. Magic writes its transistors with pre_layout=0, which takes out the kit's
 estimate of the gate's fringe and overlap capacitance, and the extraction puts back only
 part of it. With pre_layout=1 on the same netlist, which counts that capacitance twice,

@@ -137,10 +137,9 @@ def merge(lines, schematic_counts):
         if drain == gate == source == bulk:
             continue
         # one orientation for both, so that swapped fingers land in one group
-        if source < drain:
-            drain, source = source, drain
-            params = dict(params, ad=params["as"], pd=params["ps"], **{"as": params["ad"], "ps": params["pd"]})
         key = normal_key(drain, gate, source, bulk, model, params["l"])
+        if key[0] != drain:
+            params = dict(params, ad=params["as"], pd=params["ps"], **{"as": params["ad"], "ps": params["pd"]})
         if key not in groups:
             groups[key] = []
             order.append(key)
