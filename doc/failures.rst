@@ -272,3 +272,41 @@ part of it. With pre_layout=1 on the same netlist, which counts that capacitance
 conv gave 22.94 dB at tt and stab gave mu_min 1.043 at ss_cold (copies of the CI run's
 decks, run by hand). The gain and stability rows hold at both bounds, so the extraction is
 kept as Magic writes it, and the gap is stated with the results.
+
+**The supply drew 350 uA against the specification's 340 uA budget.** With the LO
+running, conv at tt read 350.3 uA from VDD on the extracted core (clean-clone CI of
+45790cd). An operating point of the schematics at code 15 with the LO at rest (a scratch
+deck) put the mixer at 145 uA: eight transconductor units at 14.9 uA, five bleeder units
+at 18.9 uA, and 26 uA in the LO servo (4.5 uA tail, 12.3 uA output stage, 9.4 uA
+reference). Under the LO the pair's current rises to its held 54 uA, and every microamp
+of it passes through the transconductor. One bleeder unit was taken out (schematic and
+layout), which takes 18.9 uA off without touching the servo. On the extracted core,
+signoff sim of conv, lolevel, servo, stab, match and noise on a scratch copy gave 332.6 uA
+at tt, conversion gain 24.92 to 25.09 dB (0.4 dB less), the LO-level spread 0.32 dB, pair
+current 46.1 to 70.3 uA over the LO levels, servo phase margin 50.4 deg and mu_min 1.050
+at ss_cold, and S11 -11.8 dB and NF 4.98 dB at ff_hot. The sign-off of rfcore alone
+(DRC, LVS, its row and fault) passed on the same copy. The first layout of the change lost
+the vmix feed of the IF loads, because the bleeder's Metal1 bar, which also carries vmix
+to the loads, had been shortened with the row. LVS caught it (port vmix lacking one rppd
+end), and the bar now keeps its length.
+
+Model, logic and flow
+---------------------
+
+**Halving the IF loads did not fail the gain.** The first choice of a circuit fault for
+the model's gain row was the IF load resistors drawn at half their length (6.05 um halves
+in the schematic and the layout). conv at tt on a patched copy, made with ``make netlist
+layout extract``, still gave 23.75 dB against the specification's 20 dB. The servo holds
+the IF common-mode drop, so with half the load it doubled the pair's current, which took
+more of the RF current into the pair, and the supply rose by 43 uA instead. The planted
+fault is now the gate inductor entered as 3.3 nH for 13.3 nH, with which conv gave 14.8 dB
+at tt (signoff sim on a patched copy) and the model bench the figures given in the
+README.
+
+**trim_sar started a search in mission mode.** The logic bench around the model found two
+sequences that the first RTL got wrong. A TRIM_START pulse with TRIM_MODE low started a
+search and turned the comparator on, although CODE still followed the fuses, and a
+TRIM_START held high through reset started a search as RST_N rose, because the edge
+detector's last sample reset to 0. A search now starts only in trim mode, CMP_EN is low
+whenever TRIM_MODE is, and the last sample resets to 1, so a level held through reset is
+no edge. Both cases stay in the bench.

@@ -1,9 +1,10 @@
 // Production trim of the LNA supply: a binary search over the 5-bit regulator code at 27 C.
-// A rising edge on start launches the search MSB first. Each trial is held for TRIAL_CLOCKS tester
-// clocks before the comparator is sampled (the first trial for FIRST_CLOCKS, so that the core has
-// started up), and its bit is kept while the isense current is still below IREF (cmp low). fail is
-// set when all five answers agreed, because the target then lay outside the code range. With trim
-// low the regulator code follows the fuses.
+// A rising edge on start in trim mode launches the search MSB first. Each trial is held for
+// TRIAL_CLOCKS tester clocks before the comparator is sampled (the first trial for
+// FIRST_CLOCKS, so that the core has started up), and its bit is kept while the isense
+// current is still below IREF (cmp low). fail is set when all five answers agreed, because
+// the target then lay outside the code range. With trim low the regulator code follows the
+// fuses and the comparator stays off.
 `timescale 1ns / 1ps
 
 module trim_sar #(
@@ -44,7 +45,7 @@ module trim_sar #(
   // search
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      start_last <= 1'b0;
+      start_last <= 1'b1;
       busy       <= 1'b0;
       count      <= '0;
       result     <= MID_CODE;
@@ -56,7 +57,7 @@ module trim_sar #(
     end else begin
       start_last <= start;
 
-      if (start && !start_last && !busy) begin
+      if (trim && start && !start_last && !busy) begin
         busy      <= 1'b1;
         count     <= 7'(FIRST_CLOCKS - 1);
         result    <= MID_CODE;
@@ -86,6 +87,7 @@ module trim_sar #(
     end
 
   assign code   = trim ? result : fuse;
-  assign cmp_en = busy;
+  // the comparator stays off in mission mode, and a start held through reset is no edge
+  assign cmp_en = busy && trim;
 
 endmodule

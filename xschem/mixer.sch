@@ -15,7 +15,7 @@ C {devices/iopin.sym} -700 -290 0 0 {name=p8 lab=vbp}
 C {devices/iopin.sym} -700 -260 0 0 {name=p9 lab=vblo}
 C {devices/iopin.sym} -700 -230 0 0 {name=p10 lab=vtop}
 T {Single-balanced current-bleeding mixer with its LO bias servo} -700 -600 0 0 0.4 0.4 {}
-T {Transconductor: 8 unit NMOS, own instances, about 150 uA with the bleeder and the pair} -100 -320 0 0 0.25 0.25 {}
+T {Transconductor: 8 unit NMOS, own instances, about 130 uA with the bleeder and the pair under the LO} -100 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 -200 0 0 {name=MN1 l=0.25u w=4.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 -230 0 0 {name=l1 lab=cs}
 C {devices/lab_pin.sym} -120 -200 0 0 {name=l2 lab=gn}
@@ -91,7 +91,7 @@ C {sg13g2_pr/cap_cmim.sym} -400 -50 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 
 C {devices/lab_pin.sym} -400 -80 0 0 {name=l35 lab=rf}
 C {devices/lab_pin.sym} -400 -20 0 0 {name=l36 lab=gn}
 T {600 fF, large against the gate capacitance: most of the rf swing reaches the gate} -380 -60 0 0 0.25 0.25 {}
-T {Bleeder: 5 unit PMOS on vbp, own instances, 5 x 18.75 uA mirrored from the replica} -100 -620 0 0 0.25 0.25 {}
+T {Bleeder: 4 unit PMOS on vbp, own instances, 4 x 18.75 uA mirrored from the replica. A fifth unit put the supply 10 uA over its budget.} -100 -620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -500 0 0 {name=MB1 l=0.25u w=9.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 -530 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} -120 -500 0 0 {name=l38 lab=gp}
@@ -112,11 +112,6 @@ C {devices/lab_pin.sym} 310 -530 0 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 270 -500 0 0 {name=l50 lab=gp}
 C {devices/lab_pin.sym} 310 -470 0 0 {name=l51 lab=cs}
 C {devices/lab_pin.sym} 310 -500 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -500 0 0 {name=MB5 l=0.25u w=9.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 440 -530 0 0 {name=l53 lab=vdd}
-C {devices/lab_pin.sym} 400 -500 0 0 {name=l54 lab=gp}
-C {devices/lab_pin.sym} 440 -470 0 0 {name=l55 lab=cs}
-C {devices/lab_pin.sym} 440 -500 0 0 {name=l56 lab=vdd}
 C {sg13g2_pr/rhigh.sym} -400 -500 0 0 {name=R2 w=0.5e-6 l=15e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -400 -530 0 0 {name=l57 lab=vbp}
 C {devices/lab_pin.sym} -400 -470 0 0 {name=l58 lab=gp}

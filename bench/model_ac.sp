@@ -1,0 +1,100 @@
+* embleed model: input divider, LNA gain, IF pole and LNA noise figure, LO at rest
+.include $ROOT/spice/embleed.spice
+.include $ROOT/spice/inductor.spice
+
+.param iref=38.625u
+.param comparator_on=1
+
+xdut VDD 0 RFIN LOP LON IFP IFN VREF EN IREF CMP_EN CMP CODE0 CODE1 CODE2 CODE3 CODE4 embleed
+
+* supplies, enable and tester current; the tester current is off in mission mode
+vsupply VDD 0 {vdd}
+vref VREF 0 {vref}
+ven EN 0 {vdd}
+vcmpen CMP_EN 0 {vdd*comparator_on}
+iiref 0 IREF {iref*comparator_on}
+rtester IREF 0 5meg
+ctester IREF 0 3p
+
+* RF port. The source resistor is noiseless, so the noise referred to it is the added noise.
+vrf RFSOURCE 0 dc 0 ac 1
+rrf RFSOURCE RFIN 50 noisy=0
+
+* LO pins at their bias, the sources at rest behind their DC blocks
+vlop LOPSOURCE 0 dc 0
+rlop LOPSOURCE LOPBLOCK 50
+cblop LOPBLOCK LOP 2p
+vlon LONSOURCE 0 dc 0
+rlon LONSOURCE LONBLOCK 50
+cblon LONBLOCK LON 2p
+
+* IF load, and a test current across it for the IF impedance
+cifp IFP 0 2p
+cifn IFN 0 2p
+iifprobe IFP IFN dc 0 ac 0
+
+* resistor noise check: the LNA's rsil and rppd, each against a noiseless load of about
+* its value, at 1 MHz
+vcheck CHECK 0 dc 1 ac 0
+xrsilcheck CHECK CHECKSIL 0 rsil w=0.5e-6 l=300e-6 m=1 b=0
+rsilload CHECKSIL 0 4k noisy=0
+xrppdcheck CHECK CHECKPPD 0 rppd w=0.5e-6 l=100e-6 m=1 b=0
+rppdload CHECKPPD 0 50k noisy=0
+
+.options sparse
+
+.include $ROOT/bench/search27.inc
+
+.control
+alterparam comparator_on = 0
+reset
+op
+let vlna_v = v(xdut.vlna)
+let kelvin = v(tsense) + 273.15
+let rsil_value = 4e3*(1/v(CHECKSIL) - 1)
+let rppd_value = 50e3*(1/v(CHECKPPD) - 1)
+let rsil_expected = 4*1.380649e-23*kelvin*rsil_value*(4e3/(4e3 + rsil_value))^2
+let rppd_expected = 4*1.380649e-23*kelvin*rppd_value*(50e3/(50e3 + rppd_value))^2
+set rsil_expected = "$&rsil_expected"
+set rppd_expected = "$&rppd_expected"
+echo "result vlna_v $&vlna_v run_temp $&v(tsense)"
+
+* RF gains at 2.44 GHz
+ac lin 1 2.44g 2.44g
+let input_ratio = mag(v(RFIN))
+let lna_gain = mag(v(xdut.lna_out)/v(RFIN))
+echo "result input_ratio $&input_ratio lna_gain $&lna_gain"
+
+* IF impedance at 10 MHz, the test current alone
+alter @vrf[acmag] = 0
+alter @iifprobe[acmag] = 1
+ac lin 1 10meg 10meg
+let if_impedance = v(IFN) - v(IFP)
+let if_ohm = mag(if_impedance)
+let if_phase_deg = 180/pi*cph(if_impedance)
+echo "result if_ohm $&if_ohm if_phase_deg $&if_phase_deg"
+alter @iifprobe[acmag] = 0
+alter @vrf[acmag] = 1
+
+* resistor thermal noise against 4kTR
+alter @vcheck[acmag] = 1
+noise v(CHECKSIL) vcheck lin 2 1meg 1.1meg
+setplot previous
+let rsil_ratio = onoise_spectrum[0]^2/$rsil_expected
+set rsil_ratio = "$&rsil_ratio"
+noise v(CHECKPPD) vcheck lin 2 1meg 1.1meg
+setplot previous
+let rppd_ratio = onoise_spectrum[0]^2/$rppd_expected
+set rppd_ratio = "$&rppd_ratio"
+echo "result rsil_noise_ratio $rsil_ratio rppd_noise_ratio $rppd_ratio"
+alter @vcheck[acmag] = 0
+
+* LNA noise figure, mixer attached
+noise v(xdut.lna_out) vrf lin 2 2.44G 2.45G
+setplot previous
+let f_lna = 1 + inoise_spectrum[0]^2/(4*1.380649e-23*290*50)
+let nf_db = 10*log10(f_lna)
+echo "result nf_db $&nf_db"
+echo "result code $trim_code"
+.endc
+.end

@@ -1,0 +1,492 @@
+embleed datasheet
+=================
+
+embleed is a 2.4 GHz receive front end for a body-area radio, built on IHP SG13G2 with
+sg13_lv MOS only. It takes a 2.44 GHz signal from a 50 ohm antenna port and gives a
+differential 10 MHz IF with about 25 dB of conversion gain, from 0.42 mW at 1.2 V. It is
+delivered as a hard macro whose LNA supply is trimmed once at production test.
+
+Design
+------
+
+::
+
+                      VDD 1.2 V
+                         |
+ VREF 0.6 V --->+-----------------+   VLNA 0.740 + 0.008 x code V
+ EN ----------->|    regulator    |-----+--------------+-------------+
+                | 5T OTA, PMOS    |     |              |             |
+ CODE[4:0] ---->| pass, 5-bit rppd|  +--v--------------v-------------v---+
+                +-----------------+  | rfcore                             |
+                                     |  replica 1/8 --vbp-->              |
+ RFIN --------- Lg 13.3 nH -------->|  LNA --lna_out--> mixer ----------->|--> IFP, IFN
+                                     |              LO servo --vblo-->    |
+                                     |                    ^ LOP, LON       |
+                                     +--------------|isense|---------------+
+                                                    v
+ IREF (tester) ---------------------------> comparator --CMP--> trim_sar
+ CLK, RST_N, TRIM_START, TRIM_MODE, FUSE[4:0] --------------------^   |--> CODE[4:0], TRIM_DONE, TRIM_FAIL
+
+The LNA is a self-biased CMOS inverter of eight unit cells (each an NMOS of 4.8 um and a
+PMOS of 9.6 um, both 0.25 um long). An rsil feedback resistor from output to NMOS gate sets
+the NMOS bias, and a cap_cmim capacitor splits the two gates so that the PMOS gate can take
+its bias from the replica. The input is matched to 50 ohm by a capacitive divider and the
+13.3 nH series gate inductor. The inverter runs in moderate inversion at about 150 uA.
+
+The LNA drives a single-balanced current-bleeding mixer. Its transconductor is a second
+inverter on the LNA output: eight NMOS units, self-biased through an rsil resistor, and
+four PMOS units whose gates take vbp from the replica. The PMOS half is the bleeder. It
+supplies most of the NMOS current at rest, so the switching pair carries only 45 to 70 uA and
+sits near threshold under the LO. A slow servo holds the pair's average current at a
+target taken from the replica. It compares the IF common-mode drop with a reference drop
+and drives vblo, the bias of the LO pins, so that the gain moves by at most 0.31 dB from
+3 dB below to 3 dB above 0 dBm of LO. The IF loads are rppd resistors on VLNA, which give
+about 5 kohm of IF impedance with the specified 2 pF on each pin.
+
+The LNA, the mixer and the replica run from VLNA, which a small regulator makes from VDD.
+The regulator is a five-transistor OTA with a PMOS pass device and a 5-bit rppd feedback
+string, and it spans 0.740 to 0.988 V in 8 mV steps from the 0.6 V reference on VREF. A
+one-eighth-scale replica of the LNA unit, diode-connected on VLNA, sets the PMOS gate bias
+(vbp) of the LNA, the bleeder and two isense copies that sit in the LNA's own row. At
+production test a comparator compares isense with a tester current on IREF, and the trim
+logic (trim_sar) searches the code at 27 C for which the LNA draws 150 uA. The code is then
+burnt into fuses. The trim takes out process and the replica's and regulator's offsets, so
+the LNA current stays within 141 to 157 uA at 27 C over corners and mismatch, against 60 to
+345 uA untrimmed.
+
+LNA, mixer and replica are drawn as one cell (rfcore), extracted with Magic (capacitance
+only) and simulated in every bench. The gate inductor is a lumped model with a Q of 10 and
+is not part of the drawn core, nor are the regulator and comparator, which are still
+schematics. When placing the macro, note that the inductor must be provided between RFIN
+and the core with at least that Q, and that the LO source must be DC-blocked, because the
+LO pins take their DC from vblo on chip.
+
+Pins
+----
+
+=============== ======== ========= ==================================================================
+pin             block    direction function
+=============== ======== ========= ==================================================================
+VDD, VSS        embleed  supply    1.08 to 1.32 V
+VREF            embleed  input     0.6 V reference for the regulator
+EN              embleed  input     regulator enable, VDD logic level
+RFIN            embleed  input     RF input, 50 ohm through the 13.3 nH gate inductor, DC-blocked on
+                                   chip
+LOP, LON        embleed  input     LO in antiphase, 0 dBm per pin, biased on chip from vblo through
+                                   2 kohm with 1 pF to vblo (the source needs a DC block)
+IFP, IFN        embleed  output    differential IF, about 5 kohm, for 2 pF per pin
+IREF            embleed  input     tester current during trim, 38.63 uA, and none in mission mode
+CMP_EN          embleed  input     comparator enable, from trim_sar
+CMP             embleed  output    high when isense is above IREF, to trim_sar
+CODE0 to CODE4  embleed  input     regulator code, from trim_sar
+CLK             trim_sar input     tester clock, 10 MHz
+RST_N           trim_sar input     asynchronous reset, active low
+TRIM_START      trim_sar input     a rising edge starts the search, in trim mode only
+TRIM_MODE       trim_sar input     high puts the search result on CODE, low puts FUSE on CODE
+FUSE[4:0]       trim_sar input     fused code
+CODE[4:0]       trim_sar output    regulator code, to CODE0 to CODE4 and to the tester
+CMP_EN          trim_sar output    high while the search runs, and low whenever TRIM_MODE is low
+TRIM_DONE       trim_sar output    high when the search has ended
+TRIM_FAIL       trim_sar output    high when all five answers agreed (IREF missing, or the target
+                                   outside the code range)
+=============== ======== ========= ==================================================================
+
+Operating conditions
+--------------------
+
+======================= ================================ =====================================
+condition               value                            note
+======================= ================================ =====================================
+VDD                     1.08 to 1.32 V                   1.2 V typical
+temperature             0 to 50 C                        trim at 27 C
+VREF                    0.6 V
+RF                      2.40 to 2.48 GHz, 50 ohm source  benches at 2.44 GHz, -60 and -40 dBm
+LO                      RF less 10 MHz, 0 dBm per pin    3 dB below to 3 dB above
+IF load                 2 pF from each pin to VSS
+IREF                    38.63 uA into the pin            during trim only
+CLK                     10 MHz                           during trim only
+======================= ================================ =====================================
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff,
+1.32 V, 50 C, passives bcs). Every bench first finds the code at 27 C, as trim_sar does,
+and then measures at the corner with that code. Min and max are over the three corners,
+and typical is tt. Mismatch rows take 20 fixed-seed samples at each corner.
+
+Every figure below comes from one run, ``signoff run signoff/embleed.toml`` in the
+clean-clone CI run of revision 45790cd, the run of the README's results table. "Extracted"
+means the extracted rfcore with the regulator and comparator schematics. The model rows are
+to come from the model bench, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 8 8 8 6 12 14
+
+   * - parameter
+     - specification
+     - min
+     - typ
+     - max
+     - unit
+     - netlist
+     - run
+   * - Conversion gain, RFIN to IFP - IFN, -60 dBm
+     - at least 20
+     - 25.34
+     - 25.34
+     - 25.49
+     - dB
+     - extracted
+     - CI 45790cd, conv
+   * - Gain change at -40 dBm against -60 dBm
+     - at most 1
+     - 0.026
+     - 0.026
+     - 0.044
+     - dB
+     - extracted
+     - CI 45790cd, conv
+   * - LNA noise figure at 2.44 GHz (.noise, mixer as load)
+     - at most 7
+     - 4.68
+     - 4.85
+     - 4.99
+     - dB
+     - extracted
+     - CI 45790cd, noise
+   * - Mixer noise figure, an estimate (.noise, LO held at its bias)
+     - none
+     - 11.38
+     - 11.65
+     - 11.65
+     - dB
+     - schematic of the mixer
+     - CI 45790cd, noise
+   * - Worst S11, 2.40 to 2.48 GHz
+     - at most -7 (stretch -10)
+     - -16.44
+     - -13.91
+     - -11.74
+     - dB
+     - extracted
+     - CI 45790cd, match
+   * - LNA current at 27 C after trim
+     - 120 to 180
+     - 149.8
+     - 149.8
+     - 153.4
+     - uA
+     - extracted
+     - CI 45790cd, trim
+   * - LNA current at 27 C after trim, mismatch samples
+     - 120 to 180
+     - 141.5
+     -
+     - 156.4
+     - uA
+     - extracted
+     - CI 45790cd, trim
+   * - LNA current at 0 C and 50 C, code found at 27 C
+     - 85 to 250
+     - 115.5
+     - 116.0, 182.2
+     - 184.8
+     - uA
+     - extracted
+     - CI 45790cd, trim
+   * - LNA current at 0 C and 50 C, mismatch samples
+     - 85 to 250
+     - 107.5
+     -
+     - 190.8
+     - uA
+     - extracted
+     - CI 45790cd, trim
+   * - Regulator phase margin, LNA, replica and mixer as load
+     - at least 50
+     - 86.0
+     - 90.4
+     - 95.5
+     - deg
+     - extracted
+     - CI 45790cd, loop
+   * - VLNA within 1 % of final after EN
+     - at most 2
+     - 0.19
+     - 0.43
+     - 0.96
+     - us
+     - extracted
+     - CI 45790cd, start
+   * - Total power from VDD, LO running
+     - at most 0.82 (tt)
+     -
+     - 0.420
+     -
+     - mW
+     - extracted
+     - CI 45790cd, conv
+   * - Current from VDD, LO running
+     - budget 340 (tt)
+     -
+     - 350.3
+     -
+     - uA
+     - extracted
+     - CI 45790cd, conv
+   * - Whole circuit: trim_sar trims, then conversion gain with the fused code
+     - at least 20
+     - 25.41
+     - 25.41
+     - 25.58
+     - dB
+     - extracted
+     - CI 45790cd, top
+   * - Two-tone input IP3
+     - stretch, at least -27
+     - model
+     - model
+     - model
+     - dBm
+     - model
+     - model bench, to come
+   * - Model conversion gain against the transistors
+     - stretch, at most 1 (tt)
+     -
+     - model
+     -
+     - dB
+     - model
+     - model bench, to come
+
+The rows below are not in the specification but are what an integrator tends to ask.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 8 8 8 6 12 14
+
+   * - parameter
+     - limit
+     - min
+     - typ
+     - max
+     - unit
+     - netlist
+     - run
+   * - Stability factor mu, RFIN to lna_out, 0.1 to 10 GHz
+     - at least 1
+     - 1.048
+     - 1.051
+     - 1.059
+     -
+     - extracted
+     - CI 45790cd, stab
+   * - Self-biased nodes settled after EN
+     - at most 10
+     - 1.39
+     - 1.84
+     - 2.19
+     - us
+     - extracted
+     - CI 45790cd, start
+   * - Gain change over LO from 3 dB below to 3 dB above 0 dBm
+     - at most 1
+     - 0.11
+     - 0.27
+     - 0.31
+     - dB
+     - extracted
+     - CI 45790cd, lolevel
+   * - Switching pair's average current, LO at 0 dBm
+     - 40 to 80
+     - 48.2
+     - 53.5
+     - 63.1
+     - uA
+     - extracted
+     - CI 45790cd, conv
+   * - LO servo phase margin
+     - at least 50
+     - 50.2
+     - 69.3
+     - 77.2
+     - deg
+     - extracted
+     - CI 45790cd, servo
+   * - Code found at 27 C
+     -
+     - 2
+     - 15
+     - 29
+     -
+     - extracted
+     - CI 45790cd, trim
+   * - Code found at 27 C, mismatch samples
+     -
+     - 1
+     -
+     - 30
+     -
+     - extracted
+     - CI 45790cd, trim
+
+Curves
+------
+
+The curves come from ``make curves``, which runs the four sweep benches of
+signoff/curves/curves.toml (the sign-off configuration with those benches added) into
+build/curves and draws the plots with bench/curves_plot.py. The plots below come from one
+such run, the curves run of revision 5b38c30 with the curve benches added, on the
+extracted core. Every point uses the code found at 27 C at its own process and supply
+(15, 29 and 2 at tt, ss_cold and ff_hot).
+
+.. image:: img/curve_gain.png
+
+Conversion gain at tt against the LO level per pin (left, RF at -60 dBm, 27 C) and against
+temperature (right, LO at 0 dBm). The LO sweep rises in 3 dB steps within one transient,
+so the servo has 300 ns to settle after each step. At 0 dBm the sweep reads 25.35 dB, the
+same as the conv bench's 25.34 dB. The gain is 0.27 dB lower at 3 dB below 0 dBm and
+0.18 dB higher at 3 dB above. At 6 dB below it is still within 0.8 dB, because the servo
+keeps 45 uA in the pair there. At 6 dB above, the switches see at most 0.92 V from gate
+to source and 1.15 V from gate to drain, within the 1.32 V rating. Against temperature the
+gain rises from 23.6 dB at 0 C to 26.6 dB at 50 C, because the trimmed currents follow
+temperature. The current from VDD goes from 280 uA at 0 C to 418 uA at 50 C.
+
+.. image:: img/curve_s11.png
+
+S11 at RFIN from 2 to 3 GHz at the three corners, with the LO pins held at the DC level
+that gives the switching pair its average current under a running LO. The band is shaded
+and the specification's -7 dB and the stretch -10 dB are dashed and dotted. The match is
+centred above the band (at 2.52 GHz at tt, 2.48 GHz at ss_cold and 2.56 GHz at ff_hot),
+so the worst point in the band is 2.40 GHz at every corner, with -13.9, -16.4 and
+-11.7 dB as in sign-off. With the LO held, S11 at 2.44 GHz reads 1.3 to 2.1 dB worse than
+the conv bench's reading with the LO running (-19.1, -22.8 and -15.5 dB in CI 45790cd).
+
+.. image:: img/curve_lna_current.png
+
+LNA current against temperature with the code found at 27 C (solid) and at mid code 16
+without trim (dashed), at each corner. The grey bars are the specification's windows.
+Trimmed, the three corners stay within 6 uA of one another from 0 to 50 C, between 115.5
+and 184.8 uA. At code 16 they spread from 43 uA (ss_cold at 0 C) to 371 uA (ff_hot at
+50 C).
+
+The model's two-tone IIP3 will be drawn by the same script from the model bench's
+two-tone table once that bench runs in sign-off.
+
+Trim at production test
+-----------------------
+
+The trim is done once per die at 27 C and at the supply that the part will run from. The
+tester drives the trim_sar pins and the embleed pins named below, with trim_sar's CODE and
+CMP_EN wired to the macro. Times assume the 10 MHz clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - step
+     - tester applies
+     - tester reads
+   * - 1
+     - VDD at the supply that the part will run from (1.2 V typical), VREF 0.6 V. RF and
+       LO off. EN low, RST_N low, TRIM_START low, TRIM_MODE high. CLK running at 10 MHz.
+     -
+   * - 2
+     - EN high.
+     -
+   * - 3
+     - IREF 38.63 uA into the pin. The pin sits at about 0.2 to 0.3 V.
+     -
+   * - 4
+     - RST_N high. It must have been low since power-up, because trim_sar's registers are
+       unknown until reset and an unknown CMP_EN leaves the comparator half on.
+     - TRIM_DONE and TRIM_FAIL low, CMP_EN low.
+   * - 5
+     - TRIM_START rising, after RST_N and no earlier than EN. trim_sar raises CMP_EN and
+       holds the first trial
+       (code 16) for 104 clocks, so that the core has started up before it is sampled,
+       and each later trial for 32 clocks.
+     -
+   * - 6
+     - Wait at least 240 clocks (24 us). The search ends 232 clocks (23.2 us) after the
+       clock edge that sees TRIM_START.
+     -
+   * - 7
+     -
+     - TRIM_DONE high and TRIM_FAIL low. A high TRIM_FAIL means that all five answers
+       agreed, because IREF was missing or the target lay outside the code range, and
+       the die is rejected.
+   * - 8
+     -
+     - CODE[4:0], the trim code. Over corners and mismatch the sign-off found 1 to 30.
+   * - 9
+     - IREF off. Burn the fuses that drive FUSE[4:0] with the code read in step 8.
+     -
+   * - 10
+     - TRIM_MODE low.
+     - CODE[4:0] equal to the burnt code, CMP_EN low.
+   * - 11
+     - LO at 0 dBm per pin at 2.43 GHz, RF at -60 dBm at 2.44 GHz.
+     - IF at 10 MHz with at least 20 dB of conversion gain, and the VDD current
+       (25.4 dB and 350 uA at tt in the top bench).
+
+In the top bench (CI 45790cd) EN rose at 0.1 us, RST_N at 0.3 us and TRIM_START at
+0.6 us. TRIM_DONE rose 23.75 us after EN at every corner, and trim_sar found the same code
+as the deck-level search (15, 29 and 2 at tt, ss_cold and ff_hot).
+
+Without trim the LNA current at mid code 16 spreads by more than five times over the
+corners, as the table shows (trim bench, i_lna_mid_ua at 27 C, CI 45790cd, and the curve
+run's own trim sweep, which agrees).
+
+=========== ===================== ======================== ===================== ========================
+corner      code 16, nominal (uA) code 16, 20 samples (uA) after trim, nominal   after trim, 20 samples
+                                                           (uA)                  (uA)
+=========== ===================== ======================== ===================== ========================
+ss_cold     63.4                  60.1 to 69.8             153.4                 145.4 to 156.4
+tt          159.9                 153.6 to 171.4           149.8                 144.7 to 156.0
+ff_hot      326.1                 316.2 to 344.7           150.8                 141.5 to 156.2
+=========== ===================== ======================== ===================== ========================
+
+Where the design departs from its intent
+----------------------------------------
+
+**The LNA is not at the peak of gm fT/ID.** The specification asks for a bias where
+gm fT/ID peaks. At 150 uA the unit NMOS runs at 3.9 uA/um (gm/ID 16 /V), which gives
+about 45 GHz/V of gm fT/ID against a peak of 104 GHz/V at 32 uA/um. The 0.74 to 0.99 V
+rail, stacked across an inverter, cannot reach that density at any length in our sweep
+(Device sizing, section "Inversion level and fT", with its gm fT/ID plot, and Design
+review, case C9). fT at the bias is 4.6 GHz for the NMOS and 2.0 GHz for the PMOS, so the
+LNA's gain comes mostly from the Q of its input network, and the chain's gain from the
+mixer's IF load.
+
+**The extracted gain reads high.** On the extracted core the conversion gain is 25.3 dB at
+tt against 24.4 dB on the schematic. Magic writes the transistors with pre_layout=0, which
+drops the model's own estimate of gate fringe and overlap capacitance, and the extraction
+puts back only part of it. Counting that capacitance twice (pre_layout=1) gives 22.9 dB at
+tt and mu 1.043 at ss_cold, so the gain and stability rows hold at either bound (the
+README, section "Results", and Design failures, "The extracted conversion gain read
+0.9 dB above the schematic's"). The true gain lies between the two.
+
+**The mixer's noise figure is an estimate.** ngspice has no periodic noise analysis, and
+its devices make no noise in a transient. The mixer's 11.4 to 11.7 dB comes from .noise on
+a schematic copy of the mixer with the LO pins held at the DC level that gives the pair
+its running current. It leaves out the switching gain and the noise folded from the LO
+harmonics, so it is a guide rather than a figure to design against.
+
+**The LO servo's phase margin is thin at ss_cold.** It is 50.2 deg against the 50 deg that
+we hold it to (69 deg at tt, 77 deg at ff_hot). On the schematics, before the core was
+drawn, the slow corner at 1.32 V gave 59.8 deg (Crossed corners, section "Results"). The
+servo settles within 0.28 us at every corner, but its margin leaves no room for a slower
+die or more load on vblo.
+
+**The input match is centred above the band.** The S11 minimum lies at 2.48 to 2.56 GHz
+over the corners, so the band's low edge sets the worst S11 (-11.7 dB at ff_hot against
+the -7 dB limit and the -10 dB stretch). The margin is ample, and we have not retuned Lg
+or the divider.
+
+Two more points matter when the macro is placed. The regulator, the comparator and the
+gate inductor are schematics or lumped models only, so their wiring is not in any figure
+here. The trim range has no spare step at either end, since with mismatch ff_hot samples
+reach code 1 and ss_cold samples code 30.
