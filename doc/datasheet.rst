@@ -3,7 +3,7 @@ embleed datasheet
 
 embleed is a 2.4 GHz receive front end for a body-area radio, built on IHP SG13G2 with
 sg13_lv MOS only. It takes a 2.44 GHz signal from a 50 ohm antenna port and gives a
-differential 10 MHz IF with about 25 dB of conversion gain, from 0.42 mW at 1.2 V. It is
+differential 10 MHz IF with about 25 dB of conversion gain, from 0.40 mW at 1.2 V. It is
 delivered as a hard macro whose LNA supply is trimmed once at production test.
 
 Design
@@ -36,10 +36,10 @@ its bias from the replica. The input is matched to 50 ohm by a capacitive divide
 The LNA drives a single-balanced current-bleeding mixer. Its transconductor is a second
 inverter on the LNA output: eight NMOS units, self-biased through an rsil resistor, and
 four PMOS units whose gates take vbp from the replica. The PMOS half is the bleeder. It
-supplies most of the NMOS current at rest, so the switching pair carries only 45 to 70 uA and
+supplies most of the NMOS current at rest, so the switching pair carries only 46 to 70 uA and
 sits near threshold under the LO. A slow servo holds the pair's average current at a
 target taken from the replica. It compares the IF common-mode drop with a reference drop
-and drives vblo, the bias of the LO pins, so that the gain moves by at most 0.31 dB from
+and drives vblo, the bias of the LO pins, so that the gain moves by at most 0.32 dB from
 3 dB below to 3 dB above 0 dBm of LO. The IF loads are rppd resistors on VLNA, which give
 about 5 kohm of IF impedance with the specified 2 pF on each pin.
 
@@ -51,8 +51,8 @@ one-eighth-scale replica of the LNA unit, diode-connected on VLNA, sets the PMOS
 production test a comparator compares isense with a tester current on IREF, and the trim
 logic (trim_sar) searches the code at 27 C for which the LNA draws 150 uA. The code is then
 burnt into fuses. The trim takes out process and the replica's and regulator's offsets, so
-the LNA current stays within 141 to 157 uA at 27 C over corners and mismatch, against 60 to
-345 uA untrimmed.
+the LNA current stays within 143 to 159 uA at 27 C over corners and mismatch, against 59 to
+338 uA untrimmed.
 
 LNA, mixer and replica are drawn as one cell (rfcore), extracted with Magic (capacitance
 only) and simulated in every bench. The gate inductor is a lumped model with a Q of 10 and
@@ -116,9 +116,10 @@ and then measures at the corner with that code. Min and max are over the three c
 and typical is tt. Mismatch rows take 20 fixed-seed samples at each corner.
 
 Every figure below comes from one run, ``signoff run signoff/embleed.toml`` in the
-clean-clone CI run of revision 45790cd, the run of the README's results table. "Extracted"
-means the extracted rfcore with the regulator and comparator schematics. The model rows are
-to come from the model bench, which is not built yet.
+clean-clone CI run of revision 4d0efa4, the run of the README's results table, and the
+last column names its bench. "Extracted" means the extracted rfcore with the regulator and
+comparator schematics. "Model" figures come from the real-number model, fitted in the same
+run from block simulations of that netlist at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -131,87 +132,87 @@ to come from the model bench, which is not built yet.
      - max
      - unit
      - netlist
-     - run
+     - bench
    * - Conversion gain, RFIN to IFP - IFN, -60 dBm
      - at least 20
-     - 25.34
-     - 25.34
-     - 25.49
+     - 24.92
+     - 24.92
+     - 25.09
      - dB
      - extracted
-     - CI 45790cd, conv
+     - conv
    * - Gain change at -40 dBm against -60 dBm
      - at most 1
-     - 0.026
-     - 0.026
-     - 0.044
+     - 0.021
+     - 0.022
+     - 0.045
      - dB
      - extracted
-     - CI 45790cd, conv
+     - conv
    * - LNA noise figure at 2.44 GHz (.noise, mixer as load)
      - at most 7
-     - 4.68
-     - 4.85
-     - 4.99
+     - 4.67
+     - 4.84
+     - 4.98
      - dB
      - extracted
-     - CI 45790cd, noise
+     - noise
    * - Mixer noise figure, an estimate (.noise, LO held at its bias)
      - none
-     - 11.38
-     - 11.65
-     - 11.65
+     - 11.86
+     - 12.14
+     - 12.14
      - dB
      - schematic of the mixer
-     - CI 45790cd, noise
+     - noise
    * - Worst S11, 2.40 to 2.48 GHz
      - at most -7 (stretch -10)
-     - -16.44
-     - -13.91
-     - -11.74
+     - -16.65
+     - -14.00
+     - -11.82
      - dB
      - extracted
-     - CI 45790cd, match
+     - match
    * - LNA current at 27 C after trim
      - 120 to 180
-     - 149.8
-     - 149.8
-     - 153.4
+     - 150.0
+     - 150.0
+     - 153.8
      - uA
      - extracted
-     - CI 45790cd, trim
-   * - LNA current at 27 C after trim, mismatch samples
+     - trim
+   * - LNA current at 27 C after trim, 20 mismatch samples a corner
      - 120 to 180
-     - 141.5
+     - 142.8
      -
-     - 156.4
+     - 159.1
      - uA
      - extracted
-     - CI 45790cd, trim
+     - trim
    * - LNA current at 0 C and 50 C, code found at 27 C
      - 85 to 250
-     - 115.5
-     - 116.0, 182.2
-     - 184.8
+     - 115.7
+     - 116.2, 182.5
+     - 185.0
      - uA
      - extracted
-     - CI 45790cd, trim
+     - trim
    * - LNA current at 0 C and 50 C, mismatch samples
      - 85 to 250
-     - 107.5
+     - 109.0
      -
-     - 190.8
+     - 191.8
      - uA
      - extracted
-     - CI 45790cd, trim
+     - trim
    * - Regulator phase margin, LNA, replica and mixer as load
      - at least 50
-     - 86.0
-     - 90.4
-     - 95.5
+     - 85.7
+     - 90.1
+     - 95.2
      - deg
      - extracted
-     - CI 45790cd, loop
+     - loop
    * - VLNA within 1 % of final after EN
      - at most 2
      - 0.19
@@ -219,47 +220,55 @@ to come from the model bench, which is not built yet.
      - 0.96
      - us
      - extracted
-     - CI 45790cd, start
+     - start
    * - Total power from VDD, LO running
      - at most 0.82 (tt)
      -
-     - 0.420
+     - 0.399
      -
      - mW
      - extracted
-     - CI 45790cd, conv
+     - conv
    * - Current from VDD, LO running
      - budget 340 (tt)
      -
-     - 350.3
+     - 332.6
      -
      - uA
      - extracted
-     - CI 45790cd, conv
+     - conv
    * - Whole circuit: trim_sar trims, then conversion gain with the fused code
      - at least 20
-     - 25.41
-     - 25.41
-     - 25.58
+     - 24.98
+     - 24.98
+     - 25.18
      - dB
      - extracted
-     - CI 45790cd, top
+     - top
    * - Two-tone input IP3
      - stretch, at least -27
-     - model
-     - model
-     - model
+     - -18.14
+     - -17.12
+     - -16.57
      - dBm
      - model
-     - model bench, to come
+     - model
    * - Model conversion gain against the transistors
      - stretch, at most 1 (tt)
      -
-     - model
+     - 0.059
      -
      - dB
+     - model and extracted
      - model
-     - model bench, to come
+   * - Model conversion gain
+     - at least 20 (the project's own row)
+     - 25.02
+     - 25.02
+     - 25.21
+     - dB
+     - model
+     - model
 
 The rows below are not in the specification but are what an integrator tends to ask.
 
@@ -274,47 +283,47 @@ The rows below are not in the specification but are what an integrator tends to 
      - max
      - unit
      - netlist
-     - run
+     - bench
    * - Stability factor mu, RFIN to lna_out, 0.1 to 10 GHz
      - at least 1
-     - 1.048
-     - 1.051
-     - 1.059
+     - 1.050
+     - 1.052
+     - 1.057
      -
      - extracted
-     - CI 45790cd, stab
+     - stab
    * - Self-biased nodes settled after EN
      - at most 10
-     - 1.39
-     - 1.84
-     - 2.19
+     - 1.38
+     - 1.82
+     - 2.17
      - us
      - extracted
-     - CI 45790cd, start
+     - start
    * - Gain change over LO from 3 dB below to 3 dB above 0 dBm
      - at most 1
-     - 0.11
-     - 0.27
-     - 0.31
+     - 0.10
+     - 0.28
+     - 0.32
      - dB
      - extracted
-     - CI 45790cd, lolevel
+     - lolevel
    * - Switching pair's average current, LO at 0 dBm
      - 40 to 80
-     - 48.2
-     - 53.5
-     - 63.1
+     - 48.4
+     - 53.9
+     - 63.7
      - uA
      - extracted
-     - CI 45790cd, conv
+     - conv
    * - LO servo phase margin
      - at least 50
-     - 50.2
+     - 50.4
      - 69.3
-     - 77.2
+     - 77.1
      - deg
      - extracted
-     - CI 45790cd, servo
+     - servo
    * - Code found at 27 C
      -
      - 2
@@ -322,7 +331,7 @@ The rows below are not in the specification but are what an integrator tends to 
      - 29
      -
      - extracted
-     - CI 45790cd, trim
+     - trim
    * - Code found at 27 C, mismatch samples
      -
      - 1
@@ -330,29 +339,61 @@ The rows below are not in the specification but are what an integrator tends to 
      - 30
      -
      - extracted
-     - CI 45790cd, trim
+     - trim
+   * - Failed checks of the logic bench around the model (9 listed misses apart)
+     - 0
+     -
+     - 0
+     -
+     -
+     - RTL and model
+     - logic
+   * - trim_sar outputs unknown after reset
+     - 0
+     -
+     - 0
+     -
+     -
+     - RTL
+     - reset
+   * - trim_sar routing violations, stock OpenROAD flow
+     - 0
+     -
+     - 0
+     -
+     -
+     - layout of trim_sar
+     - flow
+   * - trim_sar worst setup and hold slack, slow and fast, 5 % derate
+     - at least 0
+     -
+     - 4.750, 0.080
+     -
+     - ns
+     - layout of trim_sar
+     - flow
 
 Curves
 ------
 
 The curves come from ``make curves``, which runs the four sweep benches of
 signoff/curves/curves.toml (the sign-off configuration with those benches added) into
-build/curves and draws the plots with bench/curves_plot.py. The plots below come from one
-such run, the curves run of revision 5b38c30 with the curve benches added, on the
-extracted core. Every point uses the code found at 27 C at its own process and supply
-(15, 29 and 2 at tt, ss_cold and ff_hot).
+build/curves, runs the model bench at tt, and draws the plots with bench/curves_plot.py.
+The plots below come from the ``make curves`` run on the working tree of revision 4d0efa4
+(the circuit of the sign-off run above), on the extracted core. Every point uses the code found at 27 C at
+its own process and supply (15, 29 and 2 at tt, ss_cold and ff_hot).
 
 .. image:: img/curve_gain.png
 
 Conversion gain at tt against the LO level per pin (left, RF at -60 dBm, 27 C) and against
 temperature (right, LO at 0 dBm). The LO sweep rises in 3 dB steps within one transient,
-so the servo has 300 ns to settle after each step. At 0 dBm the sweep reads 25.35 dB, the
-same as the conv bench's 25.34 dB. The gain is 0.27 dB lower at 3 dB below 0 dBm and
-0.18 dB higher at 3 dB above. At 6 dB below it is still within 0.8 dB, because the servo
-keeps 45 uA in the pair there. At 6 dB above, the switches see at most 0.92 V from gate
-to source and 1.15 V from gate to drain, within the 1.32 V rating. Against temperature the
-gain rises from 23.6 dB at 0 C to 26.6 dB at 50 C, because the trimmed currents follow
-temperature. The current from VDD goes from 280 uA at 0 C to 418 uA at 50 C.
+so the servo has 300 ns to settle after each step. At 0 dBm the sweep reads 24.92 dB, as
+the conv bench does. The gain is 0.27 dB lower at 3 dB below 0 dBm and 0.18 dB higher at
+3 dB above. At 6 dB below it is 0.74 dB lower, because the servo still keeps 46 uA in the
+pair there. At 6 dB above, the switches see at most 0.93 V from gate to source and 1.16 V
+from gate to drain, within the 1.32 V rating. Against temperature the gain rises from
+23.2 dB at 0 C to 26.1 dB at 50 C, because the trimmed currents follow temperature. The
+current from VDD goes from 266 uA at 0 C to 397 uA at 50 C.
 
 .. image:: img/curve_s11.png
 
@@ -360,20 +401,80 @@ S11 at RFIN from 2 to 3 GHz at the three corners, with the LO pins held at the D
 that gives the switching pair its average current under a running LO. The band is shaded
 and the specification's -7 dB and the stretch -10 dB are dashed and dotted. The match is
 centred above the band (at 2.52 GHz at tt, 2.48 GHz at ss_cold and 2.56 GHz at ff_hot),
-so the worst point in the band is 2.40 GHz at every corner, with -13.9, -16.4 and
--11.7 dB as in sign-off. With the LO held, S11 at 2.44 GHz reads 1.3 to 2.1 dB worse than
-the conv bench's reading with the LO running (-19.1, -22.8 and -15.5 dB in CI 45790cd).
+so the worst point in the band is 2.40 GHz at every corner, with -14.0, -16.6 and
+-11.8 dB as in sign-off.
 
 .. image:: img/curve_lna_current.png
 
 LNA current against temperature with the code found at 27 C (solid) and at mid code 16
 without trim (dashed), at each corner. The grey bars are the specification's windows.
-Trimmed, the three corners stay within 6 uA of one another from 0 to 50 C, between 115.5
-and 184.8 uA. At code 16 they spread from 43 uA (ss_cold at 0 C) to 371 uA (ff_hot at
+Trimmed, the three corners stay within 7 uA of one another from 0 to 50 C, between 115.7
+and 185.0 uA. At code 16 they spread from 43 uA (ss_cold at 0 C) to 372 uA (ff_hot at
 50 C).
 
-The model's two-tone IIP3 will be drawn by the same script from the model bench's
-two-tone table once that bench runs in sign-off.
+.. image:: img/curve_iip3.png
+
+Two-tone test of the real-number model at tt, fitted in the same ``make curves`` run. Each
+tone's available power is on the x axis, and the IF tone and the mean third-order product
+are referred to the IF response at 10 MHz. Lines of slope 1 and 3 through the two lowest
+levels meet at an input IP3 of -17.1 dBm (output 8.0 dBm). The fundamental is 1.2 dB
+compressed at -30 dBm and 3 dB at -25 dBm, where the LNA's tanh limit takes over.
+
+.. image:: img/rfcore_layout.png
+
+The drawn core, rfcore (300 x 105.6 um), drawn from build/layout/rfcore.gds by
+layout/rfcore.py. From left to right: the LNA with the replica and the isense copies in
+its rows, the mixer's signal core, and the LO servo.
+
+Real-number model
+-----------------
+
+model/embleed_rx.sv is a real-number SystemVerilog model of the macro for receiver
+testbenches. It runs in Icarus Verilog (``iverilog -g2012``), and each corner's parameters
+come as an override list in model/corners, which ``make model-params`` writes from the
+model bench's fit at that corner:
+
+.. code-block:: systemverilog
+
+   embleed_rx #(
+   `include "model/corners/tt.svh"
+   ) rx (.en(en), .code(code), .temp_c(temp_c), .iref_ua(iref_ua), .cmp_en(cmp_en),
+         .cmp(cmp), .i_lna_ua(i_lna_ua), .rf_source(rf_source), .lo(lo), .if_out(if_out),
+         .rf_pin_v(rf_pin_v), .vlna_v(vlna_v));
+
+============ ========= ================================================================
+port         direction meaning
+============ ========= ================================================================
+en           input     regulator enable
+code         input     regulator code
+temp_c       input     die temperature, C
+iref_ua      input     tester current into IREF, uA
+cmp_en       input     comparator enable
+cmp          output    high when isense (about a quarter of the LNA current) exceeds IREF
+i_lna_ua     output    LNA current, uA
+rf_source    input     open-circuit voltage of the 50 ohm source on RFIN, V
+lo           input     LO waveform, of which only the sign is used
+if_out       output    IFP less IFN, V
+rf_pin_v     output    voltage on RFIN, V
+vlna_v       output    regulator rail, V
+============ ========= ================================================================
+
+The rail is a cubic in the code with a temperature term, fitted to the regulator at ten
+codes and at 0, 27 and 50 C. The LNA current is exp of a polynomial in the rail (cubic)
+and the temperature (quadratic), fitted to the same grid on the extracted core, and cmp
+compares the fitted isense share of it with IREF. On the RF side the source voltage is
+divided by the input network, amplified by the LNA's small-signal gain into a tanh limit
+at lna_out, multiplied by the sign of the LO and by the mixer's gain, and filtered by the
+IF pole. The gains come from .ac (LNA) and from a transient with the LO running (mixer,
+lna_out to IF), the limit from the gain drop at -35 dBm in the same transient, the IF pole
+from the IF impedance's phase, and the noise figure from .noise. With ``noise_on`` set, the
+model adds the LNA's noise at the source as 4kTR(F - 1). The RF parameters hold at the
+code found at 27 C and at the corner's temperature, and only the LNA's noise is modelled.
+
+The model bench refits all of this at every corner in each sign-off and compares the
+model's conversion gain with the transistors' in the same run. The two-tone test runs in
+Icarus with tones 2 MHz apart, and the input IP3 is read from the third-order products at
+the lowest input level.
 
 Trim at production test
 -----------------------
@@ -430,23 +531,23 @@ CMP_EN wired to the macro. Times assume the 10 MHz clock.
    * - 11
      - LO at 0 dBm per pin at 2.43 GHz, RF at -60 dBm at 2.44 GHz.
      - IF at 10 MHz with at least 20 dB of conversion gain, and the VDD current
-       (25.4 dB and 350 uA at tt in the top bench).
+       (25.0 dB and 0.399 mW, 333 uA, at tt in the top bench).
 
-In the top bench (CI 45790cd) EN rose at 0.1 us, RST_N at 0.3 us and TRIM_START at
+In the top bench (CI 4d0efa4) EN rose at 0.1 us, RST_N at 0.3 us and TRIM_START at
 0.6 us. TRIM_DONE rose 23.75 us after EN at every corner, and trim_sar found the same code
 as the deck-level search (15, 29 and 2 at tt, ss_cold and ff_hot).
 
 Without trim the LNA current at mid code 16 spreads by more than five times over the
-corners, as the table shows (trim bench, i_lna_mid_ua at 27 C, CI 45790cd, and the curve
+corners, as the table shows (trim bench, i_lna_mid_ua at 27 C, CI 4d0efa4, and the curve
 run's own trim sweep, which agrees).
 
 =========== ===================== ======================== ===================== ========================
 corner      code 16, nominal (uA) code 16, 20 samples (uA) after trim, nominal   after trim, 20 samples
                                                            (uA)                  (uA)
 =========== ===================== ======================== ===================== ========================
-ss_cold     63.4                  60.1 to 69.8             153.4                 145.4 to 156.4
-tt          159.9                 153.6 to 171.4           149.8                 144.7 to 156.0
-ff_hot      326.1                 316.2 to 344.7           150.8                 141.5 to 156.2
+ss_cold     63.6                  58.6 to 68.1             153.8                 144.4 to 159.1
+tt          160.1                 150.6 to 167.7           150.0                 142.8 to 156.3
+ff_hot      326.6                 311.1 to 337.7           150.9                 143.3 to 157.2
 =========== ===================== ======================== ===================== ========================
 
 Where the design departs from its intent
@@ -461,28 +562,41 @@ review, case C9). fT at the bias is 4.6 GHz for the NMOS and 2.0 GHz for the PMO
 LNA's gain comes mostly from the Q of its input network, and the chain's gain from the
 mixer's IF load.
 
-**The extracted gain reads high.** On the extracted core the conversion gain is 25.3 dB at
-tt against 24.4 dB on the schematic. Magic writes the transistors with pre_layout=0, which
-drops the model's own estimate of gate fringe and overlap capacitance, and the extraction
-puts back only part of it. Counting that capacitance twice (pre_layout=1) gives 22.9 dB at
-tt and mu 1.043 at ss_cold, so the gain and stability rows hold at either bound (the
-README, section "Results", and Design failures, "The extracted conversion gain read
-0.9 dB above the schematic's"). The true gain lies between the two.
+**The extracted gain reads high.** On the extracted core the conversion gain is 24.9 dB at
+tt against 24.0 dB on the schematic (conv with ``signoff sim --schematic`` on the same
+circuit, a scratch run). Magic writes the transistors with pre_layout=0, which drops the
+model's own estimate of gate fringe and overlap capacitance, and the extraction puts back
+only part of it. Counting that capacitance twice (pre_layout=1) gave 22.9 dB at tt and mu
+1.043 at ss_cold on the circuit before one bleeder unit was taken out, when the gap was the
+same 0.9 dB, so the gain and stability rows hold at either bound (Design failures, "The
+extracted conversion gain read 0.9 dB above the schematic's"). The true gain lies between
+the two, and the model follows the extracted figure.
 
 **The mixer's noise figure is an estimate.** ngspice has no periodic noise analysis, and
-its devices make no noise in a transient. The mixer's 11.4 to 11.7 dB comes from .noise on
+its devices make no noise in a transient. The mixer's 11.9 to 12.1 dB comes from .noise on
 a schematic copy of the mixer with the LO pins held at the DC level that gives the pair
 its running current. It leaves out the switching gain and the noise folded from the LO
 harmonics, so it is a guide rather than a figure to design against.
 
-**The LO servo's phase margin is thin at ss_cold.** It is 50.2 deg against the 50 deg that
+**The LO servo's phase margin is thin at ss_cold.** It is 50.4 deg against the 50 deg that
 we hold it to (69 deg at tt, 77 deg at ff_hot). On the schematics, before the core was
 drawn, the slow corner at 1.32 V gave 59.8 deg (Crossed corners, section "Results"). The
 servo settles within 0.28 us at every corner, but its margin leaves no room for a slower
 die or more load on vblo.
 
+**The model's RF figures hold at one operating point.** The model gives the LNA current
+against code and temperature, but its gains, compression and noise figure are fitted at
+the code found at 27 C and at the corner's temperature, and they do not follow the code or
+temp_c inputs. Its noise is the LNA's alone, and its compression is a tanh limit fitted to
+one level, -35 dBm, so its IIP3 carries about 1 dB of uncertainty (a scratch fit at -30 dBm
+gave -16.3 dBm at tt against -17.3 dBm).
+
+**The search takes 23.2 us.** The plan gave the trim search 20 us from enable. trim_sar
+holds its first trial for 104 clocks so that the core has started up, and the search ends
+23.2 us after TRIM_START, 23.75 us after EN in the top bench.
+
 **The input match is centred above the band.** The S11 minimum lies at 2.48 to 2.56 GHz
-over the corners, so the band's low edge sets the worst S11 (-11.7 dB at ff_hot against
+over the corners, so the band's low edge sets the worst S11 (-11.8 dB at ff_hot against
 the -7 dB limit and the -10 dB stretch). The margin is ample, and we have not retuned Lg
 or the divider.
 

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it, and a
 second time later from the plan and the specification alone. Each row is a failing case
 that they showed, how severe it is, what was done about it, and the test or run that
-covers it. Figures name the run that made them. "Sign-off run" is
-``signoff run signoff/embleed.toml`` on this revision, on schematics.
+covers it. Figures name the run that made them. In the first table "sign-off run" is
+``signoff run signoff/embleed.toml`` at the first landing, on schematics, and the logic
+bench's figures come from the clean-clone CI run of the revision that added it (README).
+Every row still holds, on the extracted core, in the README's table.
 
 First review
 ------------
@@ -35,8 +37,12 @@ First review
      - risk
      - IREF is half a step high, 2 x 18.75 uA x 1.03 = 38.63 uA.
      - trim bench at tt without mismatch (lna_current_27c): 152.1 uA, 1.4 % above 150 uA
-       in the sign-off run. The logic-bench case with the crossing 0.9 step above code 16
-       is on the pending list with the logic bench.
+       in the sign-off run. The logic bench (bench/logic_tb.sv, row trim_logic_bench) has
+       the crossing 0.9 step above code 16 at each corner's model table and expects 17,
+       and targets on every code from 1 to 30 and a quarter step either side, which expect
+       the nearest code. Nine of them, a quarter step above codes 22 to 30 at ff_hot, are
+       listed misses: there the step is under 4.4 %, so a 3 % offset is more than half a
+       step and the search rounds up. The production code at ff_hot is 2.
    * - R3
      - alterparam needs a reset, and reset restores the corner's temperature, so a search
        by alterparam runs its trials at 0 C at ss_cold.
@@ -96,8 +102,10 @@ First review
      - minor
      - TRIM_FAIL rises when all five answers agree.
      - tests/trim_sar_tb.sv (every answer high, every answer low, comparator stuck); the top
-       bench run once without IREF, below. The logic bench's stuck-at cases are pending
-       with the logic bench.
+       bench run once without IREF, below; the logic bench's cases with IREF absent and the
+       comparator stuck at 1 and at 0, at each corner's model table. The planted fault
+       tests/faults/trim_sar_fail_all_low.patch (TRIM_FAIL on all-high answers only) fails
+       the stuck-at-0 case at every corner.
    * - R10
      - An S-parameter port at 0 V on lna_out pulls the output to ground, so mu is computed
        at a bias that never occurs.
@@ -244,8 +252,8 @@ CI run of the drawn revision. C8, C12 and C13 are covered by the drawn core.
      - The LNA runs at 3.9 uA/um, about 45 GHz/V of gm fT/ID against a peak of 104 GHz/V.
      - accepted
      - None in the circuit within the specified rail.
-     - The sizing note's table and plot; the datasheet's statement is pending with the
-       datasheet.
+     - The sizing note's table and plot, and the datasheet's section on where the design
+       departs from its intent.
    * - C10
      - The comparator's IREF mirror is two short units a side and sets half the code
        spread.

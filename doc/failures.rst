@@ -300,8 +300,8 @@ layout extract``, still gave 23.75 dB against the specification's 20 dB. The ser
 the IF common-mode drop, so with half the load it doubled the pair's current, which took
 more of the RF current into the pair, and the supply rose by 43 uA instead. The planted
 fault is now the gate inductor entered as 3.3 nH for 13.3 nH, with which conv gave 14.8 dB
-at tt (signoff sim on a patched copy) and the model bench the figures given in the
-README.
+at tt (signoff sim on a patched copy) and the model's conversion gain fell to 15.4 to
+15.9 dB over the corners (the fault run of the clean-clone CI of 4d0efa4).
 
 **trim_sar started a search in mission mode.** The logic bench around the model found two
 sequences that the first RTL got wrong. A TRIM_START pulse with TRIM_MODE low started a

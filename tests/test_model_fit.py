@@ -90,57 +90,26 @@ def test_missing_input_fails(tmp_path):
     assert not out.exists()
 
 
-def test_garbled_grid_fails(tmp_path):
-    grid = edited(tmp_path, GRID, "grid.log", "i_lna_ua 37.9585456", "i_lna_ua 37.95x")
-    result, _ = run(tmp_path, grid=grid)
+# one edit of one input, and the message that the fit must stop with
+BAD_INPUTS = [
+    ("garbled grid value", "grid", "i_lna_ua 37.9585456", "i_lna_ua 37.95x", "i_lna_ua is not a number"),
+    ("truncated grid line", "grid", "i_lna_ua 37.9585456 isense_ua 9.4896364", "i_lna_ua",
+     "garbled grid line"),
+    ("missing figure", "ac", "result nf_db 5\n", "", "no nf_db"),
+    ("negative noise figure", "ac", "result nf_db 5", "result nf_db -5", "nf_db"),
+    ("gain expansion", "transient", "if_large 0.192403821", "if_large 0.21", "no saturation level fits"),
+    ("non-positive current", "grid", "i_lna_ua 37.9585456", "i_lna_ua -37.9585456",
+     "non-positive LNA current"),
+    ("different codes", "transient", "result code 15", "result code 16", "different codes"),
+    ("unsettled window", "transient", "vblo_drift_mv 0.8", "vblo_drift_mv 2.5", "moved more than"),
+]
+
+
+@pytest.mark.parametrize("what, kind, old, new, message", BAD_INPUTS, ids=[case[0] for case in BAD_INPUTS])
+def test_bad_input_fails(tmp_path, what, kind, old, new, message):
+    source = {"grid": GRID, "ac": AC, "transient": TRANSIENT}[kind]
+    path = edited(tmp_path, source, f"{kind}.log", old, new)
+    result, out = run(tmp_path, **{kind: path})
     assert result.returncode != 0
-    assert "i_lna_ua is not a number" in result.stderr
-
-
-def test_truncated_grid_line_fails(tmp_path):
-    grid = edited(tmp_path, GRID, "grid.log", "i_lna_ua 37.9585456 isense_ua 9.4896364", "i_lna_ua")
-    result, _ = run(tmp_path, grid=grid)
-    assert result.returncode != 0
-    assert "garbled grid line" in result.stderr
-
-
-def test_missing_figure_fails(tmp_path):
-    ac = edited(tmp_path, AC, "ac.log", "result nf_db 5\n", "")
-    result, _ = run(tmp_path, ac=ac)
-    assert result.returncode != 0
-    assert "no nf_db" in result.stderr
-
-
-def test_negative_noise_figure_fails(tmp_path):
-    ac = edited(tmp_path, AC, "ac.log", "result nf_db 5", "result nf_db -5")
-    result, _ = run(tmp_path, ac=ac)
-    assert result.returncode != 0
-    assert "nf_db" in result.stderr
-
-
-def test_gain_expansion_fails(tmp_path):
-    transient = edited(tmp_path, TRANSIENT, "transient.log", "if_large 0.192403821", "if_large 0.21")
-    result, _ = run(tmp_path, transient=transient)
-    assert result.returncode != 0
-    assert "no saturation level fits" in result.stderr
-
-
-def test_non_positive_current_fails(tmp_path):
-    grid = edited(tmp_path, GRID, "grid.log", "i_lna_ua 37.9585456", "i_lna_ua -37.9585456")
-    result, _ = run(tmp_path, grid=grid)
-    assert result.returncode != 0
-    assert "non-positive LNA current" in result.stderr
-
-
-def test_different_codes_fail(tmp_path):
-    transient = edited(tmp_path, TRANSIENT, "transient.log", "result code 15", "result code 16")
-    result, _ = run(tmp_path, transient=transient)
-    assert result.returncode != 0
-    assert "different codes" in result.stderr
-
-
-def test_unsettled_window_fails(tmp_path):
-    transient = edited(tmp_path, TRANSIENT, "transient.log", "vblo_drift_mv 0.8", "vblo_drift_mv 2.5")
-    result, _ = run(tmp_path, transient=transient)
-    assert result.returncode != 0
-    assert "moved more than" in result.stderr
+    assert message in result.stderr
+    assert not out.exists()
