@@ -39,10 +39,11 @@ each corner in the same run from block simulations of that netlist. The logic ro
 from trim_sar's RTL in Icarus and from its layout in the stock OpenROAD flow. The table is
 signoff's spec/table.md from the `signoff run signoff/embleed.toml` that `.ci/run` made on
 a clean clone of 4d0efa4, the revision before this table was copied in, which ended
-SIGNOFF PASS. Only the Netlist column is ours: signoff marks a row "on the schematic" when
-any cell of its bench is a schematic, as the regulator and comparator are, and that mark
-is dropped from the Status column. The rows after the logic rows are the project's own,
-from the design reviews (doc/design_review.rst). The datasheet
+SIGNOFF PASS, as did the CI run of 2383510, with the same figures to the last digit. Only
+the Netlist column is ours: signoff marks a row "on the schematic" when any cell of its
+bench is a schematic, as the regulator and comparator are, and that mark is dropped from
+the Status column. The rows after the logic rows are the project's own, most of them from
+the design reviews (doc/design_review.rst). The datasheet
 ([doc/datasheet.rst](doc/datasheet.rst)) gives the same figures as min, typical and max,
 with its curves.
 
@@ -213,21 +214,33 @@ of its own.
 
 ## Run time
 
-Each bench run is one single-threaded ngspice process (the top bench four in a row). The
-times below are the wall times of the runs in the sign-off that made the table above, on
-the 8-core machine, which ran up to eight of them at once, all on the extracted core.
-`make check` took 1292 s in all, with the two configurations side by side and the tests.
+Each bench run is one single-threaded ngspice process (the top bench four in a row, the
+model bench four and then Icarus), except the flow, which runs OpenROAD on two threads.
+The times below are the wall times of the runs in the clean-clone CI run of 2383510, on the
+8-core machine with nothing else running, which ran up to eight of them at once, all on the
+extracted core. That run gave the table above to the last digit. `make check` took 1988 s
+in all, with the two configurations side by side and the tests: 1428 s for the rows and
+543 s for the planted faults. That is over the 30 minutes that we aim at. The lolevel runs
+end the rows, because signoff starts them after every locked row's runs, and the model
+fault takes two rounds of the model bench, which is about 5 minutes a corner.
 
 | bench | tt | ss_cold | ff_hot | what costs |
 |---|---|---|---|---|
-| lolevel | 626 s | 633 s | 628 s | 1.6 us of tones at a fixed 12 ps step, three LO levels |
-| top | 518 s | 519 s | 555 s | 500 ns of tones at a fixed 8 ps step with trim_sar in Icarus |
-| conv | 420 s | 415 s | 405 s | 700 ns of tones at a fixed 8 ps step |
-| noise | 274 s | 262 s | 257 s | 600 ns of LO for the held pair current |
-| match | 184 s | 179 s | 191 s | the same |
-| loop | 177 s | 189 s | 182 s | the same |
-| servo | 165 s | 169 s | 159 s | the servo's settling after the LO starts |
-| start | 159 s | 156 s | 162 s | the enable run, then 600 ns with the LO running |
-| stab | 160 s | 157 s | 141 s | 600 ns of LO for the held pair current |
-| cmp | 16 s | 15 s | 10 s | |
-| trim | 6 s | 4 s | 4 s | each run; 3 temperatures a corner, and 60 mismatch runs at each corner |
+| lolevel | 609 s | 613 s | 613 s | 1.6 us of tones at a fixed 12 ps step, three LO levels |
+| top | 528 s | 526 s | 534 s | 500 ns of tones at a fixed 8 ps step with trim_sar in Icarus |
+| conv | 342 s | 319 s | 335 s | 700 ns of tones at a fixed 8 ps step |
+| model | 306 s | 306 s | 315 s | 500 ns of LO at 20 ps, then 350 ns of tones at 8 ps, and the two-tone test in Icarus (30 s) |
+| flow | 231 s | | | trim_sar through synthesis, placement, clock tree and routing, on two threads |
+| noise | 229 s | 232 s | 232 s | 600 ns of LO for the held pair current |
+| loop | 157 s | 149 s | 161 s | the same |
+| match | 149 s | 155 s | 157 s | the same |
+| servo | 151 s | 145 s | 150 s | the servo's settling after the LO starts |
+| start | 117 s | 129 s | 140 s | the enable run, then 600 ns with the LO running |
+| stab | 121 s | 134 s | 129 s | 600 ns of LO for the held pair current |
+| cmp | 13 s | 14 s | 10 s | |
+| trim | 7 s at most | | | each run; 3 temperatures a corner, and 60 mismatch runs at each corner |
+| logic | 1 s | | | 625 checks of trim_sar around the model in Icarus |
+| reset | under 1 s | | | |
+
+`make curves` (four sweeps on three cores, then the model bench at tt) and `make
+model-params` (the model bench at the three corners) run outside CI.
