@@ -562,20 +562,22 @@ def draw_mixer_core(layout):
     pins["lon"] = [mixer_core_strap(cell, "Metal4", lon_via_x - 0.15, lon_y - 0.2, width, lon_y + 0.2)]
 
     # bleeder MB1..MB4 in one n-well on vmix
+    mb_count = 4
     mb_pitch = 3.4
-    for index in range(4):
+    for index in range(mb_count):
         device(cell, "pmos", {"w": "9.6u", "ws": "2.4u", "l": "0.25u", "ng": "4"}, x0 + index * mb_pitch, mb_y)
-    mb_right = x0 + 3 * mb_pitch + 2.82
-    for index in range(4):
+    mb_right = x0 + (mb_count - 1) * mb_pitch + 2.82
+    for index in range(mb_count):
         x = x0 + index * mb_pitch
         mixer_core_gate_bar(cell, x + 0.34, x + 2.48, mb_y - 0.54, mixer_core_fingers(x, 4))
     gp_y = mb_y - 0.36
     rect(cell, "Metal1", x0 + 0.30, mb_y - 0.5, mb_right - 0.30, mb_y - 0.22)
     vmix_bar = (mb_y + 2.62, mb_y + 2.92)
     # the bar runs on past the bleeder to the IF loads' vmix ends
-    rect(cell, "Metal1", x0 - 1.62, vmix_bar[0], x0 + 4 * mb_pitch + 4.22, vmix_bar[1])
+    load_x = [64.0 + 2.4 * index for index in range(4)]
+    rect(cell, "Metal1", x0 - 1.62, vmix_bar[0], load_x[1] + 1.42, vmix_bar[1])
     mb_cs_y = mb_y + 1.2
-    for index in range(4):
+    for index in range(mb_count):
         strips = mixer_core_strips(x0 + index * mb_pitch, 4)
         for strip in strips[0::2]:
             rect(cell, "Metal1", strip[0], mb_y + 2.4, strip[1], vmix_bar[1])
@@ -616,7 +618,6 @@ def draw_mixer_core(layout):
     pins["vbp"] = [mixer_core_strap(cell, "Metal3", 0, r2_end_y - 0.3, vbp_x + 0.15, r2_end_y + 0.3)]
 
     # IF loads R3a R4a R4b R3b, vmix at the bottom of the a halves
-    load_x = [64.0 + 2.4 * index for index in range(4)]
     load_y = 31.8
     for x in load_x:
         device(cell, "rppd", {"w": "1u", "l": "12.11u", "b": "0"}, x, load_y)

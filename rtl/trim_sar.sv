@@ -45,6 +45,7 @@ module trim_sar #(
   // search
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
+      // a start held high through reset is no edge
       start_last <= 1'b1;
       busy       <= 1'b0;
       count      <= '0;
@@ -87,7 +88,7 @@ module trim_sar #(
     end
 
   assign code   = trim ? result : fuse;
-  // the comparator stays off in mission mode, and a start held through reset is no edge
+  // the comparator stays off in mission mode
   assign cmp_en = busy && trim;
 
 endmodule
