@@ -11,6 +11,11 @@ module logic_tb;
   localparam int  SETTLE_CLOCKS = 32;
   localparam int  SEARCH_LIMIT = 400;
   localparam int  IDLE_CLOCKS = 400;
+  localparam real CLOCK_NS = 100.0;
+  localparam int  SYNC_CLOCKS = 2;
+  localparam int  START_CLOCKS = 2 + SYNC_CLOCKS;
+  localparam real EDGE_NS = 0.1;
+  localparam real STARTUP_NS = 10000.0;
   localparam logic [4:0] RESET_CODE = 5'd16;
 
   logic       clk = 1'b0;
@@ -169,10 +174,12 @@ module logic_tb;
     return best;
   endfunction
 
+  // TRIM_START is held past the synchroniser, so that TRIM_DONE of the last search has
+  // fallen by the time it is polled.
   task automatic search();
     int clocks = 0;
     @(negedge clk) start = 1'b1;
-    repeat (2) @(negedge clk);
+    repeat (START_CLOCKS) @(negedge clk);
     start = 1'b0;
     while (done !== 1'b1 && clocks < SEARCH_LIMIT) begin
       @(negedge clk);
@@ -182,21 +189,102 @@ module logic_tb;
   endtask
 
   // The tester sets IREF half a step high, so the search must end on the code nearest the target.
-  task automatic trim_to(input string what, input real target_ua);
+  task automatic check_code(input string what, input real target_ua);
     int expected = nearest_code(corner, target_ua);
-    iref_ua = target_ua * ISENSE_SHARE * IREF_HIGH;
-    search();
     check(what, done === 1'b1 && fail === 1'b0 && cmp_en === 1'b0 && code === 5'(expected),
           $sformatf("expected %0d, target %.2f uA, IREF %.3f uA", expected, target_ua, iref_ua));
     check({what, ", highest code below IREF"}, done === 1'b1 && code === 5'(highest_below(corner, iref_ua)),
           $sformatf("expected %0d", highest_below(corner, iref_ua)));
   endtask
 
+  task automatic trim_to(input string what, input real target_ua);
+    iref_ua = target_ua * ISENSE_SHARE * IREF_HIGH;
+    search();
+    check_code(what, target_ua);
+  endtask
+
+  // TRIM_START, and TRIM_MODE with it if mode_too, rises offset_ns after a clock edge, or
+  // before it if negative. A first stage caught in its setup window takes the pin at this
+  // edge or at the next. RTL flops never go metastable, so we place the pin 0.1 ns before
+  // and 0.1 ns after an edge to cover both outcomes.
+  task automatic search_near_edge(input string what, input real offset_ns, input bit mode_too);
+    int  search_clocks = SYNC_CLOCKS + dut.FIRST_CLOCKS + 4 * dut.TRIAL_CLOCKS;
+    real pin_ns = 0.0;
+    real enable_ns = -1.0;
+    real first_ns = -1.0;
+    real done_ns = -1.0;
+    real edge_ns;
+
+    iref_ua = LNA_TARGET_UA * ISENSE_SHARE * IREF_HIGH;
+    if (mode_too) begin
+      trim = 1'b0;
+      repeat (START_CLOCKS) @(negedge clk);
+    end
+    @(posedge clk);
+    if (offset_ns < 0) #(CLOCK_NS + offset_ns);
+    else               #(offset_ns);
+    start = 1'b1;
+    if (mode_too) trim = 1'b1;
+    pin_ns = $realtime;
+
+    // the first trial runs from CMP_EN rising to the code's first step
+    fork
+      begin
+        @(posedge cmp_en) enable_ns = $realtime;
+        @(negedge clk);
+        @(code) first_ns = $realtime;
+        @(posedge done) done_ns = $realtime;
+      end
+      repeat (SEARCH_LIMIT) @(negedge clk);
+    join_any
+    disable fork;
+    @(negedge clk) start = 1'b0;
+
+    // the first edge at or after the pin
+    edge_ns = pin_ns + (offset_ns < 0 ? -offset_ns : CLOCK_NS - offset_ns);
+    check({what, ", first trial held for FIRST_CLOCKS"},
+          enable_ns >= 0 && $abs(first_ns - enable_ns - dut.FIRST_CLOCKS * CLOCK_NS) < 0.01,
+          $sformatf("held %.1f ns", first_ns - enable_ns));
+    check({what, ", first trial sampled after the core's start-up"},
+          first_ns >= 0 && first_ns - pin_ns >= STARTUP_NS,
+          $sformatf("sampled %.1f ns after TRIM_START", first_ns - pin_ns));
+    check({what, ", TRIM_DONE on time"},
+          done_ns >= 0 && $abs(done_ns - edge_ns - search_clocks * CLOCK_NS) < 0.01,
+          $sformatf("%.1f ns after TRIM_START, expected %.1f ns", done_ns - pin_ns,
+                    edge_ns - pin_ns + search_clocks * CLOCK_NS));
+    check_code({what, ", tester IREF for 150 uA"}, LNA_TARGET_UA);
+  endtask
+
+  // TRIM_MODE falling at the instant TRIM_START rises: mission mode from then on, so no
+  // search may start and TRIM_DONE keeps the last search's level
+  task automatic mode_drop_near_edge(input string what, input real offset_ns);
+    bit   quiet = 1'b1;
+    logic done_before;
+
+    iref_ua = LNA_TARGET_UA * ISENSE_SHARE * IREF_HIGH;
+    done_before = done;
+    @(posedge clk);
+    if (offset_ns < 0) #(CLOCK_NS + offset_ns);
+    else               #(offset_ns);
+    start = 1'b1;
+    trim = 1'b0;
+    #1;
+    repeat (IDLE_CLOCKS / 4) begin
+      if (code !== fuse || cmp_en !== 1'b0 || done !== done_before) quiet = 1'b0;
+      @(negedge clk);
+    end
+    check(what, quiet);
+
+    start = 1'b0;
+    trim = 1'b1;
+    repeat (START_CLOCKS) @(negedge clk);
+  endtask
+
   task automatic reset_during_search(input int clocks_in, input int target_code);
     bit quiet = 1'b1;
     iref_ua = table_ua[corner][target_code] * ISENSE_SHARE * IREF_HIGH;
     @(negedge clk) start = 1'b1;
-    repeat (2) @(negedge clk);
+    repeat (START_CLOCKS) @(negedge clk);
     start = 1'b0;
     repeat (clocks_in) @(negedge clk);
 
@@ -295,6 +383,18 @@ module logic_tb;
 
       // production IREF of 38.625 uA
       trim_to("tester IREF for 150 uA", LNA_TARGET_UA);
+
+      // TRIM_START and TRIM_MODE inside a flop's setup or hold window
+      search_near_edge($sformatf("TRIM_START %.1f ns before an edge", EDGE_NS), -EDGE_NS, 1'b0);
+      search_near_edge($sformatf("TRIM_START %.1f ns after an edge", EDGE_NS), EDGE_NS, 1'b0);
+      search_near_edge($sformatf("TRIM_MODE and TRIM_START %.1f ns before an edge", EDGE_NS),
+                       -EDGE_NS, 1'b1);
+      search_near_edge($sformatf("TRIM_MODE and TRIM_START %.1f ns after an edge", EDGE_NS),
+                       EDGE_NS, 1'b1);
+      mode_drop_near_edge($sformatf("TRIM_MODE falling as TRIM_START rises %.1f ns before an edge",
+                                    EDGE_NS), -EDGE_NS);
+      mode_drop_near_edge($sformatf("TRIM_MODE falling as TRIM_START rises %.1f ns after an edge",
+                                    EDGE_NS), EDGE_NS);
 
       // crossing 0.9 of a step above code 16
       trim_to("crossing 0.9 step above code 16",

@@ -11,14 +11,17 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # tester pins
-set data_inputs [list [get_ports rst_n] [get_ports start] [get_ports trim] [get_ports fuse*]]
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [concat $data_inputs [get_ports cmp]]
+# trim also reaches code and cmp_en through the mode mux, so it keeps a clocked budget
+# although it enters the search through a synchroniser.
+set data_inputs [list [get_ports rst_n] [get_ports trim] [get_ports fuse*]]
+set async_inputs [list [get_ports start] [get_ports cmp]]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [concat $data_inputs $async_inputs]
 set_input_delay [expr 0.2 * $clk_period] -clock clk $data_inputs
 set_output_delay [expr 0.2 * $clk_period] -clock clk [all_outputs]
 set_load 0.01 [all_outputs]
 
-# The comparator output is asynchronous to the tester clock and enters through the
-# two-stage synchroniser, so it gets a bound on its wire to the first stage instead of
+# start and the comparator output are asynchronous to the tester clock and enter through
+# two-stage synchronisers, so they get a bound on their wire to the first stage instead of
 # a clocked budget.
-set_max_delay 5.0 -from [get_ports cmp]
-set_false_path -hold -from [get_ports cmp]
+set_max_delay 5.0 -from $async_inputs
+set_false_path -hold -from $async_inputs

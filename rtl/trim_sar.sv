@@ -1,5 +1,7 @@
 // Production trim of the LNA supply: a binary search over the 5-bit regulator code at 27 C.
-// A rising edge on start in trim mode launches the search MSB first. Each trial is held for
+// start, trim and cmp come from the tester and the comparator, asynchronous to clk, and each
+// passes two flops before the search sees it. A rising start in trim mode launches the search
+// MSB first, two clocks after the edge that first samples it. Each trial is held for
 // TRIAL_CLOCKS tester clocks before the comparator is sampled (the first trial for
 // FIRST_CLOCKS, so that the core has started up), and its bit is kept while the isense
 // current is still below IREF (cmp low). fail is set when all five answers agreed, because
@@ -26,7 +28,10 @@ module trim_sar #(
   localparam logic [4:0] MID_CODE = 5'b10000;
 
   logic [1:0] cmp_sync;
+  logic [1:0] start_sync;
+  logic [1:0] trim_sync;
   logic       start_last;
+  logic       trim_mode;
   logic       busy;
   logic [6:0] count;
   logic [4:0] result;
@@ -39,6 +44,18 @@ module trim_sar #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) cmp_sync <= 2'b00;
     else        cmp_sync <= {cmp_sync[0], cmp};
+
+  // tester pins, two-stage synchronisers
+  // They reset high like start_last, so that a start held through reset is no edge and the
+  // code shows MID_CODE during reset in trim mode.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      start_sync <= 2'b11;
+      trim_sync  <= 2'b11;
+    end else begin
+      start_sync <= {start_sync[0], start};
+      trim_sync  <= {trim_sync[0], trim};
+    end
 
   assign kept = cmp_sync[1] ? (result & ~trial_bit) : result;
 
@@ -56,9 +73,9 @@ module trim_sar #(
       done       <= 1'b0;
       fail       <= 1'b0;
     end else begin
-      start_last <= start;
+      start_last <= start_sync[1];
 
-      if (trim && start && !start_last && !busy) begin
+      if (trim_sync[1] && start_sync[1] && !start_last && !busy) begin
         busy      <= 1'b1;
         count     <= 7'(FIRST_CLOCKS - 1);
         result    <= MID_CODE;
@@ -87,8 +104,13 @@ module trim_sar #(
       end
     end
 
-  assign code   = trim ? result : fuse;
+  // The raw pin can only force fuse mode. Leaving trim mode then takes effect at once and
+  // needs no clock, because CLK runs during trim only, while entering it waits for the
+  // synchroniser.
+  assign trim_mode = trim && trim_sync[1];
+
+  assign code   = trim_mode ? result : fuse;
   // the comparator stays off in mission mode
-  assign cmp_en = busy && trim;
+  assign cmp_en = busy && trim_mode;
 
 endmodule

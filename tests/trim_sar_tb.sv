@@ -15,6 +15,11 @@ module trim_sar_tb;
   logic       fail;
   int         crossing;
   int         clocks;
+  realtime    edge_time;
+  realtime    pin_time;
+  realtime    enable_time;
+  realtime    first_time;
+  realtime    done_time;
   int         passed = 0;
   int         failed = 0;
 
@@ -33,10 +38,11 @@ module trim_sar_tb;
     end
   endtask
 
+  // start is held past its synchroniser, so that the last search's done has fallen
   task automatic search(input int target);
     crossing = target;
     @(negedge clk) start = 1'b1;
-    repeat (2) @(negedge clk);
+    repeat (4) @(negedge clk);
     start = 1'b0;
     wait (done);
     @(negedge clk);
@@ -61,16 +67,31 @@ module trim_sar_tb;
     search(-1);
     check("comparator stuck high", code == 5'd0 && fail);
 
-    // the search takes 104 clocks for the first trial and 32 for each of the others
+    // two clocks in the synchroniser, 104 for the first trial and 32 for each of the others
     crossing = 10;
-    clocks = 0;
     @(negedge clk) start = 1'b1;
+    @(posedge clk) edge_time = $realtime;
+    wait (!done);
+    @(posedge done);
+    clocks = int'(($realtime - edge_time) / 100.0);
+    @(negedge clk);
+    check($sformatf("search length %0d clocks", clocks), clocks == 234 && code == 5'd10);
+    start = 1'b0;
+
+    // start 0.1 ns before an edge, inside the first flop's setup window
+    crossing = 21;
     @(posedge clk);
-    while (!done || clocks == 0) begin
-      @(posedge clk);
-      clocks++;
-    end
-    check($sformatf("search length %0d clocks", clocks), clocks >= 232 && clocks <= 236);
+    #99.9 start = 1'b1;
+    pin_time = $realtime;
+    @(posedge cmp_en) enable_time = $realtime;
+    @(negedge clk);
+    @(code) first_time = $realtime;
+    @(posedge done) done_time = $realtime;
+    @(negedge clk);
+    check($sformatf("start in the setup window: first trial %.1f ns", first_time - enable_time),
+          $abs(first_time - enable_time - 10400.0) < 0.01 && first_time - pin_time >= 10000.0);
+    check($sformatf("start in the setup window: done %.1f ns after start", done_time - pin_time),
+          $abs(done_time - pin_time - 23400.1) < 0.01 && code == 5'd21 && !fail);
     start = 1'b0;
 
     // mission mode: the code follows the fuses and the comparator stays off
