@@ -4,6 +4,7 @@ embleed conversion gain, compression and mixer currents with the LO running
 .include $ROOT/spice/inductor.spice
 .include $ROOT/spice/rfcore.spice
 .include $ROOT/bench/pairsense.inc
+.include $ROOT/bench/losource.inc
 
 .param iref=38.625u
 .param comparator_on=1
@@ -26,14 +27,8 @@ vrf RFSOURCE RFSTEP dc 0 sin(0 {rf_peak} 2.44g)
 vrf40 RFSTEP 0 dc 0 sin(0 {10*rf_peak - rf_peak} 2.44g 500n)
 rrf RFSOURCE RFIN 50
 
-* LO, 0 dBm per pin in antiphase. The pins are DC-coupled to the switch gates
-* and biased from vblo on chip, so the sources are DC-blocked here.
-vlop LOPSOURCE 0 dc 0 sin(0 0.632 2.43g)
-rlop LOPSOURCE LOPBLOCK 50
-cblop LOPBLOCK LOP 2p
-vlon LONSOURCE 0 dc 0 sin(0 -0.632 2.43g)
-rlon LONSOURCE LONBLOCK 50
-cblon LONBLOCK LON 2p
+* LO, 0 dBm per pin in antiphase from 50 ohm, DC-coupled
+xlo LOP LON losource kind=0 peak=0.632 delay=0
 
 * IF load, with its current sensed for the pair's RF share
 vcifp IFP IFPLOAD 0

@@ -12,8 +12,8 @@ xcore RFIN LNA_OUT LOP LON IFP IFN VLNA_LNA VLNA VLNA 0 ISENSE rfcore
 vrf RFSOURCE 0 dc 0 ac 1
 rrf RFSOURCE RFIN 50
 
-* LO pins at rest, where the servo holds them; IF load; isense held where the
-* comparator's clamp would hold it
+* LO pins at rest, open as at a DC-blocked source (R11 and R12 hold them at vss); IF load;
+* isense held where the comparator's clamp would hold it
 cifp IFP 0 2p
 cifn IFN 0 2p
 visense ISENSE 0 0.43

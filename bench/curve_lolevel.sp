@@ -29,22 +29,20 @@ ctester IREF 0 3p
 vrf RFSOURCE 0 dc 0 sin(0 {rf_peak} 2.44g)
 rrf RFSOURCE RFIN 50
 
-* LO per pin, rising 3 dB at 500, 900, 1300 and 1700 ns. Each rise is one more sine in
-* series that starts on a whole number of LO periods, as in lolevel.
+* LO per pin from 50 ohm, DC-coupled, rising 3 dB at 500, 900, 1300 and 1700 ns. Each rise
+* is one more sine in series that starts on a whole number of LO periods, as in lolevel.
 vlop0 LOPSOURCE LOPSTEP1 dc 0 sin(0 {lo_m6} 2.43g)
 vlop1 LOPSTEP1 LOPSTEP2 dc 0 sin(0 {lo_m3 - lo_m6} 2.43g 500n)
 vlop2 LOPSTEP2 LOPSTEP3 dc 0 sin(0 {lo_zero - lo_m3} 2.43g 900n)
 vlop3 LOPSTEP3 LOPSTEP4 dc 0 sin(0 {lo_p3 - lo_zero} 2.43g 1300n)
 vlop4 LOPSTEP4 0 dc 0 sin(0 {lo_p6 - lo_p3} 2.43g 1700n)
-rlop LOPSOURCE LOPBLOCK 50
-cblop LOPBLOCK LOP 2p
+rlop LOPSOURCE LOP 50
 vlon0 LONSOURCE LONSTEP1 dc 0 sin(0 {-lo_m6} 2.43g)
 vlon1 LONSTEP1 LONSTEP2 dc 0 sin(0 {lo_m6 - lo_m3} 2.43g 500n)
 vlon2 LONSTEP2 LONSTEP3 dc 0 sin(0 {lo_m3 - lo_zero} 2.43g 900n)
 vlon3 LONSTEP3 LONSTEP4 dc 0 sin(0 {lo_zero - lo_p3} 2.43g 1300n)
 vlon4 LONSTEP4 0 dc 0 sin(0 {lo_p3 - lo_p6} 2.43g 1700n)
-rlon LONSOURCE LONBLOCK 50
-cblon LONBLOCK LON 2p
+rlon LONSOURCE LON 50
 
 * IF load
 cifp IFP 0 2p
@@ -53,8 +51,8 @@ cifn IFN 0 2p
 * the pair's current, read from the IF nodes
 xpair xdut.vlna IFP IFN 0 PAIRP PAIRN pairsense
 
-.save v(CMP) v(tsense) v(RFIN) v(IFP) v(IFN) v(LOP) v(LON) v(xdut.vlna) v(xdut.xcore.vblo)
-.save v(xdut.xcore.xmixer_cs)
+.save v(CMP) v(tsense) v(RFIN) v(IFP) v(IFN) v(xdut.vlna) v(xdut.xcore.vblo)
+.save v(xdut.xcore.xmixer_cs) v(xdut.xcore.xmixer_glop) v(xdut.xcore.xmixer_glon)
 .save v(PAIRP) v(PAIRN)
 
 .include $ROOT/bench/search27.inc
@@ -78,15 +76,17 @@ let rf_sin = v(RFIN)*sin(2*pi*2.44e9*time)
 let ipair = v(PAIRP) + v(PAIRN)
 let ifcm = (v(IFP) + v(IFN))/2
 let source_points = 0
+let gate_points = 0
 let source_points = length(v(xdut.xcore.xmixer_cs))
-if source_points eq 0
-  echo "Error: the core's net xmixer_cs is missing, so the switches' VGS cannot be read"
+let gate_points = min(length(v(xdut.xcore.xmixer_glop)), length(v(xdut.xcore.xmixer_glon)))
+if source_points eq 0 or gate_points eq 0
+  echo "Error: the core's net xmixer_cs, xmixer_glop or xmixer_glon is missing, so the switches' VGS cannot be read"
   quit 1
 end
-let vgs_p = abs(v(LOP) - v(xdut.xcore.xmixer_cs))
-let vgs_n = abs(v(LON) - v(xdut.xcore.xmixer_cs))
-let vgd_p = abs(v(LOP) - v(IFP))
-let vgd_n = abs(v(LON) - v(IFN))
+let vgs_p = abs(v(xdut.xcore.xmixer_glop) - v(xdut.xcore.xmixer_cs))
+let vgs_n = abs(v(xdut.xcore.xmixer_glon) - v(xdut.xcore.xmixer_cs))
+let vgd_p = abs(v(xdut.xcore.xmixer_glop) - v(IFP))
+let vgd_n = abs(v(xdut.xcore.xmixer_glon) - v(IFN))
 
 set names = ( m6 m3 mid p3 p6 )
 set levels = ( -6 -3 0 3 6 )

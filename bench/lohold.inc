@@ -1,5 +1,7 @@
-* Held LO, included after lorun.inc. LOP is held through 50 ohm (hold_r) at the level that
-* gives the pair its average under the running LO, with LON at 0 V.
+* Held LO, included after lorun.inc. The gate net glop is held through 50 ohm (hold_r) at the
+* level that gives the pair its average under the running LO, with glon at 0 V. The hold
+* sources (vlophold, vlonhold) sit on the gates, because a DC level on a pin stops at the
+* on-chip coupling capacitor.
 
 .control
 alterparam hold_r = 50
@@ -19,7 +21,7 @@ repeat 16
   end
 end
 if $lo_try gt 1.15 or $lo_try lt 0.25
-  echo "Error: the LO hold search ended at its limit (LOP $lo_try V)"
+  echo "Error: the LO hold search ended at its limit (glop $lo_try V)"
   quit 1
 end
 let pair_held_ua = ipair*1e6

@@ -3,9 +3,10 @@ embleed loop: regulator phase margin by a Tian probe at sense, full load, test a
 .include $ROOT/spice/rfcore.spice
 .include $ROOT/bench/pairsense.inc
 .include $ROOT/spice/inductor.spice
+.include $ROOT/bench/losource.inc
 
 * tester = 1 is test mode (comparator on, tester current in), 0 is mission mode. held = 1
-* ties the LO pins to their sources for the mission-mode hold below.
+* connects the hold sources to the switch gates for the mission-mode hold below.
 .param tester=1
 .param held=0
 .param lo_peak=0
@@ -21,20 +22,17 @@ iiref 0 iref {38.63u*tester}
 rtester iref 0 4meg
 ctester iref 0 3p
 
-* RF source at rest. In test mode the LO sources rest at 0 V behind DC blocks, so the pins sit
-* at vblo. In mission mode the blocks are shorted and LOP is held at the DC level that makes
-* the pair carry its average under the running LO, found by a short LO run first, with LON
-* at 0 V.
+* RF source at rest, and the LO source on the pins, DC-coupled from 50 ohm. In test mode the
+* LO rests at 0 V and the gates sit at vblo. In mission mode glop is held through 50 ohm at
+* the DC level that makes the pair carry its average under the running LO, found by a short
+* LO run first, with glon at 0 V.
 vrf rfsource 0 0
 rrf rfsource rfin 50
-vlop losource_p 0 dc 0 sin(0 {lo_peak} 2.43g)
-rlop losource_p loblock_p 50
-clop loblock_p lop 2p
-rlophold loblock_p lop {1/(held*1e3 + 1e-12)}
-vlon losource_n 0 dc 0 sin(0 {-lo_peak} 2.43g)
-rlon losource_n loblock_n 50
-clon loblock_n lon 2p
-rlonhold loblock_n lon {1/(held*1e3 + 1e-12)}
+xlo lop lon losource kind=0 peak={lo_peak} delay=0
+vlophold lophold 0 dc 0
+rlophold lophold xcore.xmixer_glop {held ? 50 : 1e12}
+vlonhold lonhold 0 dc 0
+rlonhold lonhold xcore.xmixer_glon {held ? 50 : 1e12}
 cifp ifp 0 2p
 cifn ifn 0 2p
 
@@ -71,7 +69,7 @@ set pm0_worst = 999
 set fc31_worst = 1e9
 
 * Test mode at the found code, code 31 and code 0, mission mode at the found code and code 31.
-* At code 0 (0.740 V) the hold search found no LOP level that gives the pair its LO-running
+* At code 0 (0.740 V) the hold search found no glop level that gives the pair its LO-running
 * average, so mission mode is not held there.
 foreach mission 0 1
   foreach forced -1 31 0
@@ -94,7 +92,7 @@ foreach mission 0 1
     end
     reset
 
-    * mission mode: LOP level for the pair's average current
+    * mission mode: glop level for the pair's average current
     set hold_note = ""
     if $mission = 1
       set lo_low = 0.2
@@ -102,7 +100,7 @@ foreach mission 0 1
       repeat 16
         let lo_mid = ($lo_low + $lo_high)/2
         set lo_try = "$&lo_mid"
-        alter vlop dc = $lo_try
+        alter vlophold dc = $lo_try
         op
         let ipair = v(PAIRP) + v(PAIRN)
         if ipair gt $pair_target
@@ -112,11 +110,11 @@ foreach mission 0 1
         end
       end
       if $lo_try gt 1.15 or $lo_try lt 0.25
-        echo "Error: the LO hold search ended at its limit (LOP $lo_try V) at code $case_code"
+        echo "Error: the LO hold search ended at its limit (glop $lo_try V) at code $case_code"
         quit 1
       end
       let ipair_ua = ipair*1e6
-      set hold_note = ", lop held at $lo_try v, pair at $&ipair_ua ua"
+      set hold_note = ", glop held at $lo_try v, pair at $&ipair_ua ua"
     end
 
     ac dec 20 1k 10g

@@ -1,6 +1,7 @@
-* LO running, included after search27.inc. It needs the LO sources on .param lo_peak, the
-* hold path open, and the variables pair_p and pair_n naming the pair's two halves' currents
-* and lo_settle the wait in seconds. It leaves the pair's average in pair_target (A).
+* LO running, included after search27.inc. It needs the LO source's peak on .param lo_peak
+* (losource kind 0 on the pins), the gate hold open (hold_r), and the variables pair_p and
+* pair_n naming the pair's two halves' currents and lo_settle the wait in seconds. It leaves
+* the pair's average in pair_target (A).
 
 .control
 alterparam lo_peak = 0.632

@@ -4,6 +4,7 @@ embleed input match at RFIN
 .include $ROOT/spice/inductor.spice
 .include $ROOT/spice/rfcore.spice
 .include $ROOT/bench/pairsense.inc
+.include $ROOT/bench/losource.inc
 
 .param iref=38.625u
 
@@ -22,19 +23,14 @@ ctester IREF 0 3p
 vrf RFSOURCE 0 dc 0 ac 1
 rrf RFSOURCE RFIN 50
 
-* LO, 0 dBm per pin in antiphase through DC blocks, and the hold sources on LOP and LON
-* that the held-LO search drives through 50 ohm once the LO is at rest
+* LO, 0 dBm per pin in antiphase from 50 ohm, DC-coupled, and the hold sources on the
+* switch gates that the held-LO search drives through 50 ohm once the LO is at rest
 .param lo_peak=0 hold_r=1e12
-vlop LOPSOURCE 0 dc 0 sin(0 {lo_peak} 2.43g)
-rlop LOPSOURCE LOPBLOCK 50
-cblop LOPBLOCK LOP 2p
-vlon LONSOURCE 0 dc 0 sin(0 {-lo_peak} 2.43g)
-rlon LONSOURCE LONBLOCK 50
-cblon LONBLOCK LON 2p
+xlo LOP LON losource kind=0 peak={lo_peak} delay=0
 vlophold LOPHOLD 0 dc 0
-rlophold LOPHOLD LOP {hold_r}
+rlophold LOPHOLD xdut.xcore.xmixer_glop {hold_r}
 vlonhold LONHOLD 0 dc 0
-rlonhold LONHOLD LON {hold_r}
+rlonhold LONHOLD xdut.xcore.xmixer_glon {hold_r}
 
 * IF load
 cifp IFP 0 2p

@@ -1,6 +1,7 @@
 * embleed model: input divider, LNA gain, IF pole and LNA noise figure, LO at rest
 .include $ROOT/spice/embleed.spice
 .include $ROOT/spice/inductor.spice
+.include $ROOT/bench/losource.inc
 
 .param iref=38.625u
 .param comparator_on=1
@@ -20,13 +21,8 @@ ctester IREF 0 3p
 vrf RFSOURCE 0 dc 0 ac 1
 rrf RFSOURCE RFIN 50 noisy=0
 
-* LO pins at their bias, the sources at rest behind their DC blocks
-vlop LOPSOURCE 0 dc 0
-rlop LOPSOURCE LOPBLOCK 50
-cblop LOPBLOCK LOP 2p
-vlon LONSOURCE 0 dc 0
-rlon LONSOURCE LONBLOCK 50
-cblon LONBLOCK LON 2p
+* LO source at rest, DC-coupled from 50 ohm
+xlo LOP LON losource kind=0 peak=0 delay=0
 
 * IF load, and a test current across it for the IF impedance
 cifp IFP 0 2p

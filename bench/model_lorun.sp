@@ -1,6 +1,7 @@
 * embleed model: LO running from rest until the LO bias has settled, state saved for the gain run
 .include $ROOT/spice/embleed.spice
 .include $ROOT/spice/inductor.spice
+.include $ROOT/bench/losource.inc
 
 .param iref=38.625u
 .param comparator_on=1
@@ -21,13 +22,8 @@ ctester IREF 0 3p
 vrf RFSOURCE 0 dc 0 sin(0 {rf_peak} 2.44g)
 rrf RFSOURCE RFIN 50
 
-* LO, 0 dBm per pin in antiphase, DC-blocked because the pins take their bias from vblo
-vlop LOPSOURCE 0 dc 0 sin(0 0.632 2.43g)
-rlop LOPSOURCE LOPBLOCK 50
-cblop LOPBLOCK LOP 2p
-vlon LONSOURCE 0 dc 0 sin(0 -0.632 2.43g)
-rlon LONSOURCE LONBLOCK 50
-cblon LONBLOCK LON 2p
+* LO, 0 dBm per pin in antiphase from 50 ohm, DC-coupled
+xlo LOP LON losource kind=0 peak=0.632 delay=0
 
 * IF load
 cifp IFP 0 2p

@@ -1,6 +1,7 @@
 * embleed model: regulator rail and LNA current against code and temperature
 .include $ROOT/spice/embleed.spice
 .include $ROOT/spice/inductor.spice
+.include $ROOT/bench/losource.inc
 
 * supplies, enables and tester current
 vsupply vdd 0 {vdd}
@@ -11,15 +12,10 @@ iiref 0 iref 38.625u
 rtester iref 0 4meg
 ctester iref 0 3p
 
-* RF and LO at rest, LO through DC blocks
+* RF and LO at rest
 vrf rfsource 0 0
 rrf rfsource rfin 50
-vlop losource_p 0 0
-rlop losource_p loblock_p 50
-clop loblock_p lop 2p
-vlon losource_n 0 0
-rlon losource_n loblock_n 50
-clon loblock_n lon 2p
+xlo lop lon losource kind=0 peak=0 delay=0
 cifp ifp 0 2p
 cifn ifn 0 2p
 

@@ -4,6 +4,7 @@ embleed LNA noise figure at 2.44 GHz
 .include $ROOT/spice/inductor.spice
 .include $ROOT/spice/rfcore.spice
 .include $ROOT/bench/pairsense.inc
+.include $ROOT/bench/losource.inc
 * The mixer alone below is the schematic's, because the drawn core is one cell
 .include $ROOT/build/xschem/mixer.spice
 .include $ROOT/build/xschem/replica.spice
@@ -27,19 +28,14 @@ ctester IREF 0 3p
 vrf RFSOURCE 0 dc 0 ac 1
 rrf RFSOURCE RFIN 50 noisy=0
 
-* LO, 0 dBm per pin in antiphase through DC blocks, and the hold sources on LOP and LON
-* that the held-LO search drives through 50 ohm once the LO is at rest
+* LO, 0 dBm per pin in antiphase from 50 ohm, DC-coupled, and the hold sources on the
+* switch gates that the held-LO search drives through 50 ohm once the LO is at rest
 .param lo_peak=0 hold_r=1e12
-vlop LOPSOURCE 0 dc 0 sin(0 {lo_peak} 2.43g)
-rlop LOPSOURCE LOPBLOCK 50
-cblop LOPBLOCK LOP 2p
-vlon LONSOURCE 0 dc 0 sin(0 {-lo_peak} 2.43g)
-rlon LONSOURCE LONBLOCK 50
-cblon LONBLOCK LON 2p
+xlo LOP LON losource kind=0 peak={lo_peak} delay=0
 vlophold LOPHOLD 0 dc 0
-rlophold LOPHOLD LOP {hold_r}
+rlophold LOPHOLD xdut.xcore.xmixer_glop {hold_r}
 vlonhold LONHOLD 0 dc 0
-rlonhold LONHOLD LON {hold_r}
+rlonhold LONHOLD xdut.xcore.xmixer_glon {hold_r}
 
 * IF load
 cifp IFP 0 2p
@@ -57,11 +53,14 @@ vmixsource MIXSOURCE 0 dc 0 ac 1
 rmixsource MIXSOURCE MIXPORT 50 noisy=0
 cmixblock MIXPORT MIXRF 10n
 xmixalone MIXRF MIXLOP MIXLON MIXIFP MIXIFN VMIXSUPPLY 0 MIXVBP MIXVBLO VMIXSUPPLY mixer
-* its LO pins held apart from the core's, because each mixer's servo drives its own pins
+* Its gates are held apart from the core's, because each mixer's servo drives its own
+* gates. Its pins end in 50 ohm, as the core's LO source at rest ends them.
 vmixlop MIXLOPHOLD 0 dc 0
-rmixlop MIXLOPHOLD MIXLOP 50
+rmixlop MIXLOPHOLD xmixalone.glop 50
 vmixlon MIXLONHOLD 0 dc 0
-rmixlon MIXLONHOLD MIXLON 50
+rmixlon MIXLONHOLD xmixalone.glon 50
+rmixlopsource MIXLOP 0 50
+rmixlonsource MIXLON 0 50
 xrepalone VMIXSUPPLY 0 MIXVBP MIXISENSE VMIXSUPPLY replica
 cmixifp MIXIFP 0 2p
 cmixifn MIXIFN 0 2p

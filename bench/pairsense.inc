@@ -10,10 +10,10 @@ ep bottomp vss ifp vss 1
 en bottomn vss ifn vss 1
 vp top copyp 0
 vn top copyn 0
-xloadp1 copyp midp vss rppd w=1e-6 l=12.11e-6 m=1 b=0
-xloadp2 midp bottomp vss rppd w=1e-6 l=12.11e-6 m=1 b=0
-xloadn1 copyn midn vss rppd w=1e-6 l=12.11e-6 m=1 b=0
-xloadn2 midn bottomn vss rppd w=1e-6 l=12.11e-6 m=1 b=0
+xloadp1 copyp midp vss rppd w=1e-6 l=17.14e-6 m=1 b=0
+xloadp2 midp bottomp vss rppd w=1e-6 l=17.14e-6 m=1 b=0
+xloadn1 copyn midn vss rppd w=1e-6 l=17.14e-6 m=1 b=0
+xloadn2 midn bottomn vss rppd w=1e-6 l=17.14e-6 m=1 b=0
 hp outp vss vp 1
 hn outn vss vn 1
 .ends pairsense

@@ -4,6 +4,7 @@ embleed LNA stability factor, RFIN to lna_out
 .include $ROOT/spice/inductor.spice
 .include $ROOT/spice/rfcore.spice
 .include $ROOT/bench/pairsense.inc
+.include $ROOT/bench/losource.inc
 
 .param iref=38.625u
 
@@ -32,19 +33,14 @@ vport2 PORT2SOURCE 0 dc 0 ac 0
 rport2 PORT2SOURCE PORT2 50
 cport2 PORT2 LNA_OUT 10n
 
-* LO, 0 dBm per pin in antiphase through DC blocks, and the hold sources on LOP and LON
-* that the held-LO search drives through 50 ohm once the LO is at rest
+* LO, 0 dBm per pin in antiphase from 50 ohm, DC-coupled, and the hold sources on the
+* switch gates that the held-LO search drives through 50 ohm once the LO is at rest
 .param lo_peak=0 hold_r=1e12
-vlop LOPSOURCE 0 dc 0 sin(0 {lo_peak} 2.43g)
-rlop LOPSOURCE LOPBLOCK 50
-cblop LOPBLOCK LOP 2p
-vlon LONSOURCE 0 dc 0 sin(0 {-lo_peak} 2.43g)
-rlon LONSOURCE LONBLOCK 50
-cblon LONBLOCK LON 2p
+xlo LOP LON losource kind=0 peak={lo_peak} delay=0
 vlophold LOPHOLD 0 dc 0
-rlophold LOPHOLD LOP {hold_r}
+rlophold LOPHOLD xcore.xmixer_glop {hold_r}
 vlonhold LONHOLD 0 dc 0
-rlonhold LONHOLD LON {hold_r}
+rlonhold LONHOLD xcore.xmixer_glon {hold_r}
 
 * IF load
 cifp IFP 0 2p

@@ -3,6 +3,7 @@ embleed start: supply and core settling after enable
 .include $ROOT/spice/rfcore.spice
 .include $ROOT/bench/pairsense.inc
 .include $ROOT/spice/inductor.spice
+.include $ROOT/bench/losource.inc
 
 * en_low and tester stay at their search values until the transient, when the
 * chip starts from rest in mission mode (comparator off, no tester current)
@@ -23,16 +24,11 @@ iiref 0 iref {38.63u*tester}
 rtester iref 0 4meg
 ctester iref 0 3p
 
-* RF source at rest. The LO is 0 dBm per pin in antiphase, off until the LO case. The
-* pins take their DC from vblo inside the mixer, so the LO sources come through DC blocks.
+* RF source at rest. The LO is 0 dBm per pin in antiphase from 50 ohm, DC-coupled, and
+* off until the LO case.
 vrf rfsource 0 0
 rrf rfsource rfin 50
-vlop losource_p 0 dc 0 sin(0 {lo_peak} 2.43g {t_lo})
-rlop losource_p loblock_p 50
-clop loblock_p lop 2p
-vlon losource_n 0 dc 0 sin(0 {-lo_peak} 2.43g {t_lo})
-rlon losource_n loblock_n 50
-clon loblock_n lon 2p
+xlo lop lon losource kind=0 peak={lo_peak} delay={t_lo}
 cifp ifp 0 2p
 cifn ifn 0 2p
 
@@ -54,6 +50,7 @@ let op_ngate = -1
 let op_pgate = -1
 let op_source = -1
 let op_ngate_mixer = -1
+let op_glop = -1
 let op_vlna = v(xdut.vlna)
 let op_vbp = v(xdut.xcore.vbp)
 let op_vblo = v(xdut.xcore.vblo)
@@ -64,9 +61,9 @@ let op_ifp = v(ifp)
 let op_ifn = v(ifn)
 let op_source = v(xdut.xcore.xmixer_cs)
 let op_ngate_mixer = v(xdut.xcore.xmixer_gn)
-let op_lop = v(lop)
-if op_ngate lt 0 or op_pgate lt 0 or op_source lt 0 or op_ngate_mixer lt 0
-  echo "Error: an inner net of the core (xlna_ngate, xlna_pgate, xmixer_cs, xmixer_gn) is missing"
+let op_glop = v(xdut.xcore.xmixer_glop)
+if op_ngate lt 0 or op_pgate lt 0 or op_source lt 0 or op_ngate_mixer lt 0 or op_glop lt 0
+  echo "Error: an inner net of the core (xlna_ngate, xlna_pgate, xmixer_cs, xmixer_gn, xmixer_glop) is missing"
   quit 1
 end
 let i_supply_ua = -i(vsupply)*1e6
@@ -76,7 +73,7 @@ set op_plot = $curplot
 * from rest, enable rises at 100 ns
 alterparam en_low = 0
 reset
-save v(xdut.vlna) v(xdut.xcore.vbp) v(xdut.xcore.vblo) v(xdut.lna_out) v(xdut.xcore.xlna_ngate) v(xdut.xcore.xlna_pgate) v(ifp) v(ifn) v(xdut.xcore.xmixer_cs) v(xdut.xcore.xmixer_gn) v(lop) v(en)
+save v(xdut.vlna) v(xdut.xcore.vbp) v(xdut.xcore.vblo) v(xdut.lna_out) v(xdut.xcore.xlna_ngate) v(xdut.xcore.xlna_pgate) v(ifp) v(ifn) v(xdut.xcore.xmixer_cs) v(xdut.xcore.xmixer_gn) v(xdut.xcore.xmixer_glop) v(en)
 tran 1n 8u 0 5n uic
 let t_enable = 100e-9
 
@@ -92,7 +89,7 @@ let out_core = out_core + (abs(v(ifp) - {$op_plot}.op_ifp) gt 0.01*abs({$op_plot
 let out_core = out_core + (abs(v(ifn) - {$op_plot}.op_ifn) gt 0.01*abs({$op_plot}.op_ifn))
 let out_core = out_core + (abs(v(xdut.xcore.xmixer_cs) - {$op_plot}.op_source) gt 0.01*abs({$op_plot}.op_source))
 let out_core = out_core + (abs(v(xdut.xcore.xmixer_gn) - {$op_plot}.op_ngate_mixer) gt 0.01*abs({$op_plot}.op_ngate_mixer))
-let out_core = out_core + (abs(v(lop) - {$op_plot}.op_lop) gt 0.01*abs({$op_plot}.op_lop))
+let out_core = out_core + (abs(v(xdut.xcore.xmixer_glop) - {$op_plot}.op_glop) gt 0.01*abs({$op_plot}.op_glop))
 let last = length(time) - 1
 if out_vlna[last] gt 0
   echo "Error: VLNA is not within 1 % of its operating point at the end of the run"

@@ -109,7 +109,7 @@ simulate settle.sp settle.log
 [ -s settled.ic ] || { echo "top: the settling run saved no state" >&2; exit 1; }
 drift_mv=$(field settle.log drift_mv)
 if ! awk -v drift="$drift_mv" 'BEGIN { exit !(drift < 1) }'; then
-  echo "top: VLNA, LOP or vblo still moved $drift_mv mV in the last 2 us of settling" >&2; exit 1
+  echo "top: VLNA, glop or vblo still moved $drift_mv mV in the last 2 us of settling" >&2; exit 1
 fi
 compose top_rf.sp rf.sp ".param fuse_code=$code"
 simulate rf.sp rf.log

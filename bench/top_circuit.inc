@@ -2,6 +2,7 @@
 .include $ROOT/spice/embleed.spice
 .include $ROOT/spice/rfcore.spice
 .include $ROOT/spice/inductor.spice
+.include $ROOT/bench/losource.inc
 
 xdut VDD 0 RFIN LOP LON IFP IFN VREF EN IREF CMP_EN CMP CODE0 CODE1 CODE2 CODE3 CODE4 embleed
 
@@ -80,16 +81,10 @@ rfusepin3 fusesource3 CODE3 {code_from_logic ? 1e12 : 200}
 rfusepin4 fusesource4 CODE4 {code_from_logic ? 1e12 : 200}
 rcmpen cmp_en_drive CMP_EN 200
 
-* RF port and LO, each a 50 ohm source; the LO pins take their DC from vblo on chip,
-* so the LO sources come through DC blocks
+* RF port and LO, each a 50 ohm source, the LO DC-coupled
 vrf rfsource 0 dc 0 sin(0 {rf_peak} 2.44g {t_rf})
 rrf rfsource RFIN 50
-vlop lopsource 0 dc 0 sin(0 {lo_peak} 2.43g {t_rf})
-rlop lopsource lopblock 50
-clop lopblock LOP 2p
-vlon lonsource 0 dc 0 sin(0 {-lo_peak} 2.43g {t_rf})
-rlon lonsource lonblock 50
-clon lonblock LON 2p
+xlo LOP LON losource kind=0 peak={lo_peak} delay={t_rf}
 
 * IF load
 cifp IFP 0 2p

@@ -46,7 +46,7 @@ def main(folder, image, supply):
 
     axis = axes[1]
     axis.plot(settle_time * 1e6, settle_vlna, label="VLNA")
-    axis.plot(settle_time * 1e6, lop, label="LOP bias")
+    axis.plot(settle_time * 1e6, lop, label="switch gate bias (glop)")
     axis.set_xlabel("time after start (us)")
     axis.set_ylabel("V")
     axis.set_title("mission mode with the fused code: enable at 0.1 us")

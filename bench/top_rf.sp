@@ -5,7 +5,7 @@
 .include settled.ic
 
 .save v(code_read) v(code_logic)
-.save v(RFIN) v(IFP) v(IFN) i(vsupply) v(xdut.vlna) v(tsense) v(LOP) v(LON) v(xdut.xcore.vblo)
+.save v(RFIN) v(IFP) v(IFN) i(vsupply) v(xdut.vlna) v(tsense) v(xdut.xcore.xmixer_glop) v(xdut.xcore.xmixer_glon) v(xdut.xcore.vblo)
 * the LNA's own supply pin, through the bench's probe
 .save i(v.xdut.vlnaprobe)
 
@@ -46,10 +46,10 @@ meas tran run_temp find v(tsense) at=$&window_start
 meas tran vlna_average avg v(xdut.vlna) from=$&window_start to=$&window_end
 meas tran vlna_first avg v(xdut.vlna) from=$&window_start to=$&first_end
 meas tran vlna_last avg v(xdut.vlna) from=$&last_start to=$&window_end
-meas tran lop_first avg v(LOP) from=$&window_start to=$&first_end
-meas tran lop_last avg v(LOP) from=$&last_start to=$&window_end
-meas tran lon_first avg v(LON) from=$&window_start to=$&first_end
-meas tran lon_last avg v(LON) from=$&last_start to=$&window_end
+meas tran lop_first avg v(xdut.xcore.xmixer_glop) from=$&window_start to=$&first_end
+meas tran lop_last avg v(xdut.xcore.xmixer_glop) from=$&last_start to=$&window_end
+meas tran lon_first avg v(xdut.xcore.xmixer_glon) from=$&window_start to=$&first_end
+meas tran lon_last avg v(xdut.xcore.xmixer_glon) from=$&last_start to=$&window_end
 meas tran vblo_first avg v(xdut.xcore.vblo) from=$&window_start to=$&first_end
 meas tran vblo_last avg v(xdut.xcore.vblo) from=$&last_start to=$&window_end
 let vlna_drift = 1e3*abs(vlna_last - vlna_first)

@@ -14,10 +14,10 @@ wrdata search_waves.txt v(xdut.vlna) v(CMP) v(CODE0) v(CODE1) v(CODE2) v(CODE3) 
 
 let supply = @vsupply[dc]
 
-* each trial just before trim_sar samples it (first after 104 clocks, then every 32)
+* each trial just before trim_sar samples it (first after 106 clocks, then every 32)
 let trial = 0
 repeat 5
-  let sample_time = 600n + 50n + (104 + 32*trial)*100n - 20n
+  let sample_time = 600n + 50n + (106 + 32*trial)*100n - 20n
   meas tran trial_code find v(code_read) at=$&sample_time
   meas tran trial_cmp find v(CMP) at=$&sample_time
   meas tran trial_temp find v(tsense) at=$&sample_time

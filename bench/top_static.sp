@@ -2,6 +2,7 @@
 .include $ROOT/spice/embleed.spice
 .include $ROOT/spice/rfcore.spice
 .include $ROOT/spice/inductor.spice
+.include $ROOT/bench/losource.inc
 
 xdut VDD 0 RFIN LOP LON IFP IFN VREF EN IREF CMP_EN cmp CODE0 CODE1 CODE2 CODE3 CODE4 embleed
 
@@ -14,12 +15,7 @@ rtester IREF 0 4meg
 ctester IREF 0 3p
 vrf rfsource 0 0
 rrf rfsource RFIN 50
-vlop lopsource 0 0
-rlop lopsource lopblock 50
-clop lopblock LOP 2p
-vlon lonsource 0 0
-rlon lonsource lonblock 50
-clon lonblock LON 2p
+xlo LOP LON losource kind=0 peak=0 delay=0
 cifp IFP 0 2p
 cifn IFN 0 2p
 

@@ -2,6 +2,7 @@ embleed trim: LNA current with the code found at 27 C
 .include $ROOT/spice/embleed.spice
 .include $ROOT/spice/rfcore.spice
 .include $ROOT/spice/inductor.spice
+.include $ROOT/bench/losource.inc
 
 
 * supplies and enables
@@ -15,16 +16,10 @@ iiref 0 iref 38.63u
 rtester iref 0 4meg
 ctester iref 0 3p
 
-* RF and LO sources at rest. The LO pins take their DC from vblo inside the mixer,
-* so the LO sources come through DC blocks.
+* RF and LO sources at rest
 vrf rfsource 0 0
 rrf rfsource rfin 50
-vlop losource_p 0 0
-rlop losource_p loblock_p 50
-clop loblock_p lop 2p
-vlon losource_n 0 0
-rlon losource_n loblock_n 50
-clon loblock_n lon 2p
+xlo lop lon losource kind=0 peak=0 delay=0
 cifp ifp 0 2p
 cifn ifn 0 2p
 

@@ -310,3 +310,67 @@ TRIM_START held high through reset started a search as RST_N rose, because the e
 detector's last sample reset to 0. A search now starts only in trim mode, CMP_EN is low
 whenever TRIM_MODE is, and the last sample resets to 1, so a level held through reset is
 no edge. Both cases stay in the bench.
+
+LO interface on chip
+--------------------
+
+The review of the drawn core ran the macro with other LO sources and found that the
+benches' own 2 pF DC blocks were part of the circuit: they divided the LO onto the switch
+gates and set the servo's dominant pole. The coupling is now on chip. Each pin has
+3 kohm to VSS (R11, R12) and 0.6 pF in series to its gate (C13, C14), the gate has 0.3 pF
+to vblo (C11, C12) and its bias from vblo through 2 kohm, and C15 on vblo sets the servo's
+dominant pole. The notes below are the failures met on the way. "Schematic run" means
+``signoff sim`` of the named bench with ``--schematic`` on a scratch configuration that
+pointed the schematic folder at an edited copy of the netlists, and "stand-in" means the
+new schematic flattened with the previous extraction's wiring capacitance, which signoff
+accepts as the extracted core. Neither is kept in the repository.
+
+**Signed-off gain counted too little device capacitance.** Magic writes every transistor
+with pre_layout=0, which drops the kit's gate fringe and overlap estimate, and its
+capacitance-only extraction puts almost none of it back. The regrouped netlist now carries
+pre_layout=1, which may count a little of that capacitance twice, so the benches sign off
+on the pessimistic bound. On the core as drawn before this change, conv at ff and 0 C at
+1.08 V with the code found at 27 C gave 20.17 dB with pre_layout=1 (signoff sim of conv at
+ff_hot with ``--at temp=0 --at vdd=1.08``), against 21.64 dB with pre_layout=0 in the
+review's run.
+
+**Fast and cold gain.** The gain is least at ff and 0 C with the code found at 27 C,
+because the fast code is low and the LNA current falls with temperature. We raised the IF
+loads from 6.4 to 9 kohm (two 17.14 um rppd halves a side) and R9 with them, so that the
+servo keeps the same pair current. Schematic runs of conv at ff, 0 C and 1.08 V gave
+20.84 dB with 6.4 kohm, 21.71 dB with 8 kohm and 22.10 dB with 9 kohm, with the pair at 50.5,
+48.0 and 46.9 uA.
+
+**The 9 kohm loads took the servo's phase margin.** The larger loads put the IF pole at
+about 7 MHz at ss_cold and raised the loop gain, and the servo rang. Schematic runs of the
+servo step deck (bench/servostep.sp with hierarchical names) gave 19.5 % overshoot at tt
+and no settled level before the step at ss_cold with C15 at 2.8 pF, and the servo's AC
+margin at rest was 35.2 deg at tt on the stand-in. A 15 or 25 kohm resistor in series with
+C15 did not help (32 to 39 % at ss_cold), and a divider that took 0.6 of the IF drop to the
+amplifier damped the loop (3 % at ss_cold) but slowed the LO-start settling to 0.39 to
+0.46 us against the 0.35 us row. Halving the sense resistors R7 and R8 to 250 kohm and
+putting 200 fF across each (C16, C17), so that the IF common mode reaches the amplifier
+without the sense pole, and C15 at 5 pF gave 0.7 to 3.9 % overshoot, 0.21 to 0.32 us of
+settling and 57 to 71 deg at rest over the three corners (schematic runs).
+
+**The servo's fix cost the fast-cold gain.** On the extracted core that circuit gave
+20.96 dB at ff, 0 C and 1.08 V (signoff sim of conv), short of our 21 dB row, because
+C16 and C17 load each IF node like a capacitor to a virtual ground and the 250 kohm sense
+resistors load the IF too. Schematic runs of conv there gave 21.71 dB with 200 fF,
+21.88 dB with 100 fF and 21.92 dB with 100 fF and 500 kohm, while the servo step at
+ss_cold gave 3.4, 5.6 and 10.1 % overshoot and 0.32, 0.33 and 0.37 us of settling. We
+took 100 fF with 250 kohm. On the extracted core that gave 21.12 dB at ff, 0 C and 1.08 V,
+52.9 deg at rest at ss_cold, and with the floating LO at ss_cold 7.5 and 9.5 % overshoot
+and 0.337 us of settling (signoff sim of conv, servo and servostep). The margins are thin
+on every side, and ss at 50 C and 1.32 V with the floating LO gave 13.7 % overshoot in the
+same servostep run, a point that no row judges.
+
+**C15 too small rang.** C15 at 1.4 pF, tried to speed the LO-start settling with the
+6.4 kohm loads, gave 27 to 142 % overshoot in the step deck (schematic runs), where 2.8 pF
+gave 0.3 to 2 %. The margin depends on C15 much more than a one-pole loop would, because
+the IF pole sits close to the crossover.
+
+**The LO-pair window opened too early.** bench/lopair.sp first opened its window 300 ns
+after the LO started. On the stand-in at ss_cold with the floating source, vblo moved
+11 mV and the IF common mode 24 mV across the window, and the deck stopped on its own
+check. The window now opens at 400 ns.

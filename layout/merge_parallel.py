@@ -15,6 +15,12 @@ Magic gives each resistor's body, the substrate under it, a floating net of its 
 by a 1e15 ohm resistor to ground, which left ngspice's operating point to its transient
 fallback. Those nets are tied to vss, the body of every resistor in the schematic. Every
 other line, the wiring capacitors among them, is copied unchanged.
+
+Every device is written with pre_layout=1. Magic writes pre_layout=0, which drops the
+kit's estimate of gate fringe and overlap capacitance, and its capacitance-only extraction
+puts almost none of it back, so the gain read 2.3 to 2.8 dB high. With pre_layout=1 the
+wiring that Magic found may count a little of that capacitance twice, which is the
+pessimistic bound that we sign off on.
 """
 import re
 import sys
@@ -160,7 +166,7 @@ def merge(lines, schematic_counts):
         share = {name: sum(finger[name] for finger in fingers) / devices for name in SUMMED}
         for _ in range(devices):
             output.append(
-                "XM%d %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%.6g l=%.6g ng=%d pre_layout=0"
+                "XM%d %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%.6g l=%.6g ng=%d pre_layout=1"
                 % (index, drain, gate, source, bulk, model, share["ad"], share["pd"], share["as"],
                    share["ps"], share["w"], length, len(fingers) // devices))
             index += 1

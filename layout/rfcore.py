@@ -380,7 +380,7 @@ def draw_lna_block(layout):
 # mixer core block of rfcore
 
 MIXER_CORE_WIDTH = 76.0
-MIXER_CORE_HEIGHT = 45.0
+MIXER_CORE_HEIGHT = 50.0
 
 
 def mixer_core_strap(cell, metal, x1, y1, x2, y2):
@@ -524,11 +524,11 @@ def draw_mixer_core(layout):
         for strip in strips[1::2]:
             via(cell, "Metal1", "Metal2", (strip[0] + strip[1]) / 2, ifp_y if net == "p" else ifn_y)
     gate_y = pair_y - 0.54
-    lop_y = pair_y - 0.9
+    glop_y = pair_y - 0.9
     for x in (pair_x[0], pair_x[3]):
         mixer_core_gate_bar(cell, x + 0.34, x + 2.48, gate_y, mixer_core_fingers(x, 4))
         rect(cell, "Metal1", x + 0.30, pair_y - 1.05, x + 2.52, pair_y - 0.22)
-        via(cell, "Metal1", "Metal2", x + 1.41, lop_y)
+        via(cell, "Metal1", "Metal2", x + 1.41, glop_y)
     mixer_core_gate_bar(cell, pair_x[1] + 0.34, pair_x[2] + 2.48, gate_y,
                         mixer_core_fingers(pair_x[1], 4) + mixer_core_fingers(pair_x[2], 4))
     rect(cell, "Metal1", pair_x[1] + 0.30, pair_y - 0.5, pair_x[2] + 2.52, pair_y - 0.22)
@@ -551,15 +551,15 @@ def draw_mixer_core(layout):
     via(cell, "Metal1", "Metal3", right_tie_x, tie_y)
     rect(cell, "Metal3", right_tie_x - 0.3, vss_bar[0], right_tie_x + 0.3, tie_y + 0.2)
 
-    # LO gates to the right edge: lop on Metal2 then Metal3, lon on Metal4
-    lop_via_x = width - 1.2
-    rect(cell, "Metal2", pair_x[0] + 1.26, lop_y - 0.1, lop_via_x + 0.15, lop_y + 0.1)
-    via(cell, "Metal2", "Metal3", lop_via_x, lop_y)
-    pins["lop"] = [mixer_core_strap(cell, "Metal3", lop_via_x - 0.15, lop_y - 0.3, width, lop_y + 0.3)]
-    lon_y = pair_y - 0.36
-    lon_via_x = pair_x[2] - 0.3
-    via(cell, "Metal1", "Metal4", lon_via_x, lon_y)
-    pins["lon"] = [mixer_core_strap(cell, "Metal4", lon_via_x - 0.15, lon_y - 0.2, width, lon_y + 0.2)]
+    # switch gates to the right edge: glop on Metal2 then Metal3, glon on Metal4
+    glop_via_x = width - 1.2
+    rect(cell, "Metal2", pair_x[0] + 1.26, glop_y - 0.1, glop_via_x + 0.15, glop_y + 0.1)
+    via(cell, "Metal2", "Metal3", glop_via_x, glop_y)
+    pins["glop"] = [mixer_core_strap(cell, "Metal3", glop_via_x - 0.15, glop_y - 0.3, width, glop_y + 0.3)]
+    glon_y = pair_y - 0.36
+    glon_via_x = pair_x[2] - 0.3
+    via(cell, "Metal1", "Metal4", glon_via_x, glon_y)
+    pins["glon"] = [mixer_core_strap(cell, "Metal4", glon_via_x - 0.15, glon_y - 0.2, width, glon_y + 0.2)]
 
     # bleeder MB1..MB4 in one n-well on vmix
     mb_count = 4
@@ -619,10 +619,11 @@ def draw_mixer_core(layout):
 
     # IF loads R3a R4a R4b R3b, vmix at the bottom of the a halves
     load_y = 31.8
+    load_length = 17.14
     for x in load_x:
-        device(cell, "rppd", {"w": "1u", "l": "12.11u", "b": "0"}, x, load_y)
+        device(cell, "rppd", {"w": "1u", "l": "%gu" % load_length, "b": "0"}, x, load_y)
     bottom_end = (load_y - 0.43, load_y - 0.13)
-    top_end = (load_y + 12.24, load_y + 12.54)
+    top_end = (load_y + load_length + 0.13, load_y + load_length + 0.43)
     for x in load_x[:2]:
         rect(cell, "Metal1", x + 0.02, vmix_bar[0] + 0.1, x + 0.98, bottom_end[1])
     rect(cell, "Metal1", load_x[1] + 0.02, top_end[0], load_x[2] + 0.98, top_end[1])
@@ -681,8 +682,10 @@ def mixer_servo_drop(cell, x, y_from, y_to):
 
 def draw_mixer_servo(layout):
     cell = layout.create_cell("mixer_servo")
-    width, height = 69.0, 103.0
-    centre = height / 2
+    amp_x = 48.4
+    width, height = amp_x + 43.2, 117.7
+    # LO network and amplifier share one centre line, low in the cell and near the mixer's gates
+    centre = 32.5
     pins = {}
 
     # rails and IF lines, kept clear of the vss rail to balance ifp and ifn
@@ -695,47 +698,85 @@ def draw_mixer_servo(layout):
     pins["ifn"] = [("Metal3", 0, 4.6, width, 5.2)]
     pins["ifp"] = [("Metal3", 0, 5.8, width, 6.4)]
 
-    # LO capacitors, C11 above and C12 below the centre line
-    cap_x = 3.2
-    cap_gap = 8.0
-    cap_side = 26.0
-    c11_y = centre + cap_gap / 2
-    c12_y = centre - cap_gap / 2 - cap_side
-    device(cell, "cmim", {"w": "26u", "l": "26u"}, cap_x, c11_y)
-    device(cell, "cmim", {"w": "26u", "l": "26u"}, cap_x, c12_y)
+    # LO network, glon above and glop below the centre line: gate caps C11 and C12 on the
+    # entry side, coupling caps C13 and C14 next to them with the pins on their top plates
+    gate_x = 3.2
+    gate_side = 14.0
+    coupling_x = 21.3
+    coupling_side = 20.0
+    cap_gap = 7.0
+    sides = (("glon", "lon", 1), ("glop", "lop", -1))
+    for gate_net, pin_net, sign in sides:
+        gate_y = centre + cap_gap / 2 if sign > 0 else centre - cap_gap / 2 - gate_side
+        coupling_y = centre + cap_gap / 2 if sign > 0 else centre - cap_gap / 2 - coupling_side
+        device(cell, "cmim", {"w": "14u", "l": "14u"}, gate_x, gate_y)
+        device(cell, "cmim", {"w": "20u", "l": "20u"}, coupling_x, coupling_y)
 
-    # One Metal5 plate carries both bottom plates and the gap, so vblo stays one compact node.
-    rect(cell, "Metal5", cap_x - 0.6, c12_y - 0.6, cap_x + cap_side + 0.6, c11_y + cap_side + 0.6)
+    # One Metal5 plate carries both gate-cap bottom plates and the gap, so vblo stays one compact node.
+    vblo_plate = (centre - cap_gap / 2 - gate_side - 0.6, centre + cap_gap / 2 + gate_side + 0.6)
+    rect(cell, "Metal5", gate_x - 0.6, vblo_plate[0], gate_x + gate_side + 0.6, vblo_plate[1])
+
+    # gate-cap top plate to coupling-cap bottom plate, beside the vblo plate
+    link_x = gate_x + gate_side + 1.6
+    for gate_net, pin_net, sign in sides:
+        y = centre + sign * (cap_gap / 2 + gate_side / 2)
+        rect(cell, "TopMetal1", gate_x + gate_side - 1.0, y - 0.82, link_x + 0.82, y + 0.82)
+        via(cell, "Metal5", "TopMetal1", link_x, y)
+        rect(cell, "Metal5", link_x - 0.4, y - 0.82, coupling_x, y + 0.82)
 
     # R5 and R6 across the gap
     r5_x = 3.0
     device(cell, "rppd", {"w": "1u", "l": "7.7u", "b": "0"}, r5_x, centre + 2.5, rotation=3)
     device(cell, "rppd", {"w": "1u", "l": "7.7u", "b": "0"}, r5_x, centre - 1.5, rotation=3)
-    lo_end_x = r5_x - 0.28
+    gate_end_x = r5_x - 0.28
     vblo_end_x = r5_x + 7.98
     rect(cell, "Metal1", vblo_end_x - 0.15, centre - 2.48, vblo_end_x + 0.15, centre + 2.48)
     via(cell, "Metal1", "Metal5", vblo_end_x, centre)
 
-    # LO entries on the left edge
-    for name, sign in (("lop", 1), ("lon", -1)):
+    # switch-gate entries on the left edge
+    for gate_net, pin_net, sign in sides:
         y = centre + 2.0 * sign
-        via(cell, "Metal1", "Metal4", lo_end_x, y)
-        rect(cell, "Metal4", 0, y - 0.2, lo_end_x + 0.15, y + 0.2)
+        via(cell, "Metal1", "Metal4", gate_end_x, y)
+        rect(cell, "Metal4", 0, y - 0.2, gate_end_x + 0.15, y + 0.2)
         via(cell, "Metal4", "TopMetal1", 1.2, y)
         near, far = y - 0.82 * sign, centre + 6.0 * sign
         rect(cell, "TopMetal1", 0.38, near, 6.0, far)
-        pins[name] = [("Metal4", 0, y - 0.2, lo_end_x + 0.15, y + 0.2)]
+        pins[gate_net] = [("Metal4", 0, y - 0.2, gate_end_x + 0.15, y + 0.2)]
 
-    # LO feed-through to the right edge for the chip pins, on TopMetal1 from each top plate
-    for name, sign in (("lop", 1), ("lon", -1)):
-        y = centre + 17.0 * sign
-        rect(cell, "TopMetal1", cap_x + 23.8, y - 0.82, width - 0.38, y + 0.82)
+    # R11 and R12 beside the coupling caps, pin ends outwards and vss ends towards the centre
+    pin_offset = 16.78
+    r11_x = coupling_x + coupling_side + 1.4
+    vss_riser_x = r11_x + 2.0
+    device(cell, "rppd", {"w": "1u", "l": "11.5u", "b": "0"}, r11_x, centre - 5.0, mirror=True)
+    device(cell, "rppd", {"w": "1u", "l": "11.5u", "b": "0"}, r11_x, centre + 5.0)
+    for sign in (1, -1):
+        y = centre + 4.72 * sign
+        rect(cell, "Metal1", r11_x + 0.02, y - 0.15, vss_riser_x + 0.15, y + 0.15)
+        via(cell, "Metal1", "Metal2", vss_riser_x, y)
+
+    # LO pins: the coupling caps' top plates on TopMetal1 out to the right edge
+    for gate_net, pin_net, sign in sides:
+        y = centre + pin_offset * sign
+        rect(cell, "TopMetal1", coupling_x + coupling_side - 1.0, y - 0.82, width - 0.38, y + 0.82)
+        via(cell, "Metal1", "TopMetal1", r11_x + 0.5, y)
         via(cell, "Metal4", "TopMetal1", width - 1.2, y)
         rect(cell, "Metal4", width - 1.5, y - 0.2, width, y + 0.2)
-        pins[name].append(("Metal4", width - 1.5, y - 0.2, width, y + 0.2))
+        pins[pin_net] = [("Metal4", width - 1.5, y - 0.2, width, y + 0.2)]
+
+    # C15 over the LO network, its bottom plate down to the vss rail beside the coupling caps
+    c15_y = vblo_plate[1] + 8.8
+    device(cell, "cmim", {"w": "57.7u", "l": "57.7u"}, gate_x, c15_y)
+    rect(cell, "Metal2", vss_riser_x - 0.3, 1.5, vss_riser_x + 0.3, c15_y + 0.6)
+    via(cell, "Metal2", "Metal3", vss_riser_x, 1.5)
+    via(cell, "Metal2", "Metal5", vss_riser_x, c15_y + 0.6)
+
+    # C15 top plate down to the vblo plate, left of the coupling caps
+    vblo_tap_y = vblo_plate[1] + 3.4
+    rect(cell, "Metal5", gate_x - 0.6, vblo_plate[1] - 0.5, gate_x + 5.8, vblo_tap_y + 1.0)
+    via(cell, "Metal5", "TopMetal1", gate_x + 2.6, vblo_tap_y)
+    rect(cell, "TopMetal1", gate_x + 1.78, vblo_tap_y - 0.82, gate_x + 3.42, c15_y + 1.0)
 
     # amplifier rows
-    amp_x = 33.0
     y_pmos = centre + 2.8
     y_nin = centre - 4.9
     y_nlow = centre - 7.5
@@ -827,10 +868,10 @@ def draw_mixer_servo(layout):
 
     # IF common-mode sense, R7 and R8 mirrored so the ifcm ends meet
     resistor_y = 6.8
-    r7_x = 50.5
+    r7_x = amp_x + 17.5
     r8_x = r7_x + 3.76
-    device(cell, "rhigh", {"w": "0.5u", "l": "92u", "b": "1"}, r7_x, resistor_y)
-    device(cell, "rhigh", {"w": "0.5u", "l": "92u", "b": "1"}, r8_x, resistor_y, rotation=2, mirror=True)
+    device(cell, "rhigh", {"w": "0.5u", "l": "46u", "b": "1"}, r7_x, resistor_y)
+    device(cell, "rhigh", {"w": "0.5u", "l": "46u", "b": "1"}, r8_x, resistor_y, rotation=2, mirror=True)
     head_low, head_high = resistor_y - 0.41, resistor_y - 0.15
     rect(cell, "Metal1", r7_x + 0.70, head_low, r8_x - 0.70, head_high)
     ifp_x = r7_x + 0.25
@@ -845,11 +886,35 @@ def draw_mixer_servo(layout):
     via(cell, "Metal2", "Metal3", ifcm_rise_x, pair_line_y["ifcm"])
     rect(cell, "Metal3", ifcm_x - 0.15, pair_line_y["ifcm"] - 0.15, ifcm_rise_x + 0.15, pair_line_y["ifcm"] + 0.15)
 
+    # C16 and C17 on one ifcm plate
+    sense_side = 8.2
+    sense_y = 18.2
+    c16_x = amp_x + 15.1
+    c17_x = c16_x + sense_side + 1.6
+    for x in (c16_x, c17_x):
+        device(cell, "cmim", {"w": "%gu" % sense_side, "l": "%gu" % sense_side}, x, sense_y)
+    plate = (c16_x - 0.6, sense_y - 0.6, c17_x + sense_side + 0.6,
+             max(sense_y + sense_side + 0.6, pair_line_y["ifcm"] + 0.6))
+    rect(cell, "Metal5", *plate)
+    via(cell, "Metal3", "Metal5", ifcm_rise_x, pair_line_y["ifcm"])
+
+    # The top plates leave sideways because lop runs on TopMetal1 just below them. The ifp tab
+    # sits 1.2 um above the ifn tab to give both Metal4 drops to the IF lines the same length.
+    ifp_tab = (plate[0] - 0.9, sense_y + 3.3)
+    ifn_tab = (plate[2] + 0.9, sense_y + 2.1)
+    rect(cell, "TopMetal1", ifp_tab[0] - 0.82, ifp_tab[1] - 0.82, c16_x + 1.0, ifp_tab[1] + 0.82)
+    rect(cell, "TopMetal1", c17_x + sense_side - 1.0, ifn_tab[1] - 0.82, ifn_tab[0] + 0.82, ifn_tab[1] + 0.82)
+    for (x, y), line_y in ((ifp_tab, 6.1), (ifn_tab, 4.9)):
+        via(cell, "Metal4", "TopMetal1", x, y)
+        rect(cell, "Metal4", x - 0.2, line_y - 0.2, x + 0.2, y + 0.2)
+        via(cell, "Metal3", "Metal4", x, line_y)
+
     # reference divider, R10 from ref to vss and R9 from vmix to ref
-    r10_x = 56.0
+    r10_x = amp_x + 23.0
     device(cell, "rppd", {"w": "1u", "l": "88u", "b": "5"}, r10_x, resistor_y)
-    ref_rise_x = 55.1
-    r9_x, r9_y = 64.3, 74.0
+    ref_rise_x = amp_x + 22.1
+    r9_x, r9_y = amp_x + 31.3, 62.0
+    r9_length = 32.76
     via(cell, "Metal1", "Metal2", r10_x + 0.5, resistor_y - 0.28)
     rect(cell, "Metal2", ref_rise_x - 0.1, resistor_y - 0.38, r10_x + 0.6, resistor_y - 0.18)
     mixer_servo_stub(cell, ref_rise_x, resistor_y - 0.38, r9_y - 0.28)
@@ -859,12 +924,12 @@ def draw_mixer_servo(layout):
     rect(cell, "Metal1", vss_end_x - 0.2, 1.3, vss_end_x + 0.2, resistor_y - 0.16)
     via(cell, "Metal1", "Metal3", vss_end_x, 1.5)
 
-    device(cell, "rppd", {"w": "1u", "l": "23.3u", "b": "2"}, r9_x, r9_y)
+    device(cell, "rppd", {"w": "1u", "l": "%gu" % r9_length, "b": "2"}, r9_x, r9_y)
     via(cell, "Metal2", "Metal3", ref_rise_x, r9_y - 0.28)
     rect(cell, "Metal3", ref_rise_x - 0.15, r9_y - 0.43, r9_x + 0.65, r9_y - 0.13)
     via(cell, "Metal1", "Metal3", r9_x + 0.5, r9_y - 0.28)
     top_end_x = r9_x + 2.86
-    rect(cell, "Metal1", top_end_x - 0.48, r9_y + 25.04, top_end_x + 0.48, height - 2.2)
+    rect(cell, "Metal1", top_end_x - 0.48, r9_y + r9_length + 1.74, top_end_x + 0.48, height - 2.2)
     via(cell, "Metal1", "Metal3", top_end_x, height - 2.4)
 
     for name, shapes in pins.items():
@@ -938,7 +1003,7 @@ def draw_rfcore(layout):
     rect(core, "Metal4", vbp_x - 0.2, RFCORE_VBP_BUS_Y - 0.2, servo_vbp_x + 0.2, RFCORE_VBP_BUS_Y + 0.2)
     rect(core, "Metal4", servo_vbp_x - 0.2, RFCORE_VBP_BUS_Y - 0.2, servo_vbp_x + 0.2, servo_vbp[2] + 1.0)
 
-    # mixer core to servo: vmix, then lon and lop on Metal5 risers, then ifp and ifn
+    # mixer core to servo: vmix, then glon and glop on Metal5 risers, then ifp and ifn
     vmix = rfcore_pin(mixer_pins, "vmix", mixer_x)
     servo_vmix = rfcore_pin(servo_pins, "vmix", servo_x)
     vmix_x = mixer_right + 2.0
@@ -948,7 +1013,8 @@ def draw_rfcore(layout):
     for y in (rfcore_centre(vmix) - 0.8, rfcore_centre(vmix) + 0.8, rfcore_centre(servo_vmix) - 0.8, rfcore_centre(servo_vmix) + 0.8):
         via(core, "Metal3", "Metal4", vmix_x, y, columns=2)
 
-    for port, riser_x in (("lon", mixer_right + 5.0), ("lop", mixer_right + 7.0)):
+    # glon's strap in the mixer is the shorter, so it takes the upper entry and the two match in length
+    for port, riser_x in (("glon", mixer_right + 5.0), ("glop", mixer_right + 7.0)):
         start = rfcore_pin(mixer_pins, port, mixer_x)
         end = rfcore_pin(servo_pins, port, servo_x)
         start_y, end_y = rfcore_centre(start), rfcore_centre(end)
@@ -968,8 +1034,8 @@ def draw_rfcore(layout):
     labels = {
         "rfin": rfcore_pin(lna_pins, "rfin", 0),
         "lna_out": ("Metal4", out_x - 0.2, rfcore_centre(out) + 1.0, out_x + 0.2, rfcore_centre(out) + 2.0),
-        "lop": rfcore_pin(servo_pins, "lop", servo_x, -1),
-        "lon": rfcore_pin(servo_pins, "lon", servo_x, -1),
+        "lop": rfcore_pin(servo_pins, "lop", servo_x),
+        "lon": rfcore_pin(servo_pins, "lon", servo_x),
         "ifp": rfcore_pin(servo_pins, "ifp", servo_x),
         "ifn": rfcore_pin(servo_pins, "ifn", servo_x),
         "vlna": rfcore_pin(lna_pins, "vlna", 0),

@@ -44,6 +44,7 @@ def test_fingers_share_out_over_the_schematic_devices(tmp_path):
         assert abs(float(params["as"]) - 12e-12) < 1e-18
         assert abs(float(params["pd"]) - 32e-6) < 1e-12
         assert abs(float(params["ps"]) - 23e-6) < 1e-12
+        assert params["pre_layout"] == "1"
 
 
 def test_other_gate_stays_apart_and_dummy_goes(tmp_path):

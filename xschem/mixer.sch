@@ -123,56 +123,56 @@ T {600 fF: the bleeder adds its gm to the RF current} -380 -390 0 0 0.25 0.25 {}
 T {Switching pair: 22u/0.25u ng=8, conducting on the LO crests} 700 -620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -500 0 0 {name=sp l=0.25u w=22u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -530 0 0 {name=l61 lab=ifp}
-C {devices/lab_pin.sym} 680 -500 0 0 {name=l62 lab=lop}
+C {devices/lab_pin.sym} 680 -500 0 0 {name=l62 lab=glop}
 C {devices/lab_pin.sym} 720 -470 0 0 {name=l63 lab=cs}
 C {devices/lab_pin.sym} 720 -500 0 0 {name=l64 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -500 0 0 {name=sn l=0.25u w=22u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -530 0 0 {name=l65 lab=ifn}
-C {devices/lab_pin.sym} 880 -500 0 0 {name=l66 lab=lon}
+C {devices/lab_pin.sym} 880 -500 0 0 {name=l66 lab=glon}
 C {devices/lab_pin.sym} 920 -470 0 0 {name=l67 lab=cs}
 C {devices/lab_pin.sym} 920 -500 0 0 {name=l68 lab=vss}
-T {Loads 6.4 kohm: about 5 kohm of IF impedance with 2 pF at 10 MHz} 700 -840 0 0 0.25 0.25 {}
+T {Loads 9 kohm: about 6 kohm of IF impedance with 2 pF at 10 MHz, for 21 dB at ff and 0 C with the code found at 27 C} 700 -840 0 0 0.25 0.25 {}
 T {On vtop, which rfcore ties to VLNA: from VDD the IF would sit 0.3 V higher and the LO troughs would overstress the switches} 700 -810 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 700 -720 0 0 {name=R3a w=1e-6 l=12.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -720 0 0 {name=R3a w=1e-6 l=17.14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 -750 0 0 {name=l69 lab=vtop}
 C {devices/lab_pin.sym} 700 -690 0 0 {name=l70 lab=ifpm}
-C {sg13g2_pr/rppd.sym} 780 -720 0 0 {name=R3b w=1e-6 l=12.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 -720 0 0 {name=R3b w=1e-6 l=17.14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 780 -750 0 0 {name=l69b lab=ifpm}
 C {devices/lab_pin.sym} 780 -690 0 0 {name=l70b lab=ifp}
-C {sg13g2_pr/rppd.sym} 900 -720 0 0 {name=R4a w=1e-6 l=12.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -720 0 0 {name=R4a w=1e-6 l=17.14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -750 0 0 {name=l71 lab=vtop}
 C {devices/lab_pin.sym} 900 -690 0 0 {name=l72 lab=ifnm}
-C {sg13g2_pr/rppd.sym} 980 -720 0 0 {name=R4b w=1e-6 l=12.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 980 -720 0 0 {name=R4b w=1e-6 l=17.14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 980 -750 0 0 {name=l71b lab=ifnm}
 C {devices/lab_pin.sym} 980 -690 0 0 {name=l72b lab=ifn}
-T {Each load is two 12.11 um halves in series for the A B B A layout, within 0.03 % of one 24.5 um rppd} 700 -780 0 0 0.25 0.25 {}
-T {LO bias from vblo, 2 kohm: a light load on the LO, and the pins follow vblo well beyond the 2 MHz servo crossover} 1100 -320 0 0 0.25 0.25 {}
+T {Each load is two 17.14 um halves in series for the A B B A layout} 700 -780 0 0 0.25 0.25 {}
+T {Gate bias from vblo, 2 kohm: a light load on the LO, and the gates follow vblo well beyond the servo crossover} 1100 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1100 -200 0 0 {name=R5 w=1e-6 l=7.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 -230 0 0 {name=l73 lab=vblo}
-C {devices/lab_pin.sym} 1100 -170 0 0 {name=l74 lab=lop}
+C {devices/lab_pin.sym} 1100 -170 0 0 {name=l74 lab=glop}
 C {sg13g2_pr/rppd.sym} 1300 -200 0 0 {name=R6 w=1e-6 l=7.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1300 -230 0 0 {name=l75 lab=vblo}
-C {devices/lab_pin.sym} 1300 -170 0 0 {name=l76 lab=lon}
-T {1 pF from each LO pin: with the source 50 ohm and 2 pF block it passes about 0.58 of the} 1100 -480 0 0 0.25 0.25 {}
-T {open-circuit LO to the gate, so the troughs at 3 dB above 0 dBm stay within the 1.32 V rating.} 1100 -455 0 0 0.25 0.25 {}
-T {Returned to vblo, which the antiphase LO leaves quiet, so the servo does not have to move them.} 1100 -430 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 -380 0 0 {name=C11 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 -410 0 0 {name=l77 lab=lop}
+C {devices/lab_pin.sym} 1300 -170 0 0 {name=l76 lab=glon}
+T {LO coupling on chip: 0.6 pF in series (C13, C14) over 0.3 pF to vblo (C11, C12) and the gate passes about 0.58 of the} 1100 -480 0 0 0.25 0.25 {}
+T {open-circuit LO, about 270 ohm against the 50 ohm source, so the gate swing hardly depends on the user's source or DC block.} 1100 -455 0 0 0.25 0.25 {}
+T {3 kohm from each pin to vss (R11, R12): a DC level behind any block or floating source, so vblo sees the same C13, C14 for every source.} 1100 -430 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 -380 0 0 {name=C11 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -410 0 0 {name=l77 lab=glop}
 C {devices/lab_pin.sym} 1100 -350 0 0 {name=l78 lab=vblo}
-C {sg13g2_pr/cap_cmim.sym} 1300 -380 0 0 {name=C12 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 -410 0 0 {name=l79 lab=lon}
+C {sg13g2_pr/cap_cmim.sym} 1300 -380 0 0 {name=C12 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -410 0 0 {name=l79 lab=glon}
 C {devices/lab_pin.sym} 1300 -350 0 0 {name=l80 lab=vblo}
 T {LO bias servo} 1600 -1000 0 0 0.3 0.3 {}
 T {Holds the IF common-mode drop at the drop across R9, which carries the MR current and the R10 current.} 1600 -960 0 0 0.25 0.25 {}
-T {The LO pins and their DC blocks on vblo set the dominant pole, for 2 to 2.5 MHz of crossover.} 1600 -935 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1600 -800 0 0 {name=R7 w=0.5e-6 l=92e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
+T {C15 on vblo, with C13 and C14 through the pins to vss, sets the dominant pole on chip, whatever drives the LO pins.} 1600 -935 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1600 -800 0 0 {name=R7 w=0.5e-6 l=46e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
 C {devices/lab_pin.sym} 1600 -830 0 0 {name=l81 lab=ifp}
 C {devices/lab_pin.sym} 1600 -770 0 0 {name=l82 lab=ifcm}
-C {sg13g2_pr/rhigh.sym} 1750 -800 0 0 {name=R8 w=0.5e-6 l=92e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rhigh.sym} 1750 -800 0 0 {name=R8 w=0.5e-6 l=46e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
 C {devices/lab_pin.sym} 1750 -830 0 0 {name=l83 lab=ifn}
 C {devices/lab_pin.sym} 1750 -770 0 0 {name=l84 lab=ifcm}
-T {Sense 500 kohm each: 0.1 dB of IF load, and 25 MHz with the amplifier input} 1600 -880 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2000 -800 0 0 {name=R9 w=1e-6 l=23.3e-6 model=rppd body=vss spiceprefix=X b=2 m=1}
+T {Sense 250 kohm each, 0.2 dB of IF load. C16, C17 100 fF across them pass the IF common mode to the amplifier with less of the sense pole, at 0.16 dB of IF load against 200 fF.} 1600 -880 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2000 -800 0 0 {name=R9 w=1e-6 l=32.76e-6 model=rppd body=vss spiceprefix=X b=2 m=1}
 C {devices/lab_pin.sym} 2000 -830 0 0 {name=l85 lab=vtop}
 C {devices/lab_pin.sym} 2000 -770 0 0 {name=l86 lab=ref}
 C {sg13g2_pr/rppd.sym} 2150 -660 0 0 {name=R10 w=1e-6 l=88e-6 model=rppd body=vss spiceprefix=X b=5 m=1}
@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} 2020 -630 0 0 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 2020 -660 0 0 {name=l92 lab=vss}
 T {MR: a quarter of an LNA unit NMOS, on vbp, about 5 uA, which rises with the unit current from ss_cold to ff_hot} 2050 -880 0 0 0.25 0.25 {}
 T {R10 138 kohm, 6 x 88 um: 5 uA from the rail, which falls from ss_cold to ff_hot, so the sum spreads less} 2050 -855 0 0 0.25 0.25 {}
-T {R9 18 kohm, 3 x 23.3 um: the load rppd, for 57 uA of pair current at tt} 2050 -830 0 0 0.25 0.25 {}
+T {R9 25 kohm, 3 x 32.76 um: the load rppd, scaled with the loads, for 55 uA of pair current at tt} 2050 -830 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -560 0 0 {name=MA3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -590 0 0 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 1580 -560 0 0 {name=l94 lab=da}
@@ -254,3 +254,25 @@ C {devices/lab_pin.sym} 2320 -290 0 0 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 2320 -320 0 0 {name=l144 lab=vss}
 T {MA5, MA6 three to one over MA3, MA4: 15 uA to swing the LO pins when the LO starts} 1950 -240 0 0 0.25 0.25 {}
 T {MA7, MA8 0.5u/0.5u: the output spans about 0.1 V to VLNA - 0.15 V} 1950 -215 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 100 0 0 {name=C13 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 70 0 0 {name=l145 lab=lop}
+C {devices/lab_pin.sym} 1100 130 0 0 {name=l146 lab=glop}
+C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=C14 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 70 0 0 {name=l147 lab=lon}
+C {devices/lab_pin.sym} 1300 130 0 0 {name=l148 lab=glon}
+C {sg13g2_pr/rppd.sym} 1100 250 0 0 {name=R11 w=1e-6 l=11.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1100 220 0 0 {name=l149 lab=lop}
+C {devices/lab_pin.sym} 1100 280 0 0 {name=l150 lab=vss}
+C {sg13g2_pr/rppd.sym} 1300 250 0 0 {name=R12 w=1e-6 l=11.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1300 220 0 0 {name=l151 lab=lon}
+C {devices/lab_pin.sym} 1300 280 0 0 {name=l152 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1600 100 0 0 {name=C15 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 70 0 0 {name=l153 lab=vblo}
+C {devices/lab_pin.sym} 1600 130 0 0 {name=l154 lab=vss}
+T {C15 5 pF, with C13 and C14 about 6 pF on vblo: the crossover stays below the IF pole of the 9 kohm loads, about 7 MHz at ss_cold} 1600 170 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 100 0 0 {name=C16 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 70 0 0 {name=l155 lab=ifp}
+C {devices/lab_pin.sym} 1800 130 0 0 {name=l156 lab=ifcm}
+C {sg13g2_pr/cap_cmim.sym} 1950 100 0 0 {name=C17 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1950 70 0 0 {name=l157 lab=ifn}
+C {devices/lab_pin.sym} 1950 130 0 0 {name=l158 lab=ifcm}
