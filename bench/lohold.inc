@@ -1,7 +1,8 @@
-* Held LO, included after lorun.inc. The gate net glop is held through 50 ohm (hold_r) at the
-* level that gives the pair its average under the running LO, with glon at 0 V. The hold
-* sources (vlophold, vlonhold) sit on the gates, because a DC level on a pin stops at the
-* on-chip coupling capacitor.
+* Held LO, included after lorun.inc. Both gate nets are held through 50 ohm (hold_r) at the
+* one level that gives the pair its average under the running LO, so each IF load carries
+* half of it, as under the LO. With one switch on, its load alone dropped the whole current,
+* which at ff_hot took the IF node down to cs. The hold sources (vlophold, vlonhold) sit on
+* the gates, because a DC level on a pin stops at the on-chip coupling capacitor.
 
 .control
 alterparam hold_r = 50
@@ -12,6 +13,7 @@ repeat 16
   let lo_mid = ($lo_low + $lo_high)/2
   set lo_try = "$&lo_mid"
   alter vlophold dc = $lo_try
+  alter vlonhold dc = $lo_try
   op
   let ipair = $pair_p + $pair_n
   if ipair gt $pair_target
@@ -21,7 +23,7 @@ repeat 16
   end
 end
 if $lo_try gt 1.15 or $lo_try lt 0.25
-  echo "Error: the LO hold search ended at its limit (glop $lo_try V)"
+  echo "Error: the LO hold search ended at its limit (gates $lo_try V)"
   quit 1
 end
 let pair_held_ua = ipair*1e6

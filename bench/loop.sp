@@ -23,9 +23,9 @@ rtester iref 0 4meg
 ctester iref 0 3p
 
 * RF source at rest, and the LO source on the pins, DC-coupled from 50 ohm. In test mode the
-* LO rests at 0 V and the gates sit at vblo. In mission mode glop is held through 50 ohm at
-* the DC level that makes the pair carry its average under the running LO, found by a short
-* LO run first, with glon at 0 V.
+* LO rests at 0 V and the gates sit at vblo. In mission mode both gates are held through 50 ohm
+* at the one DC level that makes the pair carry its average under the running LO, found by a
+* short LO run first.
 vrf rfsource 0 0
 rrf rfsource rfin 50
 xlo lop lon losource kind=0 peak={lo_peak} delay=0
@@ -69,8 +69,7 @@ set pm0_worst = 999
 set fc31_worst = 1e9
 
 * Test mode at the found code, code 31 and code 0, mission mode at the found code and code 31.
-* At code 0 (0.740 V) the hold search found no glop level that gives the pair its LO-running
-* average, so mission mode is not held there.
+* Mission mode is not held at code 0 (0.740 V), where test mode covers the loop.
 foreach mission 0 1
   foreach forced -1 31 0
     if $mission = 1 and $forced = 0
@@ -92,7 +91,7 @@ foreach mission 0 1
     end
     reset
 
-    * mission mode: glop level for the pair's average current
+    * mission mode: gate level for the pair's average current
     set hold_note = ""
     if $mission = 1
       set lo_low = 0.2
@@ -101,6 +100,7 @@ foreach mission 0 1
         let lo_mid = ($lo_low + $lo_high)/2
         set lo_try = "$&lo_mid"
         alter vlophold dc = $lo_try
+        alter vlonhold dc = $lo_try
         op
         let ipair = v(PAIRP) + v(PAIRN)
         if ipair gt $pair_target
@@ -110,11 +110,11 @@ foreach mission 0 1
         end
       end
       if $lo_try gt 1.15 or $lo_try lt 0.25
-        echo "Error: the LO hold search ended at its limit (glop $lo_try V) at code $case_code"
+        echo "Error: the LO hold search ended at its limit (gates $lo_try V) at code $case_code"
         quit 1
       end
       let ipair_ua = ipair*1e6
-      set hold_note = ", glop held at $lo_try v, pair at $&ipair_ua ua"
+      set hold_note = ", gates held at $lo_try v, pair at $&ipair_ua ua"
     end
 
     ac dec 20 1k 10g

@@ -70,18 +70,18 @@ if probe_points eq 0
 end
 
 * Both LO drives start from rest at 0 and the servos take vblo down from their rest
-* level, so the window opens 400 ns later. Both tones and the 10 MHz IF fit its 100 ns
+* level, so the window opens 500 ns later. Both tones and the 10 MHz IF fit its 100 ns
 * exactly. A fixed step, because the truncation error control lifts the small tone.
-tran 12p 500n 0 12p
+tran 12p 600n 0 12p
 
 let vgs_p = abs(v(xdut.xcore.xmixer_glop) - v(xdut.xcore.xmixer_cs))
 let vgs_n = abs(v(xdut.xcore.xmixer_glon) - v(xdut.xcore.xmixer_cs))
 let vgd_p = abs(v(xdut.xcore.xmixer_glop) - v(IFP))
 let vgd_n = abs(v(xdut.xcore.xmixer_glon) - v(IFN))
-meas tran vgs_p_peak max vgs_p from=400n to=500n
-meas tran vgs_n_peak max vgs_n from=400n to=500n
-meas tran vgd_p_peak max vgd_p from=400n to=500n
-meas tran vgd_n_peak max vgd_n from=400n to=500n
+meas tran vgs_p_peak max vgs_p from=500n to=600n
+meas tran vgs_n_peak max vgs_n from=500n to=600n
+meas tran vgd_p_peak max vgd_p from=500n to=600n
+meas tran vgd_n_peak max vgd_n from=500n to=600n
 
 * gain, pair current and settling of each copy
 let wave_if_case = v(IFP) - v(IFN)
@@ -106,18 +106,18 @@ set sides = ( case ref )
 let index = 1
 repeat 2
   set side = $sides[$&index]
-  meas tran if_cos_$side integ wave_if_cos_$side from=400n to=500n
-  meas tran if_sin_$side integ wave_if_sin_$side from=400n to=500n
-  meas tran rf_cos_$side integ wave_rf_cos_$side from=400n to=500n
-  meas tran rf_sin_$side integ wave_rf_sin_$side from=400n to=500n
-  meas tran pair_$side avg wave_pair_$side from=400n to=500n
-  meas tran vblo_$side avg wave_vblo_$side from=400n to=500n
-  meas tran vblo_first_$side avg wave_vblo_$side from=400n to=450n
-  meas tran vblo_second_$side avg wave_vblo_$side from=450n to=500n
-  meas tran ifcm_first_$side avg wave_ifcm_$side from=400n to=450n
-  meas tran ifcm_second_$side avg wave_ifcm_$side from=450n to=500n
-  meas tran vlna_first_$side avg wave_vlna_$side from=400n to=450n
-  meas tran vlna_second_$side avg wave_vlna_$side from=450n to=500n
+  meas tran if_cos_$side integ wave_if_cos_$side from=500n to=600n
+  meas tran if_sin_$side integ wave_if_sin_$side from=500n to=600n
+  meas tran rf_cos_$side integ wave_rf_cos_$side from=500n to=600n
+  meas tran rf_sin_$side integ wave_rf_sin_$side from=500n to=600n
+  meas tran pair_$side avg wave_pair_$side from=500n to=600n
+  meas tran vblo_$side avg wave_vblo_$side from=500n to=600n
+  meas tran vblo_first_$side avg wave_vblo_$side from=500n to=550n
+  meas tran vblo_second_$side avg wave_vblo_$side from=550n to=600n
+  meas tran ifcm_first_$side avg wave_ifcm_$side from=500n to=550n
+  meas tran ifcm_second_$side avg wave_ifcm_$side from=550n to=600n
+  meas tran vlna_first_$side avg wave_vlna_$side from=500n to=550n
+  meas tran vlna_second_$side avg wave_vlna_$side from=550n to=600n
   let index = index + 1
 end
 

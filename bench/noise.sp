@@ -125,8 +125,9 @@ else
   echo "Error: rsil or rppd makes no thermal noise, nf_db withheld"
 end
 
-* Estimate only. The LO is frozen, so the pair works as a cascode and the
-* figure leaves out the 2/pi switching gain and noise folding of the running LO.
+* Estimate only. The LO is frozen with one switch at the level where both together carry
+* the pair's running average, so that switch carries about half of it and works as a
+* cascode. The figure leaves out the 2/pi switching gain and noise folding of the running LO.
 noise v(MIXIFP, MIXIFN) vmixsource lin 2 2.44G 2.45G
 setplot previous
 let f_mix = 1 + inoise_spectrum[0]^2/(4*1.380649e-23*290*50)

@@ -165,7 +165,7 @@ if vlna_lo_drift_mv gt 2
   echo "Error: VLNA still moves by $&vlna_lo_drift_mv mV per 100 ns at the end of the LO run"
   quit 1
 end
-let vlna_lo_settle_us = vecmax(out_lo*(window_end - t_lo))*1e6
+let vlna_lo_settle_us = abs(vecmax(out_lo*(window_end - t_lo)))*1e6
 let vlna_lo_dip_mv = (vlna_before_v - vecmin(window_mean + (1 - lo_on)*10))*1e3
 let pair_lo_ua = $pair_lo_ua
 print vlna_before_v vlna_lo_v vlna_lo_drift_mv vlna_lo_dip_mv pair_lo_ua vlna_lo_settle_us

@@ -39,9 +39,15 @@ four PMOS units whose gates take vbp from the replica. The PMOS half is the blee
 supplies most of the NMOS current at rest, so the switching pair carries only 46 to 70 uA and
 sits near threshold under the LO. A slow servo holds the pair's average current at a
 target taken from the replica. It compares the IF common-mode drop with a reference drop
-and drives vblo, the bias of the LO pins, so that the gain moves by at most 0.32 dB from
-3 dB below to 3 dB above 0 dBm of LO. The IF loads are rppd resistors on VLNA, which give
-about 5 kohm of IF impedance with the specified 2 pF on each pin.
+and drives vblo, the bias of the switch gates, so that the gain moves little from 3 dB
+below to 3 dB above 0 dBm of LO. The IF loads are 9 kohm rppd resistors on VLNA, which give
+about 5.6 kohm of IF impedance at 10 MHz with the specified 2 pF on each pin.
+
+The LO coupling is on chip. Each LO pin has 3 kohm to VSS and 0.6 pF in series to its
+switch gate, and the gate has 0.3 pF to vblo and its DC from vblo through 2 kohm. The gate
+so takes about 0.6 of the source's open-circuit LO through a divider of about 270 ohm,
+which a 50 ohm source, a DC block of 10 pF or more, or a floating balun hardly changes,
+and the servo's compensation (5 pF on vblo) does not depend on what drives the pins.
 
 The LNA, the mixer and the replica run from VLNA, which a small regulator makes from VDD.
 The regulator is a five-transistor OTA with a PMOS pass device and a 5-bit rppd feedback
@@ -58,8 +64,8 @@ LNA, mixer and replica are drawn as one cell (rfcore), extracted with Magic (cap
 only) and simulated in every bench. The gate inductor is a lumped model with a Q of 10 and
 is not part of the drawn core, nor are the regulator and comparator, which are still
 schematics. When placing the macro, note that the inductor must be provided between RFIN
-and the core with at least that Q, and that the LO source must be DC-blocked, because the
-LO pins take their DC from vblo on chip.
+and the core with at least that Q. The LO source may be DC-coupled at 0 V, DC-blocked, or
+floating.
 
 Pins
 ----
@@ -72,9 +78,11 @@ VREF            embleed  input     0.6 V reference for the regulator
 EN              embleed  input     regulator enable, VDD logic level
 RFIN            embleed  input     RF input, 50 ohm through the 13.3 nH gate inductor, DC-blocked on
                                    chip
-LOP, LON        embleed  input     LO in antiphase, 0 dBm per pin, biased on chip from vblo through
-                                   2 kohm with 1 pF to vblo (the source needs a DC block)
-IFP, IFN        embleed  output    differential IF, about 5 kohm, for 2 pF per pin
+LOP, LON        embleed  input     LO in antiphase, 0 dBm per pin (0.632 V peak open-circuit from
+                                   50 ohm). 3 kohm to VSS and 0.6 pF in series to the switch gate
+                                   on chip; about 2.1 kohm in parallel with 0.24 pF at 2.43 GHz
+                                   with the LO at rest (servo bench)
+IFP, IFN        embleed  output    differential IF, 9 kohm loads on VLNA, for 2 pF per pin
 IREF            embleed  input     tester current during trim, 38.63 uA, and none in mission mode
 CMP_EN          embleed  input     comparator enable, from trim_sar
 CMP             embleed  output    high when isense is above IREF, to trim_sar
@@ -101,7 +109,10 @@ VDD                     1.08 to 1.32 V                   1.2 V typical
 temperature             0 to 50 C                        trim at 27 C
 VREF                    0.6 V
 RF                      2.40 to 2.48 GHz, 50 ohm source  benches at 2.44 GHz, -60 and -40 dBm
-LO                      RF less 10 MHz, 0 dBm per pin    3 dB below to 3 dB above
+LO                      RF less 10 MHz, 0 dBm per pin    3 dB below to 3 dB above; two
+                                                         50 ohm sources DC-coupled at 0 V
+                                                         or through 10 pF or more, or one
+                                                         floating source behind 100 ohm
 IF load                 2 pF from each pin to VSS
 IREF                    38.63 uA into the pin            during trim only
 CLK                     10 MHz                           during trim only
@@ -379,8 +390,10 @@ Curves
 The curves come from ``make curves``, which runs the four sweep benches of
 signoff/curves/curves.toml (the sign-off configuration with those benches added) into
 build/curves, runs the model bench at tt, and draws the plots with bench/curves_plot.py.
-The plots below come from the ``make curves`` run on the working tree of revision 4d0efa4
-(the circuit of the sign-off run above), on the extracted core. Every point uses the code found at 27 C at
+The plots below come from the ``make curves`` run on the working tree of revision 4d0efa4,
+on the extracted core as it was then: before the LO coupling moved on chip, the IF loads
+became 9 kohm and the extraction took pre_layout=1. They have not been redrawn for the
+present circuit, so their figures are those of 4d0efa4 and differ from the table above. Every point uses the code found at 27 C at
 its own process and supply (15, 29 and 2 at tt, ss_cold and ff_hot).
 
 .. image:: img/curve_gain.png
@@ -511,8 +524,9 @@ CMP_EN wired to the macro. Times assume the 10 MHz clock.
        and each later trial for 32 clocks.
      -
    * - 6
-     - Wait at least 240 clocks (24 us). The search ends 232 clocks (23.2 us) after the
-       clock edge that sees TRIM_START.
+     - Wait at least 240 clocks (24 us). TRIM_START and TRIM_MODE pass two flops, and
+       the search ends 234 clocks (23.4 us) after the clock edge that first samples
+       TRIM_START.
      -
    * - 7
      -
@@ -562,15 +576,14 @@ review, case C9). fT at the bias is 4.6 GHz for the NMOS and 2.0 GHz for the PMO
 LNA's gain comes mostly from the Q of its input network, and the chain's gain from the
 mixer's IF load.
 
-**The extracted gain reads high.** On the extracted core the conversion gain is 24.9 dB at
-tt against 24.0 dB on the schematic (conv with ``signoff sim --schematic`` on the same
-circuit, a scratch run). Magic writes the transistors with pre_layout=0, which drops the
-model's own estimate of gate fringe and overlap capacitance, and the extraction puts back
-only part of it. Counting that capacitance twice (pre_layout=1) gave 22.9 dB at tt and mu
-1.043 at ss_cold on the circuit before one bleeder unit was taken out, when the gap was the
-same 0.9 dB, so the gain and stability rows hold at either bound (Design failures, "The
-extracted conversion gain read 0.9 dB above the schematic's"). The true gain lies between
-the two, and the model follows the extracted figure.
+**The extracted netlist counts the gate capacitance at its pessimistic bound.** Magic writes
+the transistors with pre_layout=0, which drops the model's own estimate of gate fringe and
+overlap capacitance, and its capacitance-only extraction puts back almost none of it. The
+benches simulate the extracted netlist with pre_layout=1, which may count a little of that
+capacitance twice. On the core as drawn before the LO coupling moved on chip, that took the
+gain at ff, 0 C and 1.08 V from 21.64 to 20.17 dB (Design failures, section "LO interface
+on chip"). The true figures lie between the two bounds, and the table above is taken on
+the pre_layout=1 netlist.
 
 **The mixer's noise figure is an estimate.** ngspice has no periodic noise analysis, and
 its devices make no noise in a transient. The mixer's 11.9 to 12.1 dB comes from .noise on
@@ -591,9 +604,10 @@ temp_c inputs. Its noise is the LNA's alone, and its compression is a tanh limit
 one level, -35 dBm, so its IIP3 carries about 1 dB of uncertainty (a scratch fit at -30 dBm
 gave -16.3 dBm at tt against -17.3 dBm).
 
-**The search takes 23.2 us.** The plan gave the trim search 20 us from enable. trim_sar
-holds its first trial for 104 clocks so that the core has started up, and the search ends
-23.2 us after TRIM_START, 23.75 us after EN in the top bench.
+**The search takes 23.4 us.** The plan gave the trim search 20 us from enable. trim_sar
+holds its first trial for 104 clocks so that the core has started up, and its two input
+flops add two clocks, so the search ends 23.4 us after the clock edge that first samples
+TRIM_START.
 
 **The input match is centred above the band.** The S11 minimum lies at 2.48 to 2.56 GHz
 over the corners, so the band's low edge sets the worst S11 (-11.8 dB at ff_hot against

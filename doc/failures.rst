@@ -373,4 +373,7 @@ the IF pole sits close to the crossover.
 **The LO-pair window opened too early.** bench/lopair.sp first opened its window 300 ns
 after the LO started. On the stand-in at ss_cold with the floating source, vblo moved
 11 mV and the IF common mode 24 mV across the window, and the deck stopped on its own
-check. The window now opens at 400 ns.
+check. The window then opened at 400 ns, and in the first clean-clone CI run of the
+extracted core the LO at 3 dB above 0 dBm at ss_cold still moved vblo 2.7 mV and the IF
+common mode 8.3 mV (against 4.6 mV) across it, because the larger swing starts from vblo's
+ceiling. The window now opens at 500 ns.
