@@ -36,7 +36,7 @@ its bias from the replica. The input is matched to 50 ohm by a capacitive divide
 The LNA drives a single-balanced current-bleeding mixer. Its transconductor is a second
 inverter on the LNA output: eight NMOS units, self-biased through an rsil resistor, and
 four PMOS units whose gates take vbp from the replica. The PMOS half is the bleeder. It
-supplies most of the NMOS current at rest, so the switching pair carries only 46 to 70 uA and
+supplies most of the NMOS current at rest, so the switching pair carries only 46 to 60 uA and
 sits near threshold under the LO. A slow servo holds the pair's average current at a
 target taken from the replica. It compares the IF common-mode drop with a reference drop
 and drives vblo, the bias of the switch gates, so that the gain moves little from 3 dB
@@ -57,8 +57,8 @@ one-eighth-scale replica of the LNA unit, diode-connected on VLNA, sets the PMOS
 production test a comparator compares isense with a tester current on IREF, and the trim
 logic (trim_sar) searches the code at 27 C for which the LNA draws 150 uA. The code is then
 burnt into fuses. The trim takes out process and the replica's and regulator's offsets, so
-the LNA current stays within 143 to 159 uA at 27 C over corners and mismatch, against 59 to
-338 uA untrimmed.
+the LNA current stays within 142 to 159 uA at 27 C over corners and mismatch, against 59 to
+352 uA untrimmed.
 
 LNA, mixer and replica are drawn as one cell (rfcore), extracted with Magic (capacitance
 only) and simulated in every bench. The gate inductor is a lumped model with a Q of 10 and
@@ -80,8 +80,9 @@ RFIN            embleed  input     RF input, 50 ohm through the 13.3 nH gate ind
                                    chip
 LOP, LON        embleed  input     LO in antiphase, 0 dBm per pin (0.632 V peak open-circuit from
                                    50 ohm). 3 kohm to VSS and 0.6 pF in series to the switch gate
-                                   on chip; about 2.1 kohm in parallel with 0.24 pF at 2.43 GHz
-                                   with the LO at rest (servo bench)
+                                   on chip; 1.97 kohm in parallel with 0.22 pF at 2.43 GHz at tt
+                                   with the LO at rest, 1.8 to 2.1 kohm and 0.20 to 0.24 pF over
+                                   the corners (servo bench)
 IFP, IFN        embleed  output    differential IF, 9 kohm loads on VLNA, for 2 pF per pin
 IREF            embleed  input     tester current during trim, 38.63 uA, and none in mission mode
 CMP_EN          embleed  input     comparator enable, from trim_sar
@@ -127,7 +128,7 @@ and then measures at the corner with that code. Min and max are over the three c
 and typical is tt. Mismatch rows take 20 fixed-seed samples at each corner.
 
 Every figure below comes from one run, ``signoff run signoff/embleed.toml`` in the
-clean-clone CI run of revision 4d0efa4, the run of the README's results table, and the
+clean-clone CI run of revision d3828b2, the run of the README's results table, and the
 last column names its bench. "Extracted" means the extracted rfcore with the regulator and
 comparator schematics. "Model" figures come from the real-number model, fitted in the same
 run from block simulations of that netlist at the same corner.
@@ -146,81 +147,81 @@ run from block simulations of that netlist at the same corner.
      - bench
    * - Conversion gain, RFIN to IFP - IFN, -60 dBm
      - at least 20
-     - 24.92
-     - 24.92
-     - 25.09
+     - 23.19
+     - 23.48
+     - 23.83
      - dB
      - extracted
      - conv
    * - Gain change at -40 dBm against -60 dBm
      - at most 1
-     - 0.021
-     - 0.022
-     - 0.045
+     - 0.040
+     - 0.043
+     - 0.069
      - dB
      - extracted
      - conv
    * - LNA noise figure at 2.44 GHz (.noise, mixer as load)
      - at most 7
-     - 4.67
-     - 4.84
-     - 4.98
+     - 4.93
+     - 5.05
+     - 5.13
      - dB
      - extracted
      - noise
    * - Mixer noise figure, an estimate (.noise, LO held at its bias)
      - none
-     - 11.86
-     - 12.14
-     - 12.14
+     - 13.26
+     - 13.50
+     - 13.50
      - dB
      - schematic of the mixer
      - noise
    * - Worst S11, 2.40 to 2.48 GHz
      - at most -7 (stretch -10)
-     - -16.65
-     - -14.00
-     - -11.82
+     - -21.97
+     - -16.62
+     - -13.60
      - dB
      - extracted
      - match
    * - LNA current at 27 C after trim
      - 120 to 180
-     - 150.0
-     - 150.0
-     - 153.8
+     - 149.9
+     - 149.9
+     - 153.6
      - uA
      - extracted
      - trim
    * - LNA current at 27 C after trim, 20 mismatch samples a corner
      - 120 to 180
-     - 142.8
+     - 142.0
      -
-     - 159.1
+     - 158.2
      - uA
      - extracted
      - trim
    * - LNA current at 0 C and 50 C, code found at 27 C
      - 85 to 250
-     - 115.7
-     - 116.2, 182.5
-     - 185.0
+     - 115.5
+     - 116.0, 182.4
+     - 184.9
      - uA
      - extracted
      - trim
    * - LNA current at 0 C and 50 C, mismatch samples
      - 85 to 250
-     - 109.0
+     - 109.4
      -
-     - 191.8
+     - 192.8
      - uA
      - extracted
      - trim
    * - Regulator phase margin, LNA, replica and mixer as load
      - at least 50
-     - 85.7
-     - 90.1
-     - 95.2
+     - 85.3
+     - 89.8
+     - 95.0
      - deg
      - extracted
      - loop
@@ -228,14 +229,14 @@ run from block simulations of that netlist at the same corner.
      - at most 2
      - 0.19
      - 0.43
-     - 0.96
+     - 0.95
      - us
      - extracted
      - start
    * - Total power from VDD, LO running
      - at most 0.82 (tt)
      -
-     - 0.399
+     - 0.395
      -
      - mW
      - extracted
@@ -243,40 +244,40 @@ run from block simulations of that netlist at the same corner.
    * - Current from VDD, LO running
      - budget 340 (tt)
      -
-     - 332.6
+     - 329.1
      -
      - uA
      - extracted
      - conv
    * - Whole circuit: trim_sar trims, then conversion gain with the fused code
      - at least 20
-     - 24.98
-     - 24.98
-     - 25.18
+     - 23.67
+     - 23.91
+     - 24.15
      - dB
      - extracted
      - top
    * - Two-tone input IP3
      - stretch, at least -27
-     - -18.14
-     - -17.12
-     - -16.57
+     - -15.98
+     - -15.40
+     - -15.40
      - dBm
      - model
      - model
    * - Model conversion gain against the transistors
      - stretch, at most 1 (tt)
-     -
-     - 0.059
-     -
+     - 0.184
+     - 0.184
+     - 0.184
      - dB
      - model and extracted
      - model
    * - Model conversion gain
      - at least 20 (the project's own row)
-     - 25.02
-     - 25.02
-     - 25.21
+     - 23.40
+     - 23.66
+     - 23.96
      - dB
      - model
      - model
@@ -297,44 +298,108 @@ The rows below are not in the specification but are what an integrator tends to 
      - bench
    * - Stability factor mu, RFIN to lna_out, 0.1 to 10 GHz
      - at least 1
-     - 1.050
-     - 1.052
-     - 1.057
+     - 1.037
+     - 1.039
+     - 1.045
      -
      - extracted
      - stab
    * - Self-biased nodes settled after EN
      - at most 10
-     - 1.38
-     - 1.82
-     - 2.17
+     - 1.07
+     - 1.40
+     - 1.86
      - us
      - extracted
      - start
    * - Gain change over LO from 3 dB below to 3 dB above 0 dBm
      - at most 1
-     - 0.10
-     - 0.28
-     - 0.32
+     - 0.03
+     - 0.12
+     - 0.12
      - dB
      - extracted
-     - lolevel
+     - lopair
    * - Switching pair's average current, LO at 0 dBm
      - 40 to 80
-     - 48.4
-     - 53.9
-     - 63.7
+     - 47.0
+     - 51.3
+     - 57.5
      - uA
      - extracted
      - conv
-   * - LO servo phase margin
+   * - LO servo phase margin, LO at rest
      - at least 50
-     - 50.4
-     - 69.3
-     - 77.1
+     - 52.9
+     - 61.5
+     - 67.8
      - deg
      - extracted
      - servo
+   * - LO servo settling after the LO starts (vblo 1 %, pair 2 %)
+     - at most 0.35
+     - 0.202
+     - 0.276
+     - 0.337
+     - us
+     - extracted
+     - servostep
+   * - LO servo overshoot after a 1 % and a 2 % step of its target, LO running
+     - at most 10
+     - 0.4
+     - 4.7
+     - 9.8
+     - %
+     - extracted
+     - servostep
+   * - Gain with the LO through 10 pF or 100 pF DC blocks or from a floating source, distance from DC-coupled
+     - at most 1
+     - 0.01
+     - 0.13
+     - 0.14
+     - dB
+     - extracted
+     - lopair
+   * - Switching pair's average current with those LO sources
+     - 40 to 80
+     - 46.8
+     - 51.3
+     - 57.5
+     - uA
+     - extracted
+     - lopair
+   * - Switches' peak VGS and VGD over LO start, stop and restart, +3 dBm
+     - at most 1.32
+     - 0.80, 0.80
+     -
+     - 0.98, 0.97
+     - V
+     - extracted
+     - lostart
+   * - Switches' peak gate to VSS over LO start, stop and restart, +3 dBm
+     - at most 1.32 (open)
+     - 1.18
+     - 1.31
+     - 1.46
+     - V
+     - extracted
+     - lostart
+   * - Conversion gain at ff and 0 C, code found at 27 C, 1.08 and 1.32 V
+     - at least 21
+     - 21.12
+     -
+     - 21.20
+     - dB
+     - extracted
+     - conv
+   * - Current from VDD at 50 C and 1.32 V (ss and ff), LO running
+     - none
+     - 386.6
+     -
+     - 402.0
+     - uA
+     - extracted
+     - servostep
    * - Code found at 27 C
      -
      - 2
@@ -378,7 +443,7 @@ The rows below are not in the specification but are what an integrator tends to 
    * - trim_sar worst setup and hold slack, slow and fast, 5 % derate
      - at least 0
      -
-     - 4.750, 0.080
+     - 4.741, 0.099
      -
      - ns
      - layout of trim_sar
@@ -545,23 +610,22 @@ CMP_EN wired to the macro. Times assume the 10 MHz clock.
    * - 11
      - LO at 0 dBm per pin at 2.43 GHz, RF at -60 dBm at 2.44 GHz.
      - IF at 10 MHz with at least 20 dB of conversion gain, and the VDD current
-       (25.0 dB and 0.399 mW, 333 uA, at tt in the top bench).
+       (23.9 dB and 0.395 mW at tt in the top bench, 329 uA in conv).
 
-In the top bench (CI 4d0efa4) EN rose at 0.1 us, RST_N at 0.3 us and TRIM_START at
-0.6 us. TRIM_DONE rose 23.75 us after EN at every corner, and trim_sar found the same code
+In the top bench (CI d3828b2) EN rose at 0.1 us, RST_N at 0.3 us and TRIM_START at
+0.6 us. TRIM_DONE rose 23.95 us after EN at every corner, and trim_sar found the same code
 as the deck-level search (15, 29 and 2 at tt, ss_cold and ff_hot).
 
 Without trim the LNA current at mid code 16 spreads by more than five times over the
-corners, as the table shows (trim bench, i_lna_mid_ua at 27 C, CI 4d0efa4, and the curve
-run's own trim sweep, which agrees).
+corners, as the table shows (trim bench, i_lna_mid_ua and i_lna_ua at 27 C, CI d3828b2).
 
 =========== ===================== ======================== ===================== ========================
 corner      code 16, nominal (uA) code 16, 20 samples (uA) after trim, nominal   after trim, 20 samples
                                                            (uA)                  (uA)
 =========== ===================== ======================== ===================== ========================
-ss_cold     63.6                  58.6 to 68.1             153.8                 144.4 to 159.1
-tt          160.1                 150.6 to 167.7           150.0                 142.8 to 156.3
-ff_hot      326.6                 311.1 to 337.7           150.9                 143.3 to 157.2
+ss_cold     63.4                  59.4 to 72.3             153.6                 142.0 to 155.7
+tt          160.0                 152.2 to 176.1           149.9                 143.1 to 157.9
+ff_hot      326.5                 313.6 to 351.6           150.8                 143.9 to 158.2
 =========== ===================== ======================== ===================== ========================
 
 Where the design departs from its intent
@@ -591,11 +655,20 @@ a schematic copy of the mixer with the LO pins held at the DC level that gives t
 its running current. It leaves out the switching gain and the noise folded from the LO
 harmonics, so it is a guide rather than a figure to design against.
 
-**The LO servo's phase margin is thin at ss_cold.** It is 50.4 deg against the 50 deg that
-we hold it to (69 deg at tt, 77 deg at ff_hot). On the schematics, before the core was
-drawn, the slow corner at 1.32 V gave 59.8 deg (Crossed corners, section "Results"). The
-servo settles within 0.28 us at every corner, but its margin leaves no room for a slower
-die or more load on vblo.
+**The LO servo has thin margins at ss_cold.** The 9 kohm IF loads, which buy the gain at ff
+and 0 C, put the IF pole at about 7 MHz, inside the reach of the servo's loop. With 5 pF on
+vblo and 100 fF across each sense resistor, the ss_cold corner sits close to three of our
+rows at once: the phase margin at rest, the overshoot of the servo step with the LO
+running, and the settling after the LO starts (the table above). A faster loop rings and
+a slower one misses the settling row. A servo that senses the pair's current away from the
+IF pins would take the IF pole out of the loop.
+
+**The switch gates see more than 1.32 V to VSS when the LO starts.** With the LO off the
+servo drives vblo to its ceiling, about VLNA - 0.07 V, and the first crests of an LO that
+starts at 3 dB above 0 dBm land on it before vblo slews down, up to about 1.46 V from gate
+to VSS at ss_cold. The switches are in strong inversion then, and VGS and VGD stay under
+1 V, but the gate-to-bulk voltage exceeds the rating for those first crests. This is open
+(signoff/pending).
 
 **The model's RF figures hold at one operating point.** The model gives the LNA current
 against code and temperature, but its gains, compression and noise figure are fitted at

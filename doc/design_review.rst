@@ -298,6 +298,129 @@ CI run of the drawn revision. C8, C12 and C13 are covered by the drawn core.
      - lolevel at every corner (our rows switch_vgs_peak and switch_vgd_peak, at most
        1.32 V). Sign-off run: at most 0.62 V and 0.81 V at 3 dB above 0 dBm.
 
+Review of the drawn core
+------------------------
+
+The design as signed off on its extraction was read netlist by netlist and run outside CI
+with other LO sources, other corners and the kit's gate capacitance switched on (D1 to D9),
+and the plan for the work that followed was reviewed once more (E1 to E5). "CI run" is the
+clean-clone CI run named in the README, on the extracted core with pre_layout=1. The LO
+level rows of C1, C11 and C14 now run in bench/lopair.sp, each LO level beside a
+DC-coupled 0 dBm copy of the macro, in place of the lolevel bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The LO bias servo oscillates when the LO comes from one floating differential
+       source, because the benches' 2 pF DC blocks were its dominant pole.
+     - block
+     - The coupling and every pole of the servo are on chip: 0.6 pF in series from each
+       pin to its gate (C13, C14), 3 kohm from each pin to VSS (R11, R12) and 5 pF on vblo
+       (C15). The IF common mode reaches the amplifier through 250 kohm with 100 fF across
+       each resistor (R7, R8, C16, C17), which keeps the sense pole out of the loop.
+     - lopair at every corner with the floating source (our rows lo_source_gain and
+       lo_source_pair_current) and servostep with it (servo_step_overshoot). CI run: with the floating source the gain is within 0.14 dB of the DC-coupled gain at every corner (worst ff_hot lo_kind=3), the pair at 46.9 to 57.5 uA, and the servo step overshoots by at most 8.7 % (ss_cold lo_kind=3).
+   * - D2
+     - The user's DC block sets the LO swing at the gates and the pair current: 127 uA at
+       tt through 100 pF blocks.
+     - block
+     - The same coupling: the gate takes about 0.6 of the open-circuit LO through about
+       270 ohm of capacitive divider, so a 50 ohm source and any block of 10 pF or more
+       change it little.
+     - lopair with 10 pF and 100 pF blocks at every corner (lo_source_gain,
+       lo_source_pair_current). CI run: the gain through 10 pF and 100 pF blocks is within 0.05 dB of the DC-coupled gain (ss_cold lo_kind=1), and the pair carries 46.8 to 57.5 uA.
+   * - D3
+     - The extraction drops the kit's gate fringe and overlap capacitance, so the signed-off
+       gain was about 2.5 dB above the kit's own device estimate.
+     - major
+     - layout/merge_parallel.py writes every device with pre_layout=1, so every bench signs
+       off on the pessimistic bound.
+     - Every row on the extracted core. The failure notes give the figures with and
+       without.
+   * - D4
+     - The gain is least at ff and 0 C with the code found at 27 C: 20.17 dB with
+       pre_layout=1, where no corner ran.
+     - major
+     - IF loads of 9 kohm, with R9 scaled so that the servo keeps the pair current.
+     - conv at ff, 0 C, 1.08 V and 1.32 V (our row conversion_gain_fast_cold, at least
+       21 dB). CI run: 21.12 dB at 1.08 V, 21.20 dB at 1.32 V at ff and 0 C.
+   * - D5
+     - The model's RF parameters are constants at one point, and its agreement row compares
+       it with the transient it was fitted to.
+     - major
+     - Not in this revision; it stands in signoff/pending (key model) for the model's own
+       work.
+     - The model bench, once its parameters follow code and temperature.
+   * - D6
+     - IIP3 rests on a tanh limit fitted at one level.
+     - medium
+     - Not in this revision, with D5.
+     - A two-tone test on transistors beside the model's.
+   * - D7
+     - The servo's margin is measured with the LO at rest only.
+     - medium
+     - The servo step deck steps the servo's target by about 1 % and 2 % with the LO running
+       and reads the pair current averaged over 10 LO periods. The AC margin at rest stays.
+     - servostep at every corner, DC-coupled and floating (servo_step_overshoot, at most
+       10 %, and servo_settling). CI run: overshoot at most 9.8 % (ss_cold lo_kind=0), settling after the LO starts at most 0.337 us (ss_cold lo_kind=0), 52.9 deg at rest at worst (ss_cold).
+   * - D8
+     - TRIM_START and TRIM_MODE enter the search unsynchronised.
+     - risk
+     - Two flops on each, as on CMP. The raw TRIM_MODE pin can still force fuse mode, so
+       mission mode needs no clock.
+     - The logic bench's cases with TRIM_START and TRIM_MODE 0.1 ns before and after a clock
+       edge, and tests/trim_sar_tb.sv. CI run: no failures in the logic bench, hold slack 0.099 ns.
+   * - D9
+     - The fast corner's trim sits one code from the end of the range.
+     - risk
+     - Not in this revision; it belongs with the drawn regulator and comparator.
+     - A yield run of at least 200 samples at ff_hot and ss_cold.
+   * - E1
+     - LO pins with only a series capacitor have no DC level behind a block or a floating
+       source.
+     - block
+     - R11 and R12, 3 kohm from each pin to VSS, so vblo sees C13 and C14 to VSS for every
+       source.
+     - lopair with all four sources (the LO pins' operating point is solved in every run).
+   * - E2
+     - A current step into vblo cannot show the servo's overshoot, and slewing hides
+       ringing.
+     - major
+     - The step goes into the servo's reference node, about 1 % and then 2 % of the pair
+       current, with the RF off; the deck stops if the pair current is still moving before
+       a step or at the end, or if a step is not about 1 % or 2 %.
+     - servostep, as D7.
+   * - E3
+     - With the LO off vblo rests at its ceiling, and the first crests at 3 dB above 0 dBm
+       land on it.
+     - risk
+     - The gate swing stays near 0.6 of the open-circuit LO. VGS and VGD stay under 1.32 V
+       over the LO's start, stop and restart, but the gate reaches about 1.45 V to VSS at
+       ss_cold before vblo slews down. No cap of the ceiling is built: it stands in
+       signoff/pending.
+     - lostart at every corner and for every source (our rows lo_start_switch_vgs,
+       lo_start_switch_vgd and lo_start_switch_vgb). CI run: VGS at most 0.98 V and VGD at most 0.97 V; gate to VSS 1.46 V at ss_cold, 1.31 V at tt and 1.19 V at ff_hot.
+   * - E4
+     - Current cannot buy the fast-cold gain.
+     - risk
+     - The IF loads, as E4 proposes, with the servo's compensation redesigned around their
+       lower IF pole (D1, D7).
+     - As D4 and D7.
+   * - E5
+     - CI time with the new rows.
+     - risk
+     - The LO-level runs are one case a run beside a DC-coupled reference (lopair), each LO
+       source is a deck run of its own, and the servo's LO-start settling moved from the
+       servo deck into servostep.
+     - The README's run-time table. CI run: ``make check`` took 3506 s.
+
 Top bench without IREF
 ----------------------
 

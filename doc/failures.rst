@@ -377,3 +377,22 @@ check. The window then opened at 400 ns, and in the first clean-clone CI run of 
 extracted core the LO at 3 dB above 0 dBm at ss_cold still moved vblo 2.7 mV and the IF
 common mode 8.3 mV (against 4.6 mV) across it, because the larger swing starts from vblo's
 ceiling. The window now opens at 500 ns.
+
+**One switch held on collapsed the IF node at ff_hot.** match, noise, stab and loop hold
+the switch gates at the DC level that gives the pair its average current under the
+running LO. They held one gate up and the other at 0 V, so one IF load carried the whole
+pair current. With 9 kohm loads on the 0.76 V rail at ff_hot, 57 uA would drop 0.52 V, and
+in the first clean-clone CI run of this circuit the hold search ran to its 1.2 V limit at
+ff_hot in all four benches. Both gates are now held at one level, so each load carries
+half the current, as under the LO. At ff_hot the gates then sit at 0.656 V with the pair at
+57.40 uA against 57.40 uA under the LO (signoff sim of match). The mixer's noise estimate
+holds one switch of its own copy at that level, so that switch carries about half of it.
+
+**CI takes about an hour.** The first clean-clone CI run of this circuit took 3348 s
+for ``make check`` and the second, with the LO-pair window at 500 to 600 ns, 3506 s,
+against the 30 minutes aimed at. The LO-pair runs (two copies of the
+macro for 600 ns at a fixed 12 ps step, 15 runs), the LO-start runs (12), the servo step
+runs (7) and the fast-cold conv runs (2) added about 110 CPU-minutes, and the model fault
+alone took 651 s at the end. The LO-pair runs spend 500 of their 600 ns settling at the fine
+step. A settled state saved at a coarse step and a short window at the fine step, as the
+top bench does, would shorten them; that is not built yet.

@@ -30,107 +30,124 @@ datasheet ([doc/datasheet.rst](doc/datasheet.rst)).
 
 ## Results
 
-rfcore (LNA, mixer and replica) is drawn, and every row below is simulated on its
-extracted netlist (capacitance only, with the fingers regrouped into the schematic's
-devices) together with the regulator and comparator schematics, which are not drawn. The
-mixer noise estimate alone takes a schematic copy of the mixer, because the drawn core is
-one cell. The model rows come from the real-number model, which the model bench fits at
-each corner in the same run from block simulations of that netlist. The logic rows come
-from trim_sar's RTL in Icarus and from its layout in the stock OpenROAD flow. The table is
+rfcore (LNA, mixer with its LO coupling and servo, and replica) is drawn, and every row
+below is simulated on its extracted netlist (capacitance only, with the fingers regrouped
+into the schematic's devices and written with pre_layout=1, so that the kit's estimate of
+gate fringe and overlap capacitance is counted even where Magic already found some of it)
+together with the regulator and comparator schematics, which are not drawn. The mixer
+noise estimate alone takes a schematic copy of the mixer, because the drawn core is one
+cell. The model rows come from the real-number model, which the model bench fits at each
+corner in the same run from block simulations of that netlist. The logic rows come from
+trim_sar's RTL in Icarus and from its layout in the stock OpenROAD flow. The table is
 signoff's spec/table.md from the `signoff run signoff/embleed.toml` that `.ci/run` made on
-a clean clone of 4d0efa4, the revision before this table was copied in, which ended
-SIGNOFF PASS, as did the CI run of 2383510, with the same figures to the last digit. Only
-the Netlist column is ours: signoff marks a row "on the schematic" when any cell of its
-bench is a schematic, as the regulator and comparator are, and that mark is dropped from
-the Status column. The rows after the logic rows are the project's own, most of them from
-the design reviews (doc/design_review.rst). The datasheet
-([doc/datasheet.rst](doc/datasheet.rst)) gives the same figures as min, typical and max,
-with its curves.
+a clean clone of d3828b2, the revision before this table was copied in, which ended
+SIGNOFF OPEN, with only the row on the pending list open (spec 47 of 48, faults 3 of 3),
+while rfcore's configuration ended SIGNOFF PASS. Only the Netlist column is ours: signoff
+marks a row "on the schematic" when any cell of its bench is a schematic, as the regulator
+and comparator are, and that mark is dropped from the Status column. The rows after the
+logic rows are the project's own, most of them from the design reviews
+(doc/design_review.rst). One row is open and stands in signoff/pending: the switches'
+gate-to-bulk voltage on the first LO crests after the LO starts at 3 dB above 0 dBm,
+because vblo rests at its ceiling with the LO off. The datasheet
+([doc/datasheet.rst](doc/datasheet.rst)) gives the figures as min, typical and max.
 
-Note that the extracted gain reads about 0.9 dB above the schematic's (24.9 against
-24.0 dB at tt). Magic writes the transistors with pre_layout=0, which drops the kit's
-estimate of gate fringe and overlap capacitance, and its extraction restores only part of
-it. Counting that capacitance twice instead (pre_layout=1 on the extracted netlist, on the
-circuit before one bleeder unit was taken out, when the gap was the same) gave 22.9 dB at
-tt and mu_min 1.043 at ss_cold, so the gain and stability rows hold at either bound
-(doc/failures.rst).
+The LO rows cover what a user may connect to LOP and LON: two 50 ohm sources DC-coupled
+(the reference in every LO bench), the same through 10 pF and 100 pF DC blocks, and one
+floating differential source (lo_kind 0 to 3 in bench/losource.inc). bench/lopair.sp runs
+each case beside a DC-coupled 0 dBm copy of the macro in the same run, bench/lostart.sp
+starts, stops and restarts the LO at 3 dB above 0 dBm, and bench/servostep.sp steps the
+servo's target by about 1 % and 2 % with the LO running.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Conversion gain, matched RF pin to differential IF, on the extracted core | at least 20 | 24.918 | dB | tt | 24.918 | 25.088 | core extracted | met |
-| Conversion gain at -40 dBm input, distance from its small-signal value | at most 1 | 0.044575 | dB | ss_cold | 0.02115 | 0.044575 | core extracted | met |
-| LNA noise figure at 2.44 GHz by .noise, mixer as load, on the extracted core | at most 7 | 4.9771 | dB | ff_hot | 4.6666 | 4.9771 | core extracted | met |
-| Mixer noise figure, an estimate from .noise with the LO held at its bias; ngspice has no periodic noise analysis | no limit | 12.141 | dB | tt | 11.861 | 12.141 | mixer schematic | measured (stretch) |
-| Worst S11 from 2.40 to 2.48 GHz, on the extracted core | at most -7 | -11.822 | dB | ff_hot | -16.648 | -11.822 | core extracted | met |
-| Worst S11 from 2.40 to 2.48 GHz, stretch | at most -10 | -11.822 | dB | ff_hot | -16.648 | -11.822 | core extracted | met (stretch) |
-| LNA current at 27 C after trim | at least 120, at most 180 | 153.76 | uA | ss_cold temp=27 | 150.04 | 153.76 | core extracted | met |
-| LNA current at 27 C after trim, mismatch samples | at least 120, at most 180 | 159.1 | uA | ss_cold temp=27 sample 9 | 142.81 | 159.1 | core extracted | met |
-| LNA current at 0 C and 50 C with the code found at 27 C | at least 85, at most 250 | 115.67 | uA | ff_hot temp=0 | 115.67 | 185 | core extracted | met |
-| LNA current at 0 C and 50 C with the code found at 27 C, mismatch samples | at least 85, at most 250 | 108.97 | uA | ff_hot temp=0 sample 1 | 108.97 | 191.76 | core extracted | met |
-| LNA current at 27 C at mid code 16, before trim | no limit | 160.15 | uA | tt temp=27 | 63.556 | 326.6 | core extracted | measured (stretch) |
-| LNA current at 27 C at mid code 16, before trim, mismatch samples | no limit | 161.79 | uA | tt temp=27 sample 1 | 58.554 | 337.73 | core extracted | measured (stretch) |
+| Conversion gain, matched RF pin to differential IF, on the extracted core | at least 20 | 23.191 | dB | ss_cold | 23.191 | 23.832 | core extracted | met |
+| Conversion gain at -40 dBm input, distance from its small-signal value | at most 1 | 0.069329 | dB | ss_cold | 0.039822 | 0.069329 | core extracted | met |
+| LNA noise figure at 2.44 GHz by .noise, mixer as load, on the extracted core | at most 7 | 5.1345 | dB | ff_hot | 4.9322 | 5.1345 | core extracted | met |
+| Mixer noise figure, an estimate from .noise with the LO held at its bias; ngspice has no periodic noise analysis | no limit | 13.496 | dB | tt | 13.264 | 13.496 | mixer schematic | measured (stretch) |
+| Worst S11 from 2.40 to 2.48 GHz, on the extracted core | at most -7 | -13.601 | dB | ss_cold | -21.973 | -13.601 | core extracted | met |
+| Worst S11 from 2.40 to 2.48 GHz, stretch | at most -10 | -13.601 | dB | ss_cold | -21.973 | -13.601 | core extracted | met (stretch) |
+| LNA current at 27 C after trim | at least 120, at most 180 | 153.57 | uA | ss_cold temp=27 | 149.87 | 153.57 | core extracted | met |
+| LNA current at 27 C after trim, mismatch samples | at least 120, at most 180 | 158.21 | uA | ff_hot temp=27 sample 4 | 142.03 | 158.21 | core extracted | met |
+| LNA current at 0 C and 50 C with the code found at 27 C | at least 85, at most 250 | 115.53 | uA | ff_hot temp=0 | 115.53 | 184.88 | core extracted | met |
+| LNA current at 0 C and 50 C with the code found at 27 C, mismatch samples | at least 85, at most 250 | 109.36 | uA | ff_hot temp=0 sample 10 | 109.36 | 192.83 | core extracted | met |
+| LNA current at 27 C at mid code 16, before trim | no limit | 159.98 | uA | tt temp=27 | 63.377 | 326.53 | core extracted | measured (stretch) |
+| LNA current at 27 C at mid code 16, before trim, mismatch samples | no limit | 163.19 | uA | tt temp=27 sample 1 | 59.385 | 351.57 | core extracted | measured (stretch) |
 | Code found at 27 C | no limit | 15 |  | tt temp=27 | 2 | 29 | core extracted | measured (stretch) |
-| Regulator loop phase margin with the LNA, replica and mixer as load | at least 50 | 85.698 | deg | ff_hot | 85.698 | 95.237 | core extracted | met |
-| LNA supply within 1% of final, time after enable | at most 2 | 0.95503 | us | ss_cold | 0.18824 | 0.95503 | core extracted | met |
-| Smallest stability factor mu of the LNA two-port, mixer attached, 0.1 to 10 GHz | at least 1 | 1.0496 |  | ss_cold | 1.0496 | 1.0573 | core extracted | met |
-| Self-biased nodes of replica, LNA and mixer within 1% of their operating point, time after enable | at most 10 | 2.17 | us | ss_cold | 1.3782 | 2.17 | core extracted | met |
-| Total power from VDD with the LO running | at most 0.82 | 0.39912 | mW | tt | 0.39912 | 0.39912 | core extracted | met |
-| Whole circuit: logic trims the supply at 27 C, then conversion gain at the typical corner | at least 20 | 24.984 | dB | tt | 24.984 | 24.984 | core extracted | met |
-| Whole circuit: logic trims the supply at 27 C, then conversion gain at every corner | at least 20 | 24.984 | dB | tt | 24.984 | 25.182 | core extracted | met |
-| Two-tone input IP3 from the real-number model | at least -27 | -18.139 | dBm | ss_cold | -18.139 | -16.572 | model, fitted on the extracted core | met (stretch) |
-| Model conversion gain against the transistors | at most 1 | 0.0588 | dB | tt | 0.0588 | 0.0588 | model against the extracted core | met (stretch) |
+| Regulator loop phase margin with the LNA, replica and mixer as load | at least 50 | 85.296 | deg | ff_hot | 85.296 | 95.019 | core extracted | met |
+| LNA supply within 1% of final, time after enable | at most 2 | 0.94984 | us | ss_cold | 0.18512 | 0.94984 | core extracted | met |
+| Smallest stability factor mu of the LNA two-port, mixer attached, 0.1 to 10 GHz | at least 1 | 1.0367 |  | ss_cold | 1.0367 | 1.0452 | core extracted | met |
+| Self-biased nodes of replica, LNA and mixer within 1% of their operating point, time after enable | at most 10 | 1.8648 | us | ss_cold | 1.0651 | 1.8648 | core extracted | met |
+| Total power from VDD with the LO running | at most 0.82 | 0.39493 | mW | tt | 0.39493 | 0.39493 | core extracted | met |
+| Whole circuit: logic trims the supply at 27 C, then conversion gain at the typical corner | at least 20 | 23.91 | dB | tt | 23.91 | 23.91 | core extracted | met |
+| Whole circuit: logic trims the supply at 27 C, then conversion gain at every corner | at least 20 | 23.665 | dB | ss_cold | 23.665 | 24.147 | core extracted | met |
+| Two-tone input IP3 from the real-number model | at least -27 | -15.976 | dBm | ss_cold | -15.976 | -15.4 | model, fitted on the extracted core | met (stretch) |
+| Model conversion gain against the transistors | at most 1 | 0.1837 | dB | tt | 0.1837 | 0.1837 | model against the extracted core | met (stretch) |
 | Failed checks in the self-checking trim bench around the model | at most 0 | 0 |  | tt | 0 | 0 | RTL and model | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | RTL | met |
 | Violations after detailed routing in the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | trim_sar's layout | met |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 4.7503 | ns | tt | 4.7503 | 4.7503 | trim_sar's layout | met |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0801 | ns | tt | 0.0801 | 0.0801 | trim_sar's layout | met |
-| Comparator trip against the isense current at the code found at 27 C, within half a step (review R8) | at most 3 | 0.17474 | % | ss_cold | 0.073006 | 0.17474 | core extracted | met |
-| isense node against the LNA output's DC at codes 3, 16 and 28 and the code found at 27 C, the worst (review R8) | at most 50 | 9.5595 | mV | tt | 5.6402 | 9.5595 | core extracted | met |
-| Switching pair's 2.44 GHz current at -40 dBm over its average current (review R5) | at most 0.4 | 0.25443 |  | ss_cold | 0.24593 | 0.25443 | core extracted | met |
-| Regulator phase margin with code 31 forced (review R6) | at least 50 | 93.801 | deg | ff_hot | 93.801 | 97.383 | core extracted | met |
-| Regulator phase margin with code 0 forced (review R6) | at least 50 | 75.403 | deg | ss_cold | 75.403 | 85.527 | core extracted | met |
-| Regulator crossover with code 31 forced (review R6) | at least 1 | 1.2407 | MHz | ss_cold | 1.2407 | 3.9505 | core extracted | met |
-| LNA current with the stability bench's ports against without them (review R10) | at most 1 | 0.00019084 | % | tt | 1.2053e-05 | 0.00019084 | core extracted | met |
-| Code found at 27 C, mismatch samples | no limit | 14 |  | tt temp=27 sample 1 | 1 | 30 | core extracted | measured (stretch) |
-| isense with the comparator off (CMP_EN low), as in mission mode | at most 10 | 0.24893 | pA | ss_cold | 0.0024607 | 0.24893 | core extracted | met |
-| VLNA drift across the whole-circuit bench's gain window (review C4) | at most 1 | 0.0094 | mV | tt | 0.0052 | 0.0094 | core extracted | met |
-| LNA supply back within 1% of its level after the LO starts on a settled rail (review C5) | at most 2 | 0.048127 | us | ss_cold | 0.023436 | 0.048127 | core extracted | met |
-| Conversion gain at 3 dB below and above 0 dBm of LO, largest distance from the 0 dBm gain (review C1, C11) | at most 1 | 0.32153 | dB | ff_hot | 0.1033 | 0.32153 | core extracted | met |
-| Switching pair's peak gate-to-source voltage with the LO 3 dB above 0 dBm (review C14) | at most 1.32 | 0.62368 | V | ff_hot | 0.52392 | 0.62368 | core extracted | met |
-| Switching pair's peak gate-to-drain voltage with the LO 3 dB above 0 dBm (review C14) | at most 1.32 | 0.81305 | V | ff_hot | 0.73297 | 0.81305 | core extracted | met |
-| Switching pair's average current with the LO at 0 dBm (review C2) | at least 40, at most 80 | 48.384 | uA | ss_cold | 48.384 | 63.66 | core extracted | met |
-| Switching pair's average current, least of the LO at 3 dB below, at and 3 dB above 0 dBm (review C1, C2) | at least 40 | 46.106 | uA | ss_cold | 46.106 | 57.882 | core extracted | met |
-| Switching pair's average current, greatest of the LO at 3 dB below, at and 3 dB above 0 dBm (review C1, C2) | at most 80 | 70.253 | uA | ff_hot | 51.351 | 70.253 | core extracted | met |
-| LO bias servo loop phase margin, LO at rest with both gates lifted over vblo by bench currents | at least 50 | 50.423 | deg | ss_cold | 50.423 | 77.093 | core extracted | met |
-| LO bias servo: vblo within 1 % and the pair current within 2 % of final, time after the LO starts | at most 0.35 | 0.27984 | us | ss_cold | 0.20988 | 0.27984 | core extracted | met |
-| Conversion gain with 1.5 dB over the specification's 20 dB, first held on the schematic to leave room for the wiring (review C2, C12) | at least 21.5 | 24.918 | dB | tt | 24.918 | 25.088 | core extracted | met |
-| Current from VDD with the LO running, against the specification's 340 uA budget | at most 340 | 332.6 | uA | tt | 332.6 | 332.6 | core extracted | met |
-| The real-number model's conversion gain, from block runs at the corner, against the specification's 20 dB | at least 20 | 25.015 | dB | tt | 25.015 | 25.213 | model, fitted on the extracted core | met |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 4.7412 | ns | tt | 4.7412 | 4.7412 | trim_sar's layout | met |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0986 | ns | tt | 0.0986 | 0.0986 | trim_sar's layout | met |
+| Comparator trip against the isense current at the code found at 27 C, within half a step (review R8) | at most 3 | 0.17526 | % | ss_cold | 0.072966 | 0.17526 | core extracted | met |
+| isense node against the LNA output's DC at codes 3, 16 and 28 and the code found at 27 C, the worst (review R8) | at most 50 | 9.5675 | mV | tt | 5.6406 | 9.5675 | core extracted | met |
+| Switching pair's 2.44 GHz current at -40 dBm over its average current (review R5) | at most 0.4 | 0.18028 |  | ff_hot | 0.17893 | 0.18028 | core extracted | met |
+| Regulator phase margin with code 31 forced (review R6) | at least 50 | 93.677 | deg | ff_hot | 93.677 | 97.181 | core extracted | met |
+| Regulator phase margin with code 0 forced (review R6) | at least 50 | 75.897 | deg | ss_cold | 75.897 | 85.799 | core extracted | met |
+| Regulator crossover with code 31 forced (review R6) | at least 1 | 1.2398 | MHz | ss_cold | 1.2398 | 4.0053 | core extracted | met |
+| LNA current with the stability bench's ports against without them (review R10) | at most 1 | 0.00026446 | % | ff_hot | 0.00013543 | 0.00026446 | core extracted | met |
+| Code found at 27 C, mismatch samples | no limit | 15 |  | tt temp=27 sample 1 | 1 | 30 | core extracted | measured (stretch) |
+| isense with the comparator off (CMP_EN low), as in mission mode | at most 10 | 0.24753 | pA | ss_cold | 0.0024555 | 0.24753 | core extracted | met |
+| VLNA drift across the whole-circuit bench's gain window (review C4) | at most 1 | 0.192 | mV | ss_cold | 0.01 | 0.192 | core extracted | met |
+| LNA supply back within 1% of its level after the LO starts on a settled rail (review C5) | at most 2 | 0 | us | tt | 0 | 0 | core extracted | met |
+| Conversion gain at 3 dB below and above 0 dBm of LO, distance from the 0 dBm gain in the same run (review C1, C11) | at most 1 | 0.1154 | dB | tt lo_level_db=3 | 0.034879 | 0.1154 | core extracted | met |
+| Switching pair's peak gate-to-source voltage with the LO 3 dB above 0 dBm (review C14) | at most 1.32 | 0.64654 | V | ff_hot lo_level_db=3 | 0.56975 | 0.64654 | core extracted | met |
+| Switching pair's peak gate-to-drain voltage with the LO 3 dB above 0 dBm (review C14) | at most 1.32 | 0.80826 | V | tt lo_level_db=3 | 0.7979 | 0.80826 | core extracted | met |
+| Switching pair's average current with the LO at 0 dBm (review C2) | at least 40, at most 80 | 47.001 | uA | ss_cold | 47.001 | 57.493 | core extracted | met |
+| Switching pair's average current, least of the LO at 3 dB below or above 0 dBm and of the 0 dBm LO beside it (review C1, C2) | at least 40 | 46.118 | uA | ss_cold lo_level_db=-3 | 46.118 | 57.492 | core extracted | met |
+| Switching pair's average current, greatest of the LO at 3 dB below or above 0 dBm and of the 0 dBm LO beside it (review C1, C2) | at most 80 | 60.297 | uA | ff_hot lo_level_db=3 | 46.891 | 60.297 | core extracted | met |
+| LO bias servo loop phase margin, LO at rest with both gates lifted over vblo by bench currents | at least 50 | 52.857 | deg | ss_cold | 52.857 | 67.75 | core extracted | met |
+| LO bias servo: vblo within 1 % and the pair current within 2 % of final, time after the LO starts, DC-coupled and floating LO | at most 0.35 | 0.33745 | us | ss_cold lo_kind=0 | 0.20165 | 0.33745 | core extracted | met |
+| Conversion gain with 1.5 dB over the specification's 20 dB, first held on the schematic to leave room for the wiring (review C2, C12) | at least 21.5 | 23.191 | dB | ss_cold | 23.191 | 23.832 | core extracted | met |
+| Current from VDD with the LO running, against the specification's 340 uA budget | at most 340 | 329.11 | uA | tt | 329.11 | 329.11 | core extracted | met |
+| The real-number model's conversion gain, from block runs at the corner, against the specification's 20 dB | at least 20 | 23.397 | dB | ss_cold | 23.397 | 23.955 | model, fitted on the extracted core | met |
+| Conversion gain with the LO through 10 pF and 100 pF DC blocks (lo_kind 1, 2) and from one floating differential source (3), distance from the DC-coupled 0 dBm gain in the same run (review D1, D2) | at most 1 | 0.14272 | dB | ff_hot lo_kind=3 | 0.0064701 | 0.14272 | core extracted | met |
+| Switching pair's average current with the LO through 10 pF and 100 pF DC blocks and from a floating differential source (review D1, D2) | at least 40, at most 80 | 46.835 | uA | ss_cold lo_kind=1 | 46.835 | 57.483 | core extracted | met |
+| Switching pair's peak gate-to-source voltage over the LO's start, stop and restart at 3 dB above 0 dBm, each LO source (review E3) | at most 1.32 | 0.97642 | V | ss_cold lo_kind=0 | 0.80021 | 0.97642 | core extracted | met |
+| Switching pair's peak gate-to-drain voltage over the LO's start, stop and restart at 3 dB above 0 dBm, each LO source (review E3) | at most 1.32 | 0.97015 | V | ss_cold lo_kind=0 | 0.79614 | 0.97015 | core extracted | met |
+| Switching pair's peak gate-to-bulk voltage over the LO's start, stop and restart at 3 dB above 0 dBm, each LO source (review E3) | at most 1.32 | 1.456 | V | ss_cold lo_kind=0 | 1.1777 | 1.456 | core extracted | missed |
+| LO bias servo with the LO running: overshoot of the pair current, averaged over LO periods, after steps of about 1 % and 2 % of its target, DC-coupled and floating LO (review D7, E2) | at most 10 | 9.785 | % | ss_cold lo_kind=0 | 0.38433 | 9.785 | core extracted | met |
+| Conversion gain at ff and 0 C with the code found at 27 C, at both ends of the supply (review D4) | at least 21 | 21.119 | dB | ff_hot temp=0 vdd=1.08 | 21.119 | 21.196 | core extracted | met |
+| Current from VDD with the LO running at 50 C and 1.32 V, ss and ff, where the operating range draws the most found so far | no limit | 386.56 | uA | ss_cold lo_kind=0 temp=50 vdd=1.32 | 386.56 | 401.99 | core extracted | measured (stretch) |
+| Power from VDD with the LO running at 50 C and 1.32 V, ss and ff | no limit | 0.51026 | mW | ss_cold lo_kind=0 temp=50 vdd=1.32 | 0.51026 | 0.53063 | core extracted | measured (stretch) |
 
-At tt the top bench's logic found code 15, the same as the deck-level search, and the
-fused code gave VLNA = 0.863 V averaged over the gain window, 150 uA in the LNA, 0.399 mW
-from VDD and 25.0 dB of conversion gain, with VLNA moving 0.009 mV across the window, in
-the same CI run. The waveforms below were drawn by bench/top_plot.py from that run's tt
-folder (`make plots` draws them from the run that `make` leaves). The crossed corners
-(fast at 1.08 V and 50 C, slow at 1.32 V and 0 C, and resistors against capacitors at tt)
-met every row on the schematic, before the core was drawn; doc/corners.rst has their
-figures. The drawn core alone, in signoff/rfcore.toml, passes DRC, LVS and its planted
-layout fault, with this row in the same CI run:
+At tt the top bench's logic found code 15, the same as the deck-level search, and
+the fused code gave VLNA = 0.863 V averaged over the gain window, 150 uA in the
+LNA, 0.395 mW from VDD and 23.9 dB of conversion gain, with VLNA moving
+0.021 mV across the window, in the same CI run. The waveforms below were drawn by
+bench/top_plot.py from that run's tt folder (`make plots` draws them from the run that
+`make` leaves). The crossed corners (doc/corners.rst) were run on the schematics before
+the core was drawn and have not been run on this circuit. The drawn core alone, in
+signoff/rfcore.toml, passes DRC, LVS and its planted layout fault, with this row in the
+same CI run:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| LNA voltage gain at 2.44 GHz into the mixer, on the rail that the trim finds at each corner, from 50 ohm | at least -2.5 | -1.12 | dB | ff_hot | -1.12 | -0.21194 | met |
+| LNA voltage gain at 2.44 GHz into the mixer, on the rail that the trim finds at each corner, from 50 ohm | at least -2.5 | -2.4992 | dB | ss_cold | -2.4992 | -1.7247 | met |
+
+The rail of that row is VLNA as conv reads it at each corner with the code found at 27 C.
+Its limit was set when the extraction still dropped the gate fringe capacitance, and with
+pre_layout=1 the row sits at its limit at ss_cold.
 
 The logic bench (bench/logic_tb.sv) runs trim_sar against the model's tables of the three
-corners: 625 checks, of which 9 are listed misses that stay in the bench and are printed
-apart from its failures. They are targets a quarter step above codes 22 to 30 at ff_hot,
-where the step is under 4.4 %, so the tester's 3 % offset on IREF rounds them up; the
-production code at ff_hot is 2 (doc/design_review.rst, R2). The planted faults, each a
-patch in tests/faults applied to a copy, are caught in the same run: the comparator's
-clamp 10 um wide for 100 um (isense offset), the gate inductor entered as 3.3 nH for
-13.3 nH (the model's conversion gain), trim_sar raising TRIM_FAIL on all-high answers only
-(the logic bench), and, in rfcore's configuration, the vias missing at the top of the
-vmix riser (LVS).
+corners: 691 checks, of which 9 are listed misses that stay in the bench and
+are printed apart from its failures. They are targets a quarter step above codes 22 to 30
+at ff_hot, where the step is under 4.4 %, so the tester's 3 % offset on IREF rounds them up;
+the production code at ff_hot is 2 (doc/design_review.rst, R2). Its cases with TRIM_START
+and TRIM_MODE 0.1 ns before and after a clock edge check the two input flops. The planted
+faults, each a patch in tests/faults applied to a copy, are caught in the same run: the
+comparator's clamp 10 um wide for 100 um (isense offset), the gate inductor entered as
+3.3 nH for 13.3 nH (the model's conversion gain), trim_sar raising TRIM_FAIL on all-high
+answers only (the logic bench), and, in rfcore's configuration, the vias missing at the
+top of the vmix riser (LVS).
 
 ![top bench waveforms](doc/img/top_waves.png)
 
@@ -168,7 +185,7 @@ is signed off; SIGNOFF OPEN means that everything that failed is on the pending 
 | VREF | input | 0.6 V reference for the regulator |
 | EN | input | regulator enable, VDD logic level |
 | RFIN | input | RF input, matched to 50 ohm through the 13.3 nH gate inductor, DC-blocked on chip |
-| LOP, LON | input | LO, 0 dBm per pin in antiphase (0.632 V peak open-circuit from 50 ohm), from 3 dB below to 3 dB above. The pins take two 50 ohm sources DC-coupled at 0 V or through DC blocks of 10 pF or more, or one floating differential source behind 100 ohm. On chip each pin has 3 kohm to VSS and 0.6 pF in series to its switch gate, which has 0.3 pF to vblo and its bias from vblo through 2 kohm, so the gate takes about 0.6 of the open-circuit LO whatever the source. Input impedance at 2.43 GHz with the LO at rest: about 2.1 kohm in parallel with 0.24 pF (servo bench) |
+| LOP, LON | input | LO, 0 dBm per pin in antiphase (0.632 V peak open-circuit from 50 ohm), from 3 dB below to 3 dB above. The pins take two 50 ohm sources DC-coupled at 0 V or through DC blocks of 10 pF or more, or one floating differential source behind 100 ohm. On chip each pin has 3 kohm to VSS and 0.6 pF in series to its switch gate, which has 0.3 pF to vblo and its bias from vblo through 2 kohm, so the gate takes about 0.6 of the open-circuit LO whatever the source. Input impedance at 2.43 GHz with the LO at rest: 1.97 kohm in parallel with 0.22 pF at tt, 1.8 to 2.1 kohm and 0.20 to 0.24 pF over the corners (servo bench) |
 | IFP, IFN | output | differential IF, 9 kohm loads on VLNA, about 5.6 kohm at 10 MHz with 2 pF per pin |
 | IREF | input | tester current during trim, 38.63 uA (2 x 18.75 uA x 1.03); no current in mission mode, where the comparator is off and a driven IREF flows to VSS through its off switch |
 | CMP_EN, CMP | input, output | comparator enable and answer; CMP is high when the isense current is above IREF |
@@ -209,7 +226,7 @@ of its own.
 | rtl/ | trim_sar.sv |
 | model/ | embleed_rx.sv, the real-number model, fit.py, which fits its parameters, and corners/, the fitted parameters of each corner (generated by `make model-params`) |
 | flow/ | trim_sar's configuration, SDC and run script for the stock OpenROAD flow |
-| bench/ | ngspice benches, the LO sources that a user may connect (losource.inc), the shared 27 C search (search27.inc), the short LO run and the held LO of the AC benches (lorun.inc, lohold.inc), the pair's current read from the IF nodes (pairsense.inc), the drawn core alone (core.sp), the top bench (top.sh and its decks), the model bench (model.sh, its decks and model_tb.sv), the logic bench and reset test (logic_tb.sv, reset_tb.sv), the datasheet's sweeps (curve_*.sp, curves_plot.py), the gm fT / ID sweep |
+| bench/ | ngspice benches, the LO sources that a user may connect (losource.inc) and the LO benches built on them (lopair.sp, lostart.sp, servostep.sp), the shared 27 C search (search27.inc), the short LO run and the held LO of the AC benches (lorun.inc, lohold.inc), the pair's current read from the IF nodes (pairsense.inc), the drawn core alone (core.sp), the top bench (top.sh and its decks), the model bench (model.sh, its decks and model_tb.sv), the logic bench and reset test (logic_tb.sv, reset_tb.sv), the datasheet's sweeps (curve_*.sp, curves_plot.py), the gm fT / ID sweep |
 | signoff/ | embleed.toml, the locked limits (embleed.limits.toml), rfcore.toml for the drawn core alone, the pending list, and, outside CI, the crossed corners (crossed/) and the datasheet's sweeps (curves/) |
 | tests/ | trim_sar's Icarus test, the tests of the sweep reduction, the finger regrouping, the model fit and the curve plots with their inputs in cases/, and planted faults in faults/ |
 | doc/ | datasheet, sizing note, design review, design failures, crossed corners, plots |
@@ -218,31 +235,35 @@ of its own.
 
 Each bench run is one single-threaded ngspice process (the top bench four in a row, the
 model bench four and then Icarus), except the flow, which runs OpenROAD on two threads.
-The times below are the wall times of the runs in the clean-clone CI run of 2383510, on the
-8-core machine with nothing else running, which ran up to eight of them at once, all on the
-extracted core. That run gave the table above to the last digit. `make check` took 1988 s
-in all, with the two configurations side by side and the tests: 1428 s for the rows and
-543 s for the planted faults. That is over the 30 minutes that we aim at. The lolevel runs
-end the rows, because signoff starts them after every locked row's runs, and the model
-fault takes two rounds of the model bench, which is about 5 minutes a corner.
+The times below are the wall times of the runs in the clean-clone CI run of d3828b2 on the
+8-core machine, which ran up to eight of them at once, all on the extracted core. A run alone on
+the machine takes about half as long: the 500 ns version of lopair took 252 s alone on a
+scratch netlist of the same circuit, against 484 to 587 s in the first CI run of it. `make
+check` took 3506 s in all, with the two configurations side by side and the tests, of
+which the planted faults took 676 s at the end. That is well over the 30 minutes
+that we aim at, and the lopair runs are over the 5 minutes a deck that we aim at too: they
+spend 500 of their 600 ns settling at the fine step, which a settled state saved at a
+coarse step would avoid (doc/failures.rst).
 
-| bench | tt | ss_cold | ff_hot | what costs |
-|---|---|---|---|---|
-| lolevel | 609 s | 613 s | 613 s | 1.6 us of tones at a fixed 12 ps step, three LO levels |
-| top | 528 s | 526 s | 534 s | 500 ns of tones at a fixed 8 ps step with trim_sar in Icarus |
-| conv | 342 s | 319 s | 335 s | 700 ns of tones at a fixed 8 ps step |
-| model | 306 s | 306 s | 315 s | 500 ns of LO at 20 ps, then 350 ns of tones at 8 ps, and the two-tone test in Icarus (30 s) |
-| flow | 231 s | | | trim_sar through synthesis, placement, clock tree and routing, on two threads |
-| noise | 229 s | 232 s | 232 s | 600 ns of LO for the held pair current |
-| loop | 157 s | 149 s | 161 s | the same |
-| match | 149 s | 155 s | 157 s | the same |
-| servo | 151 s | 145 s | 150 s | the servo's settling after the LO starts |
-| start | 117 s | 129 s | 140 s | the enable run, then 600 ns with the LO running |
-| stab | 121 s | 134 s | 129 s | 600 ns of LO for the held pair current |
-| cmp | 13 s | 14 s | 10 s | |
-| trim | 7 s at most | | | each run; 3 temperatures a corner, and 60 mismatch runs at each corner |
-| logic | 1 s | | | 625 checks of trim_sar around the model in Icarus |
-| reset | under 1 s | | | |
+| bench | runs | tt | ss_cold | ff_hot | CPU in all | what costs |
+|---|---|---|---|---|---|---|
+| lopair | 15 | 438 to 551 s | 513 to 598 s | 538 to 588 s | 8095 s | two copies of the macro, 600 ns of tones at a fixed 12 ps step; five LO cases a corner |
+| servostep | 8 | 274 to 282 s | 222 to 287 s | 235 to 304 s | 2087 s | 1.2 us of LO at 20 ps; two LO sources a corner, and ss and ff at 50 C and 1.32 V |
+| lostart | 12 | 164 to 194 s | 164 to 183 s | 157 to 169 s | 2072 s | 820 ns of LO at 20 ps; four LO sources a corner |
+| conv | 5 | 456 s | 474 s | 315 to 451 s | 2037 s | 700 ns of tones at a fixed 8 ps step; two more runs at ff and 0 C |
+| top | 3 | 584 s | 609 s | 589 s | 1782 s | 500 ns of tones at a fixed 8 ps step with trim_sar in Icarus, after the search and the settling run |
+| noise | 3 | 317 s | 325 s | 332 s | 973 s | 600 ns of LO at 20 ps for the held pair current |
+| trim | 189 | 13 s at most | | | 972 s | each run; 3 temperatures a corner, and 60 mismatch runs at each corner |
+| model | 3 | 309 s | 305 s | 304 s | 919 s | 500 ns of LO at 20 ps, then 350 ns of tones at 8 ps, and the two-tone test in Icarus |
+| match | 3 | 232 s | 225 s | 217 s | 673 s | the same |
+| loop | 3 | 173 s | 175 s | 165 s | 512 s | the same |
+| start | 3 | 150 s | 150 s | 154 s | 453 s | the enable run, then 600 ns with the LO running |
+| stab | 3 | 139 s | 139 s | 133 s | 411 s | the same |
+| flow | 1 | 296 s |  |  | 296 s | trim_sar through synthesis, placement, clock tree and routing, on two threads |
+| cmp | 3 | 13 s | 16 s | 11 s | 40 s |  |
+| servo | 3 | 6 s | 7 s | 5 s | 18 s | operating points and AC only |
+| logic | 1 | 1 s |  |  | 1 s | the logic bench in Icarus |
+| reset | 1 | 0 s |  |  | 0 s |  |
 
 `make curves` (four sweeps on three cores, then the model bench at tt) and `make
 model-params` (the model bench at the three corners) run outside CI.
