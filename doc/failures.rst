@@ -396,3 +396,16 @@ runs (7) and the fast-cold conv runs (2) added about 110 CPU-minutes, and the mo
 alone took 651 s at the end. The LO-pair runs spend 500 of their 600 ns settling at the fine
 step. A settled state saved at a coarse step and a short window at the fine step, as the
 top bench does, would shorten them; that is not built yet.
+
+**A clamp on vblo did not cap the LO-start crests (first attempt).** With the LO off the
+servo rests vblo at its ceiling, about VLNA - 0.07 V, and the first crests of an LO that
+starts at 3 dB above 0 dBm put the gates 1.46 V above VSS at ss_cold. We tried a PMOS
+clamp from vblo to VSS (2/0.5 um, bulk on its source) with its gate on a rhigh divider at
+0.25 and at 0.22 of VLNA, in schematic runs of lostart and of lopair at 3 dB below 0 dBm
+at ss_cold. The clamp lowered vblo at rest from 0.896 to 0.795 and 0.771 V, and the gate's
+peak to VSS from 1.466 to 1.369 and 1.345 V, still over 1.32 V. It already conducted under
+the LO: at 3 dB below 0 dBm the pair fell from 46.0 to 41.3 and 39.0 uA, the gain's
+distance from the 0 dBm gain grew from 0.04 to 0.37 and 0.57 dB, and the 0 dBm gain itself
+fell by 0.55 dB. vblo under that LO (0.73 V) lies too close to the ceiling that the limit
+needs (0.76 V) for a clamp whose knee is a threshold voltage, so the clamp is not in the
+circuit.
