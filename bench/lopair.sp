@@ -1,87 +1,34 @@
-embleed conversion gain with a user's LO drive against the DC-coupled 0 dBm LO, side by side
+* embleed conversion gain with a user's LO drive against the DC-coupled 0 dBm LO, side by side
 
-.include $ROOT/spice/embleed.spice
-.include $ROOT/spice/inductor.spice
-.include $ROOT/spice/rfcore.spice
-.include $ROOT/bench/pairsense.inc
-.include $ROOT/bench/losource.inc
-
-.param iref=38.625u
-.param comparator_on=1
-.param rf_peak=0.632m
-* the case: source kind (bench/losource.inc) and level against 0 dBm per pin
-.param lo_kind=0
-.param lo_level_db=0
-.param lo_level={lo_level_db}
-
-* The case drives xdut, the reference xref, two copies of the macro on the same supply,
-* reference and code pins. The search runs on xdut and sets the code of both.
-xdut VDD 0 RFIN LOP LON IFP IFN VREF EN IREF CMP_EN CMP CODE0 CODE1 CODE2 CODE3 CODE4 embleed
-xref VDD 0 RFINREF LOPREF LONREF IFPREF IFNREF VREF EN IREFREF CMP_EN CMPREF CODE0 CODE1 CODE2 CODE3 CODE4 embleed
-
-* supplies, enable and tester currents; the tester current is off in mission mode
-vsupply VDD 0 {vdd}
-vref VREF 0 {vref}
-ven EN 0 {vdd}
-vcmpen CMP_EN 0 {vdd*comparator_on}
-iiref 0 IREF {iref*comparator_on}
-rtester IREF 0 5meg
-ctester IREF 0 3p
-iirefref 0 IREFREF {iref*comparator_on}
-rtesterref IREFREF 0 5meg
-ctesterref IREFREF 0 3p
-
-* RF ports, -60 dBm
-vrf RFSOURCE 0 dc 0 sin(0 {rf_peak} 2.44g)
-rrf RFSOURCE RFIN 50
-vrfref RFSOURCEREF 0 dc 0 sin(0 {rf_peak} 2.44g)
-rrfref RFSOURCEREF RFINREF 50
-
-* LO drives
-xlo LOP LON losource kind={lo_kind} peak={0.632*pow(10, lo_level/20)} delay=0
-xloref LOPREF LONREF losource kind=0 peak=0.632 delay=0
-
-* IF loads and the pairs' currents
-cifp IFP 0 2p
-cifn IFN 0 2p
-cifpref IFPREF 0 2p
-cifnref IFNREF 0 2p
-xpair xdut.vlna IFP IFN 0 PAIRP PAIRN pairsense
-xpairref xref.vlna IFPREF IFNREF 0 PAIRPREF PAIRNREF pairsense
+* the fine step from the state that bench/lopair_settle.sp saved
+.include $ROOT/bench/lopair_circuit.inc
+.include lopair_settled.ic
 
 .save v(CMP) v(tsense) v(RFIN) v(IFP) v(IFN) v(RFINREF) v(IFPREF) v(IFNREF)
 .save v(xdut.vlna) v(xdut.xcore.vblo) v(xref.vlna) v(xref.xcore.vblo)
 .save v(xdut.xcore.xmixer_cs) v(xdut.xcore.xmixer_glop) v(xdut.xcore.xmixer_glon)
 .save v(PAIRP) v(PAIRN) v(PAIRPREF) v(PAIRNREF)
 
-.include $ROOT/bench/search27.inc
-
 .control
 * mission mode: comparator off, the found code kept
 alterparam comparator_on = 0
 reset
 
-* inner nets of the case's core, by their flattened names
-let probe_points = 0
-let probe_points = length(v(xdut.xcore.xmixer_cs)) + length(v(xdut.xcore.xmixer_glop))
-if probe_points eq 0
-  echo "Error: the core's nets xmixer_cs or xmixer_glop are missing, so the switches cannot be read"
-  quit 1
-end
-
-* Both LO drives start from rest at 0 and the servos take vblo down from their rest
-* level, so the window opens 500 ns later. Both tones and the 10 MHz IF fit its 100 ns
-* exactly. A fixed step, because the truncation error control lifts the small tone.
-tran 12p 600n 0 12p
+* The saved state holds every node while ngspice finds the operating point and is
+* released at 0. The RF inputs' inductors restart with no current, and the IF carries the
+* coarse run's amplitude, which the 13 ns IF pole forgets, so the window opens at 40 ns.
+* Both tones and the 10 MHz IF fit its 100 ns exactly. A fixed step, because the
+* truncation error control lifts the small tone.
+tran 12p 140n 0 12p
 
 let vgs_p = abs(v(xdut.xcore.xmixer_glop) - v(xdut.xcore.xmixer_cs))
 let vgs_n = abs(v(xdut.xcore.xmixer_glon) - v(xdut.xcore.xmixer_cs))
 let vgd_p = abs(v(xdut.xcore.xmixer_glop) - v(IFP))
 let vgd_n = abs(v(xdut.xcore.xmixer_glon) - v(IFN))
-meas tran vgs_p_peak max vgs_p from=500n to=600n
-meas tran vgs_n_peak max vgs_n from=500n to=600n
-meas tran vgd_p_peak max vgd_p from=500n to=600n
-meas tran vgd_n_peak max vgd_n from=500n to=600n
+meas tran vgs_p_peak max vgs_p from=40n to=140n
+meas tran vgs_n_peak max vgs_n from=40n to=140n
+meas tran vgd_p_peak max vgd_p from=40n to=140n
+meas tran vgd_n_peak max vgd_n from=40n to=140n
 
 * gain, pair current and settling of each copy
 let wave_if_case = v(IFP) - v(IFN)
@@ -106,18 +53,18 @@ set sides = ( case ref )
 let index = 1
 repeat 2
   set side = $sides[$&index]
-  meas tran if_cos_$side integ wave_if_cos_$side from=500n to=600n
-  meas tran if_sin_$side integ wave_if_sin_$side from=500n to=600n
-  meas tran rf_cos_$side integ wave_rf_cos_$side from=500n to=600n
-  meas tran rf_sin_$side integ wave_rf_sin_$side from=500n to=600n
-  meas tran pair_$side avg wave_pair_$side from=500n to=600n
-  meas tran vblo_$side avg wave_vblo_$side from=500n to=600n
-  meas tran vblo_first_$side avg wave_vblo_$side from=500n to=550n
-  meas tran vblo_second_$side avg wave_vblo_$side from=550n to=600n
-  meas tran ifcm_first_$side avg wave_ifcm_$side from=500n to=550n
-  meas tran ifcm_second_$side avg wave_ifcm_$side from=550n to=600n
-  meas tran vlna_first_$side avg wave_vlna_$side from=500n to=550n
-  meas tran vlna_second_$side avg wave_vlna_$side from=550n to=600n
+  meas tran if_cos_$side integ wave_if_cos_$side from=40n to=140n
+  meas tran if_sin_$side integ wave_if_sin_$side from=40n to=140n
+  meas tran rf_cos_$side integ wave_rf_cos_$side from=40n to=140n
+  meas tran rf_sin_$side integ wave_rf_sin_$side from=40n to=140n
+  meas tran pair_$side avg wave_pair_$side from=40n to=140n
+  meas tran vblo_$side avg wave_vblo_$side from=40n to=140n
+  meas tran vblo_first_$side avg wave_vblo_$side from=40n to=90n
+  meas tran vblo_second_$side avg wave_vblo_$side from=90n to=140n
+  meas tran ifcm_first_$side avg wave_ifcm_$side from=40n to=90n
+  meas tran ifcm_second_$side avg wave_ifcm_$side from=90n to=140n
+  meas tran vlna_first_$side avg wave_vlna_$side from=40n to=90n
+  meas tran vlna_second_$side avg wave_vlna_$side from=90n to=140n
   let index = index + 1
 end
 

@@ -1,78 +1,18 @@
 #!/usr/bin/env bash
 # Whole-circuit bench: trim_sar finds the code at 27 C, then the fused code runs at the corner.
-# Four ngspice runs, because d_cosim does not survive a reset: the deck-level search for
+# Five ngspice runs, because d_cosim does not survive a reset: the deck-level search for
 # reference, the logic's search in transient at 27 C, and mission mode at the corner's
-# temperature, settled in one run and driven with RF and LO from that state in the next.
+# temperature, settled without the LO in one run, with RF and LO at a coarse step from that
+# state in the next, and measured at the fine step from the second state in the last.
 set -euo pipefail
 
-for variable in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST; do
-  [ -n "${!variable:-}" ] || { echo "top: $variable is not set; run through signoff" >&2; exit 2; }
-done
-root=$PWD
+bench=top
+lna_probe=1
+source bench/spice.sh
 vvp_file=$root/build/rtl/trim_sar_cosim.vvp
 [ -f "$vvp_file" ] || { echo "top: $vvp_file is missing; run make first" >&2; exit 2; }
 cd "$SIGNOFF_DIR"
 cp "$vvp_file" trim_sar_cosim.vvp
-
-# .include $ROOT/... lines are inlined, as signoff does for plain decks, and a cell that
-# signoff's netlist already defines (the extracted rfcore) is not included twice
-inline() {
-  local line file
-  while IFS= read -r line || [ -n "$line" ]; do
-    if [[ $line =~ ^\.include\ \$ROOT/(.*)$ ]]; then
-      file=${BASH_REMATCH[1]}
-      if [[ $file == spice/rfcore.spice ]] && grep -qi '^\.subckt rfcore ' "$SIGNOFF_NETLIST"; then
-        continue
-      fi
-      if [[ $file == spice/embleed.spice ]]; then
-        probe_lna "$root/$file"
-      else
-        inline "$root/$file"
-      fi
-    else
-      printf '%s\n' "$line"
-    fi
-  done < "$1"
-}
-
-# The LNA's current is read through a 0 V source in the bench's copy of embleed, in the
-# core's vlna pin alone, because the extracted core's devices cannot be probed by name.
-probe_lna() {
-  local pattern='^(xcore( [^ ]+){6}) vlna (.* rfcore)$'
-  grep -Eq "$pattern" "$1" || { echo "top: no rfcore instance with its vlna pin in $1" >&2; exit 2; }
-  sed -E -e "s/$pattern/\1 vlna_lna \3\nvlnaprobe vlna vlna_lna 0/" "$1"
-}
-
-compose() {
-  local body=$1 deck=$2 extra=${3:-}
-  {
-    cat "$SIGNOFF_HEADER"
-    cat "$SIGNOFF_NETLIST"
-    [ -z "$extra" ] || echo "$extra"
-    inline "$root/bench/$body"
-  } > "$deck"
-}
-
-simulate() {
-  local deck=$1 log=$2
-  if ! ngspice -b "$deck" > "$log" 2>&1; then
-    echo "top: ngspice failed on $deck (see $SIGNOFF_DIR/$log)" >&2
-    grep -iE 'error|fail' "$log" | head -5 >&2
-    exit 1
-  fi
-  if grep -qiE '^error|simulation interrupted|timestep too small' "$log"; then
-    echo "top: $deck reported an error (see $SIGNOFF_DIR/$log)" >&2
-    grep -iE '^error|interrupted|timestep' "$log" | head -5 >&2
-    exit 1
-  fi
-}
-
-field() {
-  local log=$1 name=$2 value
-  value=$(sed -n "s/^result .*\b$name \([-+0-9.eE]*\).*/\1/p" "$log" | tail -1)
-  [ -n "$value" ] || { echo "top: no $name in $SIGNOFF_DIR/$log" >&2; exit 1; }
-  echo "$value"
-}
 
 # deck-level search, for reference
 compose top_static.sp static.sp
@@ -102,8 +42,8 @@ if [ "$distance" -gt 1 ]; then
   echo "top: trim_sar found code $code, the deck-level search $code_static" >&2; exit 1
 fi
 
-# mission mode with the fused code, at the corner's temperature: enable and settle, then
-# the tones from the saved state with a fine fixed step
+# mission mode with the fused code, at the corner's temperature: enable and settle, start
+# the tones at a coarse step from the saved state, then the gain window at a fine step
 compose top_settle.sp settle.sp ".param fuse_code=$code"
 simulate settle.sp settle.log
 [ -s settled.ic ] || { echo "top: the settling run saved no state" >&2; exit 1; }
@@ -111,6 +51,13 @@ drift_mv=$(field settle.log drift_mv)
 if ! awk -v drift="$drift_mv" 'BEGIN { exit !(drift < 1) }'; then
   echo "top: VLNA, glop or vblo still moved $drift_mv mV in the last 2 us of settling" >&2; exit 1
 fi
+
+compose top_lo.sp lo.sp ".param fuse_code=$code"
+simulate lo.sp lo.log
+release_inductor running.ic
+code_lo=$(printf '%.0f' "$(field lo.log code_run)")
+[ "$code_lo" = "$code" ] || { echo "top: the regulator ran code $code_lo in the LO-on run, not the fused $code" >&2; exit 1; }
+
 compose top_rf.sp rf.sp ".param fuse_code=$code"
 simulate rf.sp rf.log
 code_run=$(printf '%.0f' "$(field rf.log code_run)")

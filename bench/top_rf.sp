@@ -1,8 +1,8 @@
-* the fused code at the corner: RF at -60 dBm and the LO at 0 dBm, from the settled state
+* the fused code at the corner: RF at -60 dBm and the LO at 0 dBm, from the LO-on state
 .param t_enable=1n t_start=1 trim_mode=0 iref_on=0 running=1 t_reset=20n code_from_logic=0
 .param rf_peak=0.632m lo_peak=0.632 t_rf=0
 .include $ROOT/bench/top_circuit.inc
-.include settled.ic
+.include running.ic
 
 .save v(code_read) v(code_logic)
 .save v(RFIN) v(IFP) v(IFN) i(vsupply) v(xdut.vlna) v(tsense) v(xdut.xcore.xmixer_glop) v(xdut.xcore.xmixer_glon) v(xdut.xcore.vblo)
@@ -11,16 +11,17 @@
 
 .control
 * The saved state holds every node while ngspice finds the operating point and is released
-* at 0, where the tones start. The pair's share of the mixer current is a load step on VLNA
-* when the LO starts, so the window opens at 400 ns. Both tones fit 100 ns exactly (244 and
-* 243 periods), and each amplitude is a correlation with a reference cosine and sine. A fixed
-* 8 ps step: left to the truncation error, the small tone came out 1.6 dB high.
-tran 8p 500n 0 8p
+* at 0, where the tones restart at the phase at which the LO-on run stopped. The window opens
+* at 50 ns, after the restart's own transient (the gate inductor's current and the IF nodes).
+* Both tones fit 100 ns exactly (244 and 243 periods), and each amplitude is a correlation
+* with a reference cosine and sine. A fixed 8 ps step: left to the truncation error, the
+* small tone came out 1.6 dB high.
+tran 8p 150n 0 8p
 wrdata rf_waves.txt v(xdut.vlna) v(IFP) v(IFN) v(RFIN)
 
 let supply = @vsupply[dc]
-let window_start = 400e-9
-let window_end = 500e-9
+let window_start = 50e-9
+let window_end = 150e-9
 let edge = 50/2.43e9
 let first_end = window_start + edge
 let last_start = window_end - edge

@@ -92,8 +92,8 @@ search takes 23.2 us from TRIM_START.
 **d_cosim does not survive a second analysis.** After ``reset`` a second transient hung,
 and without it the second transient ran with "mismatched XSPICE/co-simulator input
 counts: 10/0". d_cosim's outputs are also all low at an operating point. The top bench is
-therefore a command bench of four ngspice runs, and the mission-mode run starts from the
-state that a settling run saved with ``wrnodev``, loaded as ``.ic`` lines.
+therefore a command bench of five ngspice runs, and each mission-mode run after the first
+starts from the state that the run before it saved with ``wrnodev``, loaded as ``.ic`` lines.
 
 **The saved state did not hold under uic.** Started with ``uic``, the tone run jumped at
 its first time point (EN read 0.41 V, vbp -0.05 V) and VLNA settled back over hundreds of
@@ -116,8 +116,16 @@ the top bench settles for 12 us before it saves the state.
 transient, and the pair's 76 uA pulls VLNA 35 mV down for about 100 ns before the regulator
 takes it up, with a 100 ns tail. Measured from 40 to 140 ns the top bench's tone run read
 22.9 dB, and from 300 to 400 ns 24.3 dB (tt, a scratch copy of the top bench's tone run).
-conv and the top bench now open their -60 dBm window at 400 ns, and conv takes its
--40 dBm window from the same run after a step in the RF source.
+conv and the top bench now let the LO run for 400 ns at a coarse step, save that state,
+and open their -60 dBm window 50 ns into a fine-step run from it. conv takes its -40 dBm
+window from that run after a step in the RF source.
+
+**The IF tone restarted from nothing with the LO alone in the coarse run.** With the RF
+source off until the fine-step run, the IF nodes took the tone up with their own time
+constant, and a window from 20 to 120 ns read 24.20 dB against 23.91 dB from the single
+fine-step run (top, tt, a scratch copy of the bench). With the -60 dBm tone in the coarse
+run as well, the saved state holds the IF tone at the phase at which the sources restart,
+and the same window read 23.89 dB, and 23.90 dB from 50 to 150 ns.
 
 **The top bench drew 47 uA more than conv.** Its tone run started with RST_N high, so
 trim_sar's registers stayed X, and the X on cmp_en came out of the bridge at mid-supply and
@@ -395,7 +403,7 @@ macro for 600 ns at a fixed 12 ps step, 15 runs), the LO-start runs (12), the se
 runs (7) and the fast-cold conv runs (2) added about 110 CPU-minutes, and the model fault
 alone took 651 s at the end. The LO-pair runs spend 500 of their 600 ns settling at the fine
 step. A settled state saved at a coarse step and a short window at the fine step, as the
-top bench does, would shorten them; that is not built yet.
+top bench and conv do, would shorten them; that is not built yet.
 
 **A clamp on vblo did not cap the LO-start crests (first attempt).** With the LO off the
 servo rests vblo at its ceiling, about VLNA - 0.07 V, and the first crests of an LO that

@@ -1,0 +1,88 @@
+# Deck composition and ngspice runs for the command benches, sourced after setting bench
+# (the name that prefixes messages). lna_probe=1 adds the LNA's current probe.
+
+for variable in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST; do
+  [ -n "${!variable:-}" ] || { echo "$bench: $variable is not set; run through signoff" >&2; exit 2; }
+done
+root=$PWD
+
+# .include $ROOT/... lines are inlined, as signoff does for plain decks, and a cell that
+# signoff's netlist already defines (the extracted rfcore) is not included twice
+inline() {
+  local line file
+  while IFS= read -r line || [ -n "$line" ]; do
+    if [[ $line =~ ^\.include\ \$ROOT/(.*)$ ]]; then
+      file=${BASH_REMATCH[1]}
+      if [[ $file == spice/rfcore.spice ]] && grep -qi '^\.subckt rfcore ' "$SIGNOFF_NETLIST"; then
+        continue
+      fi
+      if [[ $file == spice/embleed.spice && ${lna_probe:-0} == 1 ]]; then
+        probe_lna "$root/$file"
+      else
+        inline "$root/$file"
+      fi
+    else
+      printf '%s\n' "$line"
+    fi
+  done < "$1"
+}
+
+# The LNA's current is read through a 0 V source in the bench's copy of embleed, in the
+# core's vlna pin alone, because the extracted core's devices cannot be probed by name.
+probe_lna() {
+  local pattern='^(xcore( [^ ]+){6}) vlna (.* rfcore)$'
+  grep -Eq "$pattern" "$1" || { echo "$bench: no rfcore instance with its vlna pin in $1" >&2; exit 2; }
+  sed -E -e "s/$pattern/\1 vlna_lna \3\nvlnaprobe vlna vlna_lna 0/" "$1"
+}
+
+compose() {
+  local body=$1 deck=$2 extra=${3:-}
+  {
+    cat "$SIGNOFF_HEADER"
+    cat "$SIGNOFF_NETLIST"
+    [ -z "$extra" ] || echo "$extra"
+    inline "$root/bench/$body"
+  } > "$deck"
+}
+
+simulate() {
+  local deck=$1 log=$2
+  if ! ngspice -b "$deck" > "$log" 2>&1; then
+    echo "$bench: ngspice failed on $deck (see $SIGNOFF_DIR/$log)" >&2
+    grep -iE 'error|fail' "$log" | head -5 >&2
+    exit 1
+  fi
+  if grep -qiE '^error|simulation interrupted|timestep too small' "$log"; then
+    echo "$bench: $deck reported an error (see $SIGNOFF_DIR/$log)" >&2
+    grep -iE '^error|interrupted|timestep' "$log" | head -5 >&2
+    exit 1
+  fi
+}
+
+field() {
+  local log=$1 name=$2 value
+  value=$(sed -n "s/^result .*\b$name \([-+0-9.eE]*\).*/\1/p" "$log" | tail -1)
+  [ -n "$value" ] || { echo "$bench: no $name in $SIGNOFF_DIR/$log" >&2; exit 1; }
+  echo "$value"
+}
+
+# The gate inductor's inner node leaves a saved state. The inductor is a short in the
+# restart's operating point, and its two ends held at different RF voltages stopped the model
+# bench's gain run at its first step ("timestep too small" at xlg.mid).
+release_inductor() {
+  [ -s "$1" ] || { echo "$bench: $1 holds no saved state" >&2; exit 1; }
+  sed -i '/xlg\.mid)/d' "$1"
+}
+
+# The checks that signoff makes on a plain deck: no failed measure, and the tones at the
+# corner's temperature (the search runs at 27 C).
+check_tones() {
+  local log=$1 run_temp
+  if grep -qi 'failed!' "$log"; then
+    echo "$bench: a measure failed in $SIGNOFF_DIR/$log" >&2; grep -i 'failed!' "$log" | head -3 >&2; exit 1
+  fi
+  run_temp=$(sed -n 's/.*Doing analysis at TEMP = \([-+0-9.eE]*\).*/\1/p' "$log" | tail -1)
+  if ! awk -v run="$run_temp" -v corner="$SIGNOFF_TEMP" 'BEGIN { exit !(run != "" && (run - corner)^2 < 1e-4) }'; then
+    echo "$bench: the tones ran at '$run_temp' C, the corner is at $SIGNOFF_TEMP C" >&2; exit 1
+  fi
+}
