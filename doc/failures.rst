@@ -417,3 +417,23 @@ distance from the 0 dBm gain grew from 0.04 to 0.37 and 0.57 dB, and the 0 dBm g
 fell by 0.55 dB. vblo under that LO (0.73 V) lies too close to the ceiling that the limit
 needs (0.76 V) for a clamp whose knee is a threshold voltage, so the clamp is not in the
 circuit.
+
+**A smaller LO share at the gates widened the window but cost gain (third attempt).** We
+kept the sharp-kneed clamp of the second attempt, enlarged C11 and C12 from 14 to 16 um
+square (0.30 to 0.38 pF) and raised the clamp's reference to 0.80 of VLNA, so that the gate
+takes about 0.58 of the open-circuit LO on the first crest instead of 0.64. In schematic
+runs of lostart the gate peaked at 1.292 V above VSS at ss_cold (DC-coupled and floating
+LO), 1.200 V at tt and 1.106 V at ff_hot. vblo rested at 0.772 V at ss_cold, 24 mV above
+what an LO 3 dB below 0 dBm needs, and there the pair held 45.8 uA against 46.0 uA with a
+gain distance of 0.05 dB, so the clamp no longer touched the servo. At the same trim code,
+though, the 0 dBm gain at ss_cold fell from 25.60 to 25.46 dB, because the weaker LO at
+the gates switches the pair more slowly. C11 and C12 stay at 0.3 pF.
+
+**Longer switches lowered the vblo that a weak LO needs but cost gain (fourth attempt).**
+With the same clamp, the switches drawn 22/0.35 um instead of 22/0.25 um need 22 to 25 mV
+less gate voltage at ss for the same current, from the kit's reverse short-channel effect.
+Under an LO 3 dB below 0 dBm at ss_cold vblo fell from 0.724 to 0.709 V and the pair came
+back to 46.1 uA, and the gate peaked at 1.300 V at ss_cold, 1.212 V at tt and 1.121 V at
+ff_hot (schematic runs of lostart). At the same trim code the 0 dBm gain at ss_cold fell
+from 25.60 to 25.48 dB and the gain distance at 3 dB below 0 dBm grew to 0.16 dB, so the
+switches stay at 0.25 um.

@@ -55,7 +55,7 @@ The LO rows cover what a user may connect to LOP and LON: two 50 ohm sources DC-
 (the reference in every LO bench), the same through 10 pF and 100 pF DC blocks, and one
 floating differential source (lo_kind 0 to 3 in bench/losource.inc). bench/lopair.sh runs
 each case beside a DC-coupled 0 dBm copy of the macro in the same runs (both settle for
-500 ns at a coarse step, and the gain window runs at the fine step from that state), bench/lostart.sp
+600 ns at a coarse step, and the gain window runs at the fine step from that state), bench/lostart.sp
 starts, stops and restarts the LO at 3 dB above 0 dBm, and bench/servostep.sp steps the
 servo's target by about 1 % and 2 % with the LO running.
 
