@@ -396,14 +396,24 @@ half the current, as under the LO. At ff_hot the gates then sit at 0.656 V with 
 57.40 uA against 57.40 uA under the LO (signoff sim of match). The mixer's noise estimate
 holds one switch of its own copy at that level, so that switch carries about half of it.
 
-**CI takes about an hour.** The first clean-clone CI run of this circuit took 3348 s
+**CI took about an hour.** The first clean-clone CI run of this circuit took 3348 s
 for ``make check`` and the second, with the LO-pair window at 500 to 600 ns, 3506 s,
-against the 30 minutes aimed at. The LO-pair runs (two copies of the
-macro for 600 ns at a fixed 12 ps step, 15 runs), the LO-start runs (12), the servo step
-runs (7) and the fast-cold conv runs (2) added about 110 CPU-minutes, and the model fault
-alone took 651 s at the end. The LO-pair runs spend 500 of their 600 ns settling at the fine
-step. A settled state saved at a coarse step and a short window at the fine step, as the
-top bench and conv do, would shorten them; that is not built yet.
+against the 30 minutes aimed at. The LO-pair runs (two copies of the macro for 600 ns at a
+fixed 12 ps step, 15 runs), the LO-start runs (12), the servo step runs (7) and the
+fast-cold conv runs (2) added about 110 CPU-minutes, and the model fault alone took 651 s
+at the end. Now lopair, conv and the top bench let the LO settle at a coarse step (20 ps,
+reltol 1e-3), save the state, and run their gain windows at the fine step from it, the
+gate-inductor fault reads the input match instead of the model bench, and our rows on the
+long LO benches come first in the configuration, so that their runs start early. The
+clean-clone CI run of d01e2f7 took 1687 s for ``make check``, with the faults at 180 s
+and no ngspice deck over 205 s.
+
+**The LO-pair settling run stopped 2.6 mV short at ss_cold.** The first version of the
+staged lopair settled for 500 ns. With the LO 3 dB above 0 dBm at ss_cold, vblo still
+rose 2.6 mV between 400 to 450 ns and 450 to 500 ns (clean-clone CI run of 75fb70a), over
+the 2 mV that the bench allows, because vblo has furthest to fall from its ceiling at
+that level. It now settles for 600 ns, where the same case moved 0.38 mV (signoff sim of
+lopair at ss_cold).
 
 **A clamp on vblo did not cap the LO-start crests (first attempt).** With the LO off the
 servo rests vblo at its ceiling, about VLNA - 0.07 V, and the first crests of an LO that
@@ -416,7 +426,23 @@ the LO: at 3 dB below 0 dBm the pair fell from 46.0 to 41.3 and 39.0 uA, the gai
 distance from the 0 dBm gain grew from 0.04 to 0.37 and 0.57 dB, and the 0 dBm gain itself
 fell by 0.55 dB. vblo under that LO (0.73 V) lies too close to the ceiling that the limit
 needs (0.76 V) for a clamp whose knee is a threshold voltage, so the clamp is not in the
-circuit.
+circuit. Part of the 0.55 dB is probably the trim code at ss_cold moving from 29 to 28,
+as it does with the clamp that is now in the circuit (below). That was not run again.
+
+**A sharp-kneed clamp caps vblo's ceiling (second attempt, now in the circuit).** MC1 and
+MC2 compare vblo with a rhigh divider at 0.757 of VLNA, and MC6 sinks vblo through a
+mirror with a 10 kohm source resistor (R15), so the sink goes from 1 to 15 uA within about
+20 mV. Because the trim sets VLNA, the reference follows the NMOS threshold as the vblo that
+the pair needs does. In schematic runs the gate peaked at 1.304 V above VSS at ss_cold,
+1.216 V at tt and 1.127 V at ff_hot, and on the extracted core at 1.291 V at ss_cold
+(signoff sim of lostart, DC-coupled LO). The clamp costs some of the window under a weak
+LO: at 3 dB below 0 dBm at ss_cold the pair carries 43.2 uA against 46.0 uA before, and
+the gain's distance from the 0 dBm gain is 0.22 dB (signoff sim of lopair, extracted). With
+the LO off the pair now carries 0.6 uA at ss_cold instead of 39 uA, so the regulator's
+load during the 27 C search is lighter, and the search at ss_cold ends on code 28 instead
+of 29 (trim bench), which takes about 0.5 dB off the gain there. The codes at tt and
+ff_hot stay at 15 and 2.
+
 
 **A smaller LO share at the gates widened the window but cost gain (third attempt).** We
 kept the sharp-kneed clamp of the second attempt, enlarged C11 and C12 from 14 to 16 um

@@ -90,3 +90,18 @@ def test_garbled_inputs_fail(tmp_path):
     other.write_text(".subckt something a\n.ends\n")
     result, out = run(CASE, tmp_path, schematic=other)
     assert result.returncode != 0
+
+
+def test_multiplier_counts_as_devices(tmp_path):
+    schematic = tmp_path / "multiplier.spice"
+    schematic.write_text(".subckt pair a b c vss\n"
+                         "XM1 a g b vss sg13_lv_nmos w=2.4u l=0.25u ng=1 m=4\n"
+                         "XM3 a c b vss sg13_lv_nmos w=2.4u l=0.25u ng=1 m=1\n"
+                         ".ends\n")
+    result, out = run(CASE, tmp_path, schematic=schematic)
+    assert result.returncode == 0, result.stderr
+    on_g = [device for device in devices(out) if device[0] == "g"]
+    assert len(on_g) == 4
+    for gate, drain, source, params in on_g:
+        assert int(params["ng"]) == 1
+        assert abs(float(params["w"]) - 2.4e-6) < 1e-12
