@@ -427,22 +427,31 @@ distance from the 0 dBm gain grew from 0.04 to 0.37 and 0.57 dB, and the 0 dBm g
 fell by 0.55 dB. vblo under that LO (0.73 V) lies too close to the ceiling that the limit
 needs (0.76 V) for a clamp whose knee is a threshold voltage, so the clamp is not in the
 circuit. Part of the 0.55 dB is probably the trim code at ss_cold moving from 29 to 28,
-as it does with the clamp that is now in the circuit (below). That was not run again.
+as it did with the second attempt (below). That was not run again.
 
-**A sharp-kneed clamp caps vblo's ceiling (second attempt, now in the circuit).** MC1 and
-MC2 compare vblo with a rhigh divider at 0.757 of VLNA, and MC6 sinks vblo through a
-mirror with a 10 kohm source resistor (R15), so the sink goes from 1 to 15 uA within about
-20 mV. Because the trim sets VLNA, the reference follows the NMOS threshold as the vblo that
-the pair needs does. In schematic runs the gate peaked at 1.304 V above VSS at ss_cold,
-1.216 V at tt and 1.127 V at ff_hot, and on the extracted core at 1.291 V at ss_cold
-(signoff sim of lostart, DC-coupled LO). The clamp costs some of the window under a weak
-LO: at 3 dB below 0 dBm at ss_cold the pair carries 43.2 uA against 46.0 uA before, and
-the gain's distance from the 0 dBm gain is 0.22 dB (signoff sim of lopair, extracted). With
-the LO off the pair now carries 0.6 uA at ss_cold instead of 39 uA, so the regulator's
-load during the 27 C search is lighter, and the search at ss_cold ends on code 28 instead
-of 29 (trim bench), which takes about 0.5 dB off the gain there. The codes at tt and
-ff_hot stay at 15 and 2.
-
+**A sharp-kneed clamp capped vblo's ceiling but moved the trim and the model (second
+attempt).** MC1 and MC2 (3/1 um) compared vblo with a rhigh divider at 0.757 of VLNA, and
+MC6 sank vblo through a mirror with a 10 kohm source resistor, so the sink went from 1 to
+15 uA within about 20 mV. Because the trim sets VLNA, that reference follows the NMOS
+threshold as the vblo that the pair needs does. Drawn beside the servo amplifier (rfcore
+39134 um2, DRC and LVS clean), it met the gate-to-VSS row everywhere in the clean-clone
+CI run of ef78cb3: at most 1.294 V at ss_cold (floating LO), 1.205 V at tt and 1.115 V at
+ff_hot, over the four LO sources. Under an LO 3 dB below 0 dBm at ss_cold the pair carried
+43.2 uA against 46.0 uA before, the servo step overshot by at most 9.0 %, and the servo
+settled within 0.239 us. But with the LO off the pair now carried 0.6 uA at ss_cold and 13
+uA at ff_hot instead of about 40 uA, so the regulator's load during the 27 C search was
+lighter and VLNA higher at each code. The search at ss_cold ended on code 28 instead of
+29, which took 0.56 dB off the conversion gain there (22.61 against 23.17 dB), and mismatch sample 8 at
+ff_hot read high at every code, so its search failed (1 of 60 runs at 27 C and 2 of 120 at
+0 and 50 C). The model bench's block runs take the LNA with the LO at rest, and its
+two-tone check then read an IIP3 of -16.34 dBm at tt and -18.12 dBm at ss_cold against
+-15.37 and -15.56 dBm from the fitted saturation, so the model bench failed at both.
+Outside the rows, the servo step at ss, 50 C and 1.32 V overshot by 12.6 % in the same
+run against 9.95 % without the clamp (clean-clone CI run of d01e2f7), which the code that
+the clamp moved may explain. The clamp was taken out again (the commit after ef78cb3). A clamp that leaves the
+pair's LO-off current where it was, a regulator whose output moves less with its load, or
+a model that fits its rest runs at the running pair current would each remove one of
+these failures.
 
 **A smaller LO share at the gates widened the window but cost gain (third attempt).** We
 kept the sharp-kneed clamp of the second attempt, enlarged C11 and C12 from 14 to 16 um

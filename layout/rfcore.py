@@ -683,7 +683,7 @@ def mixer_servo_drop(cell, x, y_from, y_to):
 def draw_mixer_servo(layout):
     cell = layout.create_cell("mixer_servo")
     amp_x = 48.4
-    width, height = amp_x + 45.9, 117.7
+    width, height = amp_x + 43.2, 117.7
     # LO network and amplifier share one centre line, low in the cell and near the mixer's gates
     centre = 32.5
     pins = {}
@@ -931,139 +931,6 @@ def draw_mixer_servo(layout):
     top_end_x = r9_x + 2.86
     rect(cell, "Metal1", top_end_x - 0.48, r9_y + r9_length + 1.74, top_end_x + 0.48, height - 2.2)
     via(cell, "Metal1", "Metal3", top_end_x, height - 2.4)
-
-    # vblo ceiling clamp, in rows above the amplifier
-    sink_y = centre + 8.6
-    bias_y = sink_y + 2.5
-    pair_y = bias_y + 2.6
-    mirror_y = pair_y + 5.7
-    sink_line_y = sink_y + 0.86
-    bias_line_y = bias_y + 1.2
-    clamp_line_y = {"ceiling": pair_y + 2.1, "vblo": pair_y + 2.7}
-    clamp_track_y = {"vmix": pair_y + 3.4, "clamp_gate": pair_y + 4.1}
-    mirror_line_y = mirror_y - 0.6
-
-    # sink row, MC6 in 16 fingers and MC5
-    sink_x = amp_x + 2.6
-    device(cell, "nmos", {"w": "8u", "ws": "0.5u", "l": "0.25u", "ng": "16"}, sink_x, sink_y)
-    fingers = mixer_core_fingers(sink_x, 16)
-    mixer_core_gate_bar(cell, fingers[0] - 0.125, fingers[-1] + 0.125, sink_y + 0.68, fingers)
-    strips = mixer_core_strips(sink_x, 16)
-    for strip in strips[0::2]:
-        rect(cell, "Metal1", strip[0], sink_y - 1.0, strip[1], sink_y)
-    drains = [(strip[0] + strip[1]) / 2 for strip in strips[1::2]]
-    for x in drains:
-        via(cell, "Metal1", "Metal2", x, sink_y + 0.25)
-    rect(cell, "Metal2", drains[0] - 0.1, sink_y + 0.15, drains[-1] + 0.1, sink_y + 0.35)
-    vblo_x = drains[-1]
-    mixer_servo_stub(cell, vblo_x, centre, clamp_line_y["vblo"])
-    via(cell, "Metal2", "Metal3", vblo_x, centre)
-    mc5 = mixer_servo_mos(cell, "nmos", 0.5, 0.25, amp_x + 13.5, sink_y)
-    mixer_servo_gate(cell, mc5, sink_line_y, up=True)
-    rect(cell, "Metal1", mc5["d"] - 0.08, mc5["top"], mc5["d"] + 0.08, sink_line_y)
-    rect(cell, "Metal1", sink_x + 0.2, sink_line_y - 0.15, mc5["d"] + 0.17, sink_line_y + 0.15)
-
-    # R15 takes vss from C15's bottom plate, which reaches down to its top end on Metal5
-    r15_x, r15_y = amp_x + 15.2, sink_y - 0.1
-    device(cell, "rppd", {"w": "1u", "l": "38.5u", "b": "0"}, r15_x, r15_y)
-    rect(cell, "Metal1", mc5["s"] - 0.08, sink_y - 0.5, mc5["s"] + 0.08, sink_y)
-    rect(cell, "Metal1", mc5["s"] - 0.08, sink_y - 0.5, r15_x + 0.2, sink_y - 0.2)
-    r15_top = r15_y + 38.72
-    via(cell, "Metal1", "Metal5", r15_x + 0.5, r15_top)
-    rect(cell, "Metal5", gate_x + 57.8, r15_top - 0.45, r15_x + 0.9, r15_top + 0.45)
-
-    # MC7a MC7b on clamp_tail and MC8a..MC8c on clamp_gate, all on vbp
-    bias = [mixer_servo_mos(cell, "nmos", 0.6, 0.25, amp_x + 2.8 + 1.5 * index, bias_y) for index in range(5)]
-    for index, mos in enumerate(bias):
-        mixer_servo_gate(cell, mos, bias_line_y, up=True)
-        rect(cell, "Metal1", mos["s"] - 0.08, bias_y - 0.85, mos["s"] + 0.08, bias_y)
-        via(cell, "Metal1", "Metal2", mos["d"], bias_y + 0.45)
-        if index < 2:
-            mixer_servo_stub(cell, mos["d"], bias_y + 0.45, pair_y - 0.45)
-            via(cell, "Metal1", "Metal2", mos["d"], pair_y - 0.45)
-        else:
-            mixer_servo_stub(cell, mos["d"], sink_line_y, bias_y + 0.45)
-            via(cell, "Metal1", "Metal2", mos["d"], sink_line_y)
-    rect(cell, "Metal1", bias[0]["g"] - 0.2, bias_line_y - 0.15, bias[-1]["g"] + 0.2, bias_line_y + 0.15)
-    rect(cell, "Metal4", vbp_x - 0.2, low_line_y, vbp_x + 0.2, bias_line_y + 0.2)
-    via(cell, "Metal1", "Metal4", vbp_x, bias_line_y)
-
-    # vss bars and ties, out to the C15 riser
-    for y, right in ((sink_y - 1.0, amp_x + 13.0), (bias_y - 0.85, bias[-1]["s"] + 0.2)):
-        rect(cell, "Metal1", vss_riser_x - 0.2, y, right, y + 0.4)
-        via(cell, "Metal1", "Metal2", vss_riser_x, y + 0.2)
-    for offset in (-2.0, 3.5, 9.0):
-        device(cell, "ptap1", {"w": "1u", "l": "0.78u"}, amp_x + offset, sink_y - 1.5)
-
-    # comparator pair, common centroid ABBA like MA1 and MA2
-    clamp_pair = [("MC1a", "vblo"), ("MC2a", "ceiling"), ("MC2b", "ceiling"), ("MC1b", "vblo")]
-    for index, (name, gate) in enumerate(clamp_pair):
-        mos = mixer_servo_mos(cell, "nmos", 1.5, 1.0, amp_x + 3.2 + 2.0 * index, pair_y)
-        mixer_servo_gate(cell, mos, clamp_line_y[gate], up=True)
-        rect(cell, "Metal1", mos["s"] - 0.08, pair_y - 0.6, mos["s"] + 0.08, pair_y)
-        via(cell, "Metal1", "Metal2", mos["d"], mos["top"] - 0.15)
-        if gate == "vblo":
-            mixer_servo_stub(cell, mos["d"], mos["top"] - 0.15, mirror_line_y)
-            via(cell, "Metal1", "Metal2", mos["d"], mirror_line_y)
-        else:
-            mixer_servo_stub(cell, mos["d"], mos["top"] - 0.15, clamp_track_y["vmix"])
-            via(cell, "Metal2", "Metal3", mos["d"], clamp_track_y["vmix"])
-    rect(cell, "Metal1", amp_x + 3.2, pair_y - 0.6, amp_x + 9.5, pair_y - 0.3)
-    rect(cell, "Metal1", amp_x + 5.84, clamp_line_y["ceiling"] - 0.15, amp_x + 14.55, clamp_line_y["ceiling"] + 0.15)
-    rect(cell, "Metal1", amp_x + 3.84, clamp_line_y["vblo"] - 0.15, vblo_x + 0.17, clamp_line_y["vblo"] + 0.15)
-    via(cell, "Metal1", "Metal2", vblo_x, clamp_line_y["vblo"])
-
-    # PMOS mirror, MC3 as diode in the middle of the MC4 units
-    mirror_order = [("MC4a", "clamp_gate"), ("MC4b", "clamp_gate"), ("MC3", "clamp_mirror"),
-                    ("MC4c", "clamp_gate"), ("MC4d", "clamp_gate")]
-    for index, (name, drain) in enumerate(mirror_order):
-        mos = mixer_servo_mos(cell, "pmos", 2.0, 0.25, amp_x + 2.9 + 1.6 * index, mirror_y)
-        mixer_servo_gate(cell, mos, mirror_line_y, up=False)
-        rect(cell, "Metal1", mos["s"] - 0.08, mos["top"], mos["s"] + 0.08, mirror_y + 2.6)
-        if drain == "clamp_mirror":
-            rect(cell, "Metal1", mos["d"] - 0.08, mirror_line_y, mos["d"] + 0.08, mirror_y)
-        else:
-            mixer_servo_drop(cell, mos["d"], mirror_y + 0.15, clamp_track_y["clamp_gate"])
-    rect(cell, "Metal1", amp_x + 3.2, mirror_line_y - 0.15, amp_x + 10.9, mirror_line_y + 0.15)
-    rect(cell, "Metal1", amp_x + 1.85, mirror_y + 2.3, amp_x + 10.4, mirror_y + 3.0)
-    via(cell, "Metal1", "Metal2", amp_x + 2.0, mirror_y + 2.65)
-    for offset in (3.7, 8.3):
-        device(cell, "ntap1", {"w": "1u", "l": "1u"}, amp_x + offset, mirror_y + 2.85)
-    rect(cell, "NWell", amp_x + 2.4, mirror_y - 0.35, amp_x + 10.7, mirror_y + 4.3)
-
-    # vmix and clamp_gate tracks
-    rect(cell, "Metal3", amp_x + 1.85, clamp_track_y["vmix"] - 0.15, amp_x + 8.88, clamp_track_y["vmix"] + 0.15)
-    via(cell, "Metal2", "Metal3", amp_x + 2.0, clamp_track_y["vmix"])
-    gate_riser_x = amp_x + 13.2
-    rect(cell, "Metal3", amp_x + 3.53, clamp_track_y["clamp_gate"] - 0.15, gate_riser_x + 0.15, clamp_track_y["clamp_gate"] + 0.15)
-    rect(cell, "Metal3", gate_riser_x - 0.15, sink_line_y - 0.15, gate_riser_x + 0.15, clamp_track_y["clamp_gate"] + 0.15)
-    via(cell, "Metal1", "Metal3", gate_riser_x, sink_line_y)
-
-    # ceiling divider right of R9, R13a and R13b then R14a to R14f
-    strip_y = 58.4
-    strip_x = [r9_x + 4.3 + 1.34 * index for index in range(8)]
-    for index, x in enumerate(strip_x):
-        device(cell, "rhigh", {"w": "0.5u", "l": "50u" if index < 2 else "52u", "b": "0"}, x, strip_y)
-    for first in (1, 3, 5):
-        rect(cell, "Metal1", strip_x[first] + 0.02, strip_y - 0.41, strip_x[first + 1] + 0.48, strip_y)
-    for first in (0, 2, 4, 6):
-        top = strip_y + (50 if first < 2 else 52)
-        rect(cell, "Metal1", strip_x[first] + 0.02, top, strip_x[first + 1] + 0.48, top + 0.41)
-    vdd_x, vss_x = strip_x[0] + 0.25, strip_x[7] + 0.25
-    via(cell, "Metal1", "Metal2", vdd_x, strip_y - 0.2)
-    mixer_servo_stub(cell, vdd_x, strip_y - 0.2, height - 1.5)
-    via(cell, "Metal2", "Metal3", vdd_x, height - 1.5)
-    via(cell, "Metal1", "Metal2", vss_x, strip_y - 0.2)
-    mixer_servo_stub(cell, vss_x, 1.5, strip_y - 0.2)
-    via(cell, "Metal2", "Metal3", vss_x, 1.5)
-
-    # ceiling back to the pair on Metal3
-    ceiling_x = (strip_x[1] + strip_x[2]) / 2 + 0.25
-    ceiling_riser_x = amp_x + 14.4
-    via(cell, "Metal1", "Metal3", ceiling_x, strip_y - 0.2)
-    rect(cell, "Metal3", ceiling_riser_x - 0.15, strip_y - 0.35, ceiling_x + 0.2, strip_y - 0.05)
-    rect(cell, "Metal3", ceiling_riser_x - 0.15, clamp_line_y["ceiling"] - 0.15, ceiling_riser_x + 0.15, strip_y - 0.05)
-    via(cell, "Metal1", "Metal3", ceiling_riser_x, clamp_line_y["ceiling"])
 
     for name, shapes in pins.items():
         pins[name] = [(metal,) + tuple(round(value, 3) for value in box) for metal, *box in shapes]

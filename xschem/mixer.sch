@@ -276,80 +276,3 @@ C {devices/lab_pin.sym} 1800 130 0 0 {name=l156 lab=ifcm}
 C {sg13g2_pr/cap_cmim.sym} 1950 100 0 0 {name=C17 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1950 70 0 0 {name=l157 lab=ifn}
 C {devices/lab_pin.sym} 1950 130 0 0 {name=l158 lab=ifcm}
-T {vblo ceiling clamp} 3000 -1000 0 0 0.3 0.3 {}
-T {With the LO off the servo drives vblo to its ceiling, and the first crests of an LO 3 dB above 0 dBm would take the gates past 1.32 V to VSS.} 3000 -960 0 0 0.25 0.25 {}
-T {The clamp sinks vblo only near the ceiling net, where vblo rests with the LO off (3 mV above it at ss_cold, 9 and 22 mV below at tt and ff_hot). Below it the servo runs as before.} 3000 -935 0 0 0.25 0.25 {}
-T {With the LO off the clamp takes most of the 15 uA that MA6 sources, and the pair carries 0.6 to 13 uA from ss_cold to ff_hot.} 3000 -910 0 0 0.25 0.25 {}
-T {R13, R14: ceiling at 0.757 of VLNA (2 x 50 um over 6 x 52 um of rhigh, about 2 uA).} 3000 80 0 0 0.25 0.25 {}
-T {VLNA follows the trim, so the ceiling sits 7 mV above vblo under an LO 3 dB below 0 dBm at ss_cold and 50 mV or more above it at tt and ff_hot.} 3000 105 0 0 0.25 0.25 {}
-T {MC1, MC2 3u/1u compare vblo with the ceiling on two vbp units (MC7). MC2 drains to vdd.} 3000 -180 0 0 0.25 0.25 {}
-T {MC4 returns four times MC1's current against three vbp units (MC8), so clamp_gate stays at VSS until vblo nears the ceiling} 3300 -720 0 0 0.25 0.25 {}
-T {MC6 is sixteen times MC5, whose source sits on R15 (10 kohm): 1 to 15 uA within about 20 mV.} 3600 -120 0 0 0.25 0.25 {}
-T {Short channels and R15 keep this shunt loop damped against the 6 pF on vblo.} 3600 -95 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 3000 0 0 0 {name=R13a w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3000 -30 0 0 {name=l_cl1 lab=vdd}
-C {devices/lab_pin.sym} 3000 30 0 0 {name=l_cl2 lab=ceiling_u1}
-C {sg13g2_pr/rhigh.sym} 3060 0 0 0 {name=R13b w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3060 -30 0 0 {name=l_cl3 lab=ceiling_u1}
-C {devices/lab_pin.sym} 3060 30 0 0 {name=l_cl4 lab=ceiling}
-C {sg13g2_pr/rhigh.sym} 3120 0 0 0 {name=R14a w=0.5e-6 l=52e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3120 -30 0 0 {name=l_cl5 lab=ceiling}
-C {devices/lab_pin.sym} 3120 30 0 0 {name=l_cl6 lab=ceiling_l1}
-C {sg13g2_pr/rhigh.sym} 3180 0 0 0 {name=R14b w=0.5e-6 l=52e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3180 -30 0 0 {name=l_cl7 lab=ceiling_l1}
-C {devices/lab_pin.sym} 3180 30 0 0 {name=l_cl8 lab=ceiling_l2}
-C {sg13g2_pr/rhigh.sym} 3240 0 0 0 {name=R14c w=0.5e-6 l=52e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3240 -30 0 0 {name=l_cl9 lab=ceiling_l2}
-C {devices/lab_pin.sym} 3240 30 0 0 {name=l_cl10 lab=ceiling_l3}
-C {sg13g2_pr/rhigh.sym} 3300 0 0 0 {name=R14d w=0.5e-6 l=52e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3300 -30 0 0 {name=l_cl11 lab=ceiling_l3}
-C {devices/lab_pin.sym} 3300 30 0 0 {name=l_cl12 lab=ceiling_l4}
-C {sg13g2_pr/rhigh.sym} 3360 0 0 0 {name=R14e w=0.5e-6 l=52e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3360 -30 0 0 {name=l_cl13 lab=ceiling_l4}
-C {devices/lab_pin.sym} 3360 30 0 0 {name=l_cl14 lab=ceiling_l5}
-C {sg13g2_pr/rhigh.sym} 3420 0 0 0 {name=R14f w=0.5e-6 l=52e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3420 -30 0 0 {name=l_cl15 lab=ceiling_l5}
-C {devices/lab_pin.sym} 3420 30 0 0 {name=l_cl16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -400 0 0 {name=MC1 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -430 0 0 {name=l_cl17 lab=clamp_mirror}
-C {devices/lab_pin.sym} 2980 -400 0 0 {name=l_cl18 lab=vblo}
-C {devices/lab_pin.sym} 3020 -370 0 0 {name=l_cl19 lab=clamp_tail}
-C {devices/lab_pin.sym} 3020 -400 0 0 {name=l_cl20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3150 -400 0 0 {name=MC2 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3170 -430 0 0 {name=l_cl21 lab=vdd}
-C {devices/lab_pin.sym} 3130 -400 0 0 {name=l_cl22 lab=ceiling}
-C {devices/lab_pin.sym} 3170 -370 0 0 {name=l_cl23 lab=clamp_tail}
-C {devices/lab_pin.sym} 3170 -400 0 0 {name=l_cl24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3075 -250 0 0 {name=MC7 l=0.25u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3095 -280 0 0 {name=l_cl25 lab=clamp_tail}
-C {devices/lab_pin.sym} 3055 -250 0 0 {name=l_cl26 lab=vbp}
-C {devices/lab_pin.sym} 3095 -220 0 0 {name=l_cl27 lab=vss}
-C {devices/lab_pin.sym} 3095 -250 0 0 {name=l_cl28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=MC3 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -630 0 0 {name=l_cl29 lab=vdd}
-C {devices/lab_pin.sym} 2980 -600 0 0 {name=l_cl30 lab=clamp_mirror}
-C {devices/lab_pin.sym} 3020 -570 0 0 {name=l_cl31 lab=clamp_mirror}
-C {devices/lab_pin.sym} 3020 -600 0 0 {name=l_cl32 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -600 0 0 {name=MC4 l=0.25u w=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3320 -630 0 0 {name=l_cl33 lab=vdd}
-C {devices/lab_pin.sym} 3280 -600 0 0 {name=l_cl34 lab=clamp_mirror}
-C {devices/lab_pin.sym} 3320 -570 0 0 {name=l_cl35 lab=clamp_gate}
-C {devices/lab_pin.sym} 3320 -600 0 0 {name=l_cl36 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -400 0 0 {name=MC8 l=0.25u w=0.6u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3320 -430 0 0 {name=l_cl37 lab=clamp_gate}
-C {devices/lab_pin.sym} 3280 -400 0 0 {name=l_cl38 lab=vbp}
-C {devices/lab_pin.sym} 3320 -370 0 0 {name=l_cl39 lab=vss}
-C {devices/lab_pin.sym} 3320 -400 0 0 {name=l_cl40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3450 -400 0 0 {name=MC5 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3470 -430 0 0 {name=l_cl41 lab=clamp_gate}
-C {devices/lab_pin.sym} 3430 -400 0 0 {name=l_cl42 lab=clamp_gate}
-C {devices/lab_pin.sym} 3470 -370 0 0 {name=l_cl43 lab=clamp_degen}
-C {devices/lab_pin.sym} 3470 -400 0 0 {name=l_cl44 lab=vss}
-C {sg13g2_pr/rppd.sym} 3450 -250 0 0 {name=R15 w=1e-6 l=38.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3450 -280 0 0 {name=l_cl45 lab=clamp_degen}
-C {devices/lab_pin.sym} 3450 -220 0 0 {name=l_cl46 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -400 0 0 {name=MC6 l=0.25u w=0.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3620 -430 0 0 {name=l_cl47 lab=vblo}
-C {devices/lab_pin.sym} 3580 -400 0 0 {name=l_cl48 lab=clamp_gate}
-C {devices/lab_pin.sym} 3620 -370 0 0 {name=l_cl49 lab=vss}
-C {devices/lab_pin.sym} 3620 -400 0 0 {name=l_cl50 lab=vss}
