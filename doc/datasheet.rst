@@ -128,7 +128,7 @@ and then measures at the corner with that code. Min and max are over the three c
 and typical is tt. Mismatch rows take 20 fixed-seed samples at each corner.
 
 Every figure below comes from one run, ``signoff run signoff/embleed.toml`` in the
-clean-clone CI run of revision d3828b2, the run of the README's results table, and the
+clean-clone CI run of revision 24cc279, the run of the README's results table, and the
 last column names its bench. "Extracted" means the extracted rfcore with the regulator and
 comparator schematics. "Model" figures come from the real-number model, fitted in the same
 run from block simulations of that netlist at the same corner.
@@ -147,7 +147,7 @@ run from block simulations of that netlist at the same corner.
      - bench
    * - Conversion gain, RFIN to IFP - IFN, -60 dBm
      - at least 20
-     - 23.19
+     - 23.17
      - 23.48
      - 23.83
      - dB
@@ -155,9 +155,9 @@ run from block simulations of that netlist at the same corner.
      - conv
    * - Gain change at -40 dBm against -60 dBm
      - at most 1
+     - 0.039
      - 0.040
-     - 0.043
-     - 0.069
+     - 0.053
      - dB
      - extracted
      - conv
@@ -251,9 +251,9 @@ run from block simulations of that netlist at the same corner.
      - conv
    * - Whole circuit: trim_sar trims, then conversion gain with the fused code
      - at least 20
-     - 23.67
-     - 23.91
-     - 24.15
+     - 23.65
+     - 23.90
+     - 24.14
      - dB
      - extracted
      - top
@@ -314,7 +314,7 @@ The rows below are not in the specification but are what an integrator tends to 
      - start
    * - Gain change over LO from 3 dB below to 3 dB above 0 dBm
      - at most 1
-     - 0.03
+     - 0.04
      - 0.12
      - 0.12
      - dB
@@ -322,7 +322,7 @@ The rows below are not in the specification but are what an integrator tends to 
      - lopair
    * - Switching pair's average current, LO at 0 dBm
      - 40 to 80
-     - 47.0
+     - 46.9
      - 51.3
      - 57.5
      - uA
@@ -362,7 +362,7 @@ The rows below are not in the specification but are what an integrator tends to 
      - lopair
    * - Switching pair's average current with those LO sources
      - 40 to 80
-     - 46.8
+     - 46.9
      - 51.3
      - 57.5
      - uA
@@ -612,12 +612,12 @@ CMP_EN wired to the macro. Times assume the 10 MHz clock.
      - IF at 10 MHz with at least 20 dB of conversion gain, and the VDD current
        (23.9 dB and 0.395 mW at tt in the top bench, 329 uA in conv).
 
-In the top bench (CI d3828b2) EN rose at 0.1 us, RST_N at 0.3 us and TRIM_START at
+In the top bench (CI 24cc279) EN rose at 0.1 us, RST_N at 0.3 us and TRIM_START at
 0.6 us. TRIM_DONE rose 23.95 us after EN at every corner, and trim_sar found the same code
 as the deck-level search (15, 29 and 2 at tt, ss_cold and ff_hot).
 
 Without trim the LNA current at mid code 16 spreads by more than five times over the
-corners, as the table shows (trim bench, i_lna_mid_ua and i_lna_ua at 27 C, CI d3828b2).
+corners, as the table shows (trim bench, i_lna_mid_ua and i_lna_ua at 27 C, CI 24cc279).
 
 =========== ===================== ======================== ===================== ========================
 corner      code 16, nominal (uA) code 16, 20 samples (uA) after trim, nominal   after trim, 20 samples
@@ -661,13 +661,18 @@ vblo and 100 fF across each sense resistor, the ss_cold corner sits close to thr
 rows at once: the phase margin at rest, the overshoot of the servo step with the LO
 running, and the settling after the LO starts (the table above). A faster loop rings and
 a slower one misses the settling row. A servo that senses the pair's current away from the
-IF pins would take the IF pole out of the loop.
+IF pins would take the IF pole out of the loop. Inside the operating range but outside the
+locked corners, the servo step at ss, 50 C and 1.32 V overshoots by 9.95 % (the servostep
+run of the supply row in the same CI run), against the 10 % of our row.
 
 **The switch gates see more than 1.32 V to VSS when the LO starts.** With the LO off the
 servo drives vblo to its ceiling, about VLNA - 0.07 V, and the first crests of an LO that
 starts at 3 dB above 0 dBm land on it before vblo slews down, up to about 1.46 V from gate
-to VSS at ss_cold. The switches are in strong inversion then, and VGS and VGD stay under
-1 V, but the gate-to-bulk voltage exceeds the rating for those first crests. This is open
+to VSS at ss_cold and 1.31 V at tt. The switches are in strong inversion then, and VGS and
+VGD stay under 1 V, but the gate-to-bulk voltage exceeds the rating for those first crests.
+A clamp on vblo at 0.757 of VLNA kept the gate within 1.29 V at every corner, but with the
+LO off it took the mixer's current off VLNA, which moved the trim code and the model's
+rest point, so it is not in this revision (design failures, second attempt). This is open
 (signoff/pending).
 
 **The model's RF figures hold at one operating point.** The model gives the LNA current

@@ -305,8 +305,8 @@ The design as signed off on its extraction was read netlist by netlist and run o
 with other LO sources, other corners and the kit's gate capacitance switched on (D1 to D9),
 and the plan for the work that followed was reviewed once more (E1 to E5). "CI run" is the
 clean-clone CI run named in the README, on the extracted core with pre_layout=1. The LO
-level rows of C1, C11 and C14 now run in bench/lopair.sp, each LO level beside a
-DC-coupled 0 dBm copy of the macro, in place of the lolevel bench.
+level rows of C1, C11 and C14 now run in the lopair bench (bench/lopair.sh), each LO level
+beside a DC-coupled 0 dBm copy of the macro, in place of the lolevel bench.
 
 .. list-table::
    :header-rows: 1
@@ -335,7 +335,7 @@ DC-coupled 0 dBm copy of the macro, in place of the lolevel bench.
        270 ohm of capacitive divider, so a 50 ohm source and any block of 10 pF or more
        change it little.
      - lopair with 10 pF and 100 pF blocks at every corner (lo_source_gain,
-       lo_source_pair_current). CI run: the gain through 10 pF and 100 pF blocks is within 0.05 dB of the DC-coupled gain (ss_cold lo_kind=1), and the pair carries 46.8 to 57.5 uA.
+       lo_source_pair_current). CI run: the gain through 10 pF and 100 pF blocks is within 0.05 dB of the DC-coupled gain (ss_cold lo_kind=1), and the pair carries 46.9 to 57.5 uA.
    * - D3
      - The extraction drops the kit's gate fringe and overlap capacitance, so the signed-off
        gain was about 2.5 dB above the kit's own device estimate.
@@ -403,10 +403,13 @@ DC-coupled 0 dBm copy of the macro, in place of the lolevel bench.
      - risk
      - The gate swing stays near 0.6 of the open-circuit LO. VGS and VGD stay under 1.32 V
        over the LO's start, stop and restart, but the gate reaches about 1.45 V to VSS at
-       ss_cold before vblo slews down. No cap of the ceiling is built: it stands in
-       signoff/pending.
+       ss_cold before vblo slews down. Four attempts at capping vblo's ceiling are recorded
+       in Design failures. A sharp-kneed clamp at 0.757 of VLNA met the row at every corner
+       and for every source, but it cut the mixer's current with the LO off, which moved the
+       27 C search and broke the model bench's two-tone check, so it is out of the circuit
+       again. The row stands in signoff/pending.
      - lostart at every corner and for every source (our rows lo_start_switch_vgs,
-       lo_start_switch_vgd and lo_start_switch_vgb). CI run: VGS at most 0.98 V and VGD at most 0.97 V; gate to VSS 1.46 V at ss_cold, 1.31 V at tt and 1.19 V at ff_hot.
+       lo_start_switch_vgd and lo_start_switch_vgb). CI run: VGS at most 0.98 V and VGD at most 0.97 V; gate to VSS 1.46 V at ss_cold, 1.31 V at tt and 1.19 V at ff_hot. Clean-clone CI run of ef78cb3, with the clamp: gate to VSS at most 1.29 V at ss_cold.
    * - E4
      - Current cannot buy the fast-cold gain.
      - risk
@@ -418,8 +421,10 @@ DC-coupled 0 dBm copy of the macro, in place of the lolevel bench.
      - risk
      - The LO-level runs are one case a run beside a DC-coupled reference (lopair), each LO
        source is a deck run of its own, and the servo's LO-start settling moved from the
-       servo deck into servostep.
-     - The README's run-time table. CI run: ``make check`` took 3506 s.
+       servo deck into servostep. lopair, conv and the top bench settle the LO at a coarse
+       step and run their gain windows at the fine step from the saved state, our rows on
+       the long LO benches come first, and the gate-inductor fault reads the input match.
+     - The README's run-time table. CI run: ``make check`` took 1507 s.
 
 Top bench without IREF
 ----------------------

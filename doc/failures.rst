@@ -406,7 +406,7 @@ reltol 1e-3), save the state, and run their gain windows at the fine step from i
 gate-inductor fault reads the input match instead of the model bench, and our rows on the
 long LO benches come first in the configuration, so that their runs start early. The
 clean-clone CI run of d01e2f7 took 1687 s for ``make check``, with the faults at 180 s
-and no ngspice deck over 205 s.
+and no ngspice deck over 205 s, and that of 24cc279, the same circuit, 1507 s.
 
 **The LO-pair settling run stopped 2.6 mV short at ss_cold.** The first version of the
 staged lopair settled for 500 ns. With the LO 3 dB above 0 dBm at ss_cold, vblo still

@@ -40,7 +40,7 @@ cell. The model rows come from the real-number model, which the model bench fits
 corner in the same run from block simulations of that netlist. The logic rows come from
 trim_sar's RTL in Icarus and from its layout in the stock OpenROAD flow. The table is
 signoff's spec/table.md from the `signoff run signoff/embleed.toml` that `.ci/run` made on
-a clean clone of d3828b2, the revision before this table was copied in, which ended
+a clean clone of 24cc279, the revision before this table was copied in, which ended
 SIGNOFF OPEN, with only the row on the pending list open (spec 47 of 48, faults 3 of 3),
 while rfcore's configuration ended SIGNOFF PASS. Only the Netlist column is ours: signoff
 marks a row "on the schematic" when any cell of its bench is a schematic, as the regulator
@@ -48,7 +48,8 @@ and comparator are, and that mark is dropped from the Status column. The rows af
 logic rows are the project's own, most of them from the design reviews
 (doc/design_review.rst). One row is open and stands in signoff/pending: the switches'
 gate-to-bulk voltage on the first LO crests after the LO starts at 3 dB above 0 dBm,
-because vblo rests at its ceiling with the LO off. The datasheet
+because vblo rests at its ceiling with the LO off. A clamp that met it moved the trim code
+and the model bench, and is out of the circuit again (doc/failures.rst). The datasheet
 ([doc/datasheet.rst](doc/datasheet.rst)) gives the figures as min, typical and max.
 
 The LO rows cover what a user may connect to LOP and LON: two 50 ohm sources DC-coupled
@@ -61,8 +62,8 @@ servo's target by about 1 % and 2 % with the LO running.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Conversion gain, matched RF pin to differential IF, on the extracted core | at least 20 | 23.191 | dB | ss_cold | 23.191 | 23.832 | core extracted | met |
-| Conversion gain at -40 dBm input, distance from its small-signal value | at most 1 | 0.069329 | dB | ss_cold | 0.039822 | 0.069329 | core extracted | met |
+| Conversion gain, matched RF pin to differential IF, on the extracted core | at least 20 | 23.173 | dB | ss_cold | 23.173 | 23.832 | core extracted | met |
+| Conversion gain at -40 dBm input, distance from its small-signal value | at most 1 | 0.052709 | dB | ss_cold | 0.039233 | 0.052709 | core extracted | met |
 | LNA noise figure at 2.44 GHz by .noise, mixer as load, on the extracted core | at most 7 | 5.1345 | dB | ff_hot | 4.9322 | 5.1345 | core extracted | met |
 | Mixer noise figure, an estimate from .noise with the LO held at its bias; ngspice has no periodic noise analysis | no limit | 13.496 | dB | tt | 13.264 | 13.496 | mixer schematic | measured (stretch) |
 | Worst S11 from 2.40 to 2.48 GHz, on the extracted core | at most -7 | -13.601 | dB | ss_cold | -21.973 | -13.601 | core extracted | met |
@@ -78,9 +79,9 @@ servo's target by about 1 % and 2 % with the LO running.
 | LNA supply within 1% of final, time after enable | at most 2 | 0.94984 | us | ss_cold | 0.18512 | 0.94984 | core extracted | met |
 | Smallest stability factor mu of the LNA two-port, mixer attached, 0.1 to 10 GHz | at least 1 | 1.0367 |  | ss_cold | 1.0367 | 1.0452 | core extracted | met |
 | Self-biased nodes of replica, LNA and mixer within 1% of their operating point, time after enable | at most 10 | 1.8648 | us | ss_cold | 1.0651 | 1.8648 | core extracted | met |
-| Total power from VDD with the LO running | at most 0.82 | 0.39493 | mW | tt | 0.39493 | 0.39493 | core extracted | met |
-| Whole circuit: logic trims the supply at 27 C, then conversion gain at the typical corner | at least 20 | 23.91 | dB | tt | 23.91 | 23.91 | core extracted | met |
-| Whole circuit: logic trims the supply at 27 C, then conversion gain at every corner | at least 20 | 23.665 | dB | ss_cold | 23.665 | 24.147 | core extracted | met |
+| Total power from VDD with the LO running | at most 0.82 | 0.39495 | mW | tt | 0.39495 | 0.39495 | core extracted | met |
+| Whole circuit: logic trims the supply at 27 C, then conversion gain at the typical corner | at least 20 | 23.901 | dB | tt | 23.901 | 23.901 | core extracted | met |
+| Whole circuit: logic trims the supply at 27 C, then conversion gain at every corner | at least 20 | 23.651 | dB | ss_cold | 23.651 | 24.139 | core extracted | met |
 | Two-tone input IP3 from the real-number model | at least -27 | -15.976 | dBm | ss_cold | -15.976 | -15.4 | model, fitted on the extracted core | met (stretch) |
 | Model conversion gain against the transistors | at most 1 | 0.1837 | dB | tt | 0.1837 | 0.1837 | model against the extracted core | met (stretch) |
 | Failed checks in the self-checking trim bench around the model | at most 0 | 0 |  | tt | 0 | 0 | RTL and model | met |
@@ -88,42 +89,42 @@ servo's target by about 1 % and 2 % with the LO running.
 | Violations after detailed routing in the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | trim_sar's layout | met |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 4.7412 | ns | tt | 4.7412 | 4.7412 | trim_sar's layout | met |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0986 | ns | tt | 0.0986 | 0.0986 | trim_sar's layout | met |
+| Conversion gain at ff and 0 C with the code found at 27 C, at both ends of the supply (review D4) | at least 21 | 21.124 | dB | ff_hot temp=0 vdd=1.08 | 21.124 | 21.197 | core extracted | met |
+| Current from VDD with the LO running at 50 C and 1.32 V, ss and ff, where the operating range draws the most found so far | no limit | 386.56 | uA | ss_cold lo_kind=0 temp=50 vdd=1.32 | 386.56 | 401.99 | core extracted | measured (stretch) |
+| Power from VDD with the LO running at 50 C and 1.32 V, ss and ff | no limit | 0.51026 | mW | ss_cold lo_kind=0 temp=50 vdd=1.32 | 0.51026 | 0.53063 | core extracted | measured (stretch) |
+| LO bias servo: vblo within 1 % and the pair current within 2 % of final, time after the LO starts, DC-coupled and floating LO | at most 0.35 | 0.33745 | us | ss_cold lo_kind=0 | 0.20165 | 0.33745 | core extracted | met |
+| LO bias servo with the LO running: overshoot of the pair current, averaged over LO periods, after steps of about 1 % and 2 % of its target, DC-coupled and floating LO (review D7, E2) | at most 10 | 9.785 | % | ss_cold lo_kind=0 | 0.38433 | 9.785 | core extracted | met |
+| Conversion gain at 3 dB below and above 0 dBm of LO, distance from the 0 dBm gain in the same run (review C1, C11) | at most 1 | 0.12416 | dB | tt lo_level_db=3 | 0.037951 | 0.12416 | core extracted | met |
+| Switching pair's peak gate-to-source voltage with the LO 3 dB above 0 dBm (review C14) | at most 1.32 | 0.64652 | V | ff_hot lo_level_db=3 | 0.56969 | 0.64652 | core extracted | met |
+| Switching pair's peak gate-to-drain voltage with the LO 3 dB above 0 dBm (review C14) | at most 1.32 | 0.80799 | V | tt lo_level_db=3 | 0.79804 | 0.80799 | core extracted | met |
+| Switching pair's average current, least of the LO at 3 dB below or above 0 dBm and of the 0 dBm LO beside it (review C1, C2) | at least 40 | 46.136 | uA | ss_cold lo_level_db=-3 | 46.136 | 57.568 | core extracted | met |
+| Switching pair's average current, greatest of the LO at 3 dB below or above 0 dBm and of the 0 dBm LO beside it (review C1, C2) | at most 80 | 60.384 | uA | ff_hot lo_level_db=3 | 46.92 | 60.384 | core extracted | met |
+| Conversion gain with the LO through 10 pF and 100 pF DC blocks (lo_kind 1, 2) and from one floating differential source (3), distance from the DC-coupled 0 dBm gain in the same run (review D1, D2) | at most 1 | 0.14306 | dB | ff_hot lo_kind=3 | 0.006502 | 0.14306 | core extracted | met |
+| Switching pair's average current with the LO through 10 pF and 100 pF DC blocks and from a floating differential source (review D1, D2) | at least 40, at most 80 | 46.86 | uA | ss_cold lo_kind=1 | 46.86 | 57.518 | core extracted | met |
+| Switching pair's peak gate-to-source voltage over the LO's start, stop and restart at 3 dB above 0 dBm, each LO source (review E3) | at most 1.32 | 0.97642 | V | ss_cold lo_kind=0 | 0.80021 | 0.97642 | core extracted | met |
+| Switching pair's peak gate-to-drain voltage over the LO's start, stop and restart at 3 dB above 0 dBm, each LO source (review E3) | at most 1.32 | 0.97015 | V | ss_cold lo_kind=0 | 0.79614 | 0.97015 | core extracted | met |
+| Switching pair's peak gate-to-bulk voltage over the LO's start, stop and restart at 3 dB above 0 dBm, each LO source (review E3) | at most 1.32 | 1.456 | V | ss_cold lo_kind=0 | 1.1777 | 1.456 | core extracted | missed |
 | Comparator trip against the isense current at the code found at 27 C, within half a step (review R8) | at most 3 | 0.17526 | % | ss_cold | 0.072966 | 0.17526 | core extracted | met |
 | isense node against the LNA output's DC at codes 3, 16 and 28 and the code found at 27 C, the worst (review R8) | at most 50 | 9.5675 | mV | tt | 5.6406 | 9.5675 | core extracted | met |
-| Switching pair's 2.44 GHz current at -40 dBm over its average current (review R5) | at most 0.4 | 0.18028 |  | ff_hot | 0.17893 | 0.18028 | core extracted | met |
+| Switching pair's 2.44 GHz current at -40 dBm over its average current (review R5) | at most 0.4 | 0.18029 |  | ff_hot | 0.17893 | 0.18029 | core extracted | met |
 | Regulator phase margin with code 31 forced (review R6) | at least 50 | 93.677 | deg | ff_hot | 93.677 | 97.181 | core extracted | met |
 | Regulator phase margin with code 0 forced (review R6) | at least 50 | 75.897 | deg | ss_cold | 75.897 | 85.799 | core extracted | met |
 | Regulator crossover with code 31 forced (review R6) | at least 1 | 1.2398 | MHz | ss_cold | 1.2398 | 4.0053 | core extracted | met |
 | LNA current with the stability bench's ports against without them (review R10) | at most 1 | 0.00026446 | % | ff_hot | 0.00013543 | 0.00026446 | core extracted | met |
 | Code found at 27 C, mismatch samples | no limit | 15 |  | tt temp=27 sample 1 | 1 | 30 | core extracted | measured (stretch) |
 | isense with the comparator off (CMP_EN low), as in mission mode | at most 10 | 0.24753 | pA | ss_cold | 0.0024555 | 0.24753 | core extracted | met |
-| VLNA drift across the whole-circuit bench's gain window (review C4) | at most 1 | 0.192 | mV | ss_cold | 0.01 | 0.192 | core extracted | met |
+| VLNA drift across the whole-circuit bench's gain window (review C4) | at most 1 | 0.1251 | mV | ss_cold | 0.007 | 0.1251 | core extracted | met |
 | LNA supply back within 1% of its level after the LO starts on a settled rail (review C5) | at most 2 | 0 | us | tt | 0 | 0 | core extracted | met |
-| Conversion gain at 3 dB below and above 0 dBm of LO, distance from the 0 dBm gain in the same run (review C1, C11) | at most 1 | 0.1154 | dB | tt lo_level_db=3 | 0.034879 | 0.1154 | core extracted | met |
-| Switching pair's peak gate-to-source voltage with the LO 3 dB above 0 dBm (review C14) | at most 1.32 | 0.64654 | V | ff_hot lo_level_db=3 | 0.56975 | 0.64654 | core extracted | met |
-| Switching pair's peak gate-to-drain voltage with the LO 3 dB above 0 dBm (review C14) | at most 1.32 | 0.80826 | V | tt lo_level_db=3 | 0.7979 | 0.80826 | core extracted | met |
-| Switching pair's average current with the LO at 0 dBm (review C2) | at least 40, at most 80 | 47.001 | uA | ss_cold | 47.001 | 57.493 | core extracted | met |
-| Switching pair's average current, least of the LO at 3 dB below or above 0 dBm and of the 0 dBm LO beside it (review C1, C2) | at least 40 | 46.118 | uA | ss_cold lo_level_db=-3 | 46.118 | 57.492 | core extracted | met |
-| Switching pair's average current, greatest of the LO at 3 dB below or above 0 dBm and of the 0 dBm LO beside it (review C1, C2) | at most 80 | 60.297 | uA | ff_hot lo_level_db=3 | 46.891 | 60.297 | core extracted | met |
+| Switching pair's average current with the LO at 0 dBm (review C2) | at least 40, at most 80 | 46.911 | uA | ss_cold | 46.911 | 57.511 | core extracted | met |
 | LO bias servo loop phase margin, LO at rest with both gates lifted over vblo by bench currents | at least 50 | 52.857 | deg | ss_cold | 52.857 | 67.75 | core extracted | met |
-| LO bias servo: vblo within 1 % and the pair current within 2 % of final, time after the LO starts, DC-coupled and floating LO | at most 0.35 | 0.33745 | us | ss_cold lo_kind=0 | 0.20165 | 0.33745 | core extracted | met |
-| Conversion gain with 1.5 dB over the specification's 20 dB, first held on the schematic to leave room for the wiring (review C2, C12) | at least 21.5 | 23.191 | dB | ss_cold | 23.191 | 23.832 | core extracted | met |
-| Current from VDD with the LO running, against the specification's 340 uA budget | at most 340 | 329.11 | uA | tt | 329.11 | 329.11 | core extracted | met |
+| Conversion gain with 1.5 dB over the specification's 20 dB, first held on the schematic to leave room for the wiring (review C2, C12) | at least 21.5 | 23.173 | dB | ss_cold | 23.173 | 23.832 | core extracted | met |
+| Current from VDD with the LO running, against the specification's 340 uA budget | at most 340 | 329.13 | uA | tt | 329.13 | 329.13 | core extracted | met |
 | The real-number model's conversion gain, from block runs at the corner, against the specification's 20 dB | at least 20 | 23.397 | dB | ss_cold | 23.397 | 23.955 | model, fitted on the extracted core | met |
-| Conversion gain with the LO through 10 pF and 100 pF DC blocks (lo_kind 1, 2) and from one floating differential source (3), distance from the DC-coupled 0 dBm gain in the same run (review D1, D2) | at most 1 | 0.14272 | dB | ff_hot lo_kind=3 | 0.0064701 | 0.14272 | core extracted | met |
-| Switching pair's average current with the LO through 10 pF and 100 pF DC blocks and from a floating differential source (review D1, D2) | at least 40, at most 80 | 46.835 | uA | ss_cold lo_kind=1 | 46.835 | 57.483 | core extracted | met |
-| Switching pair's peak gate-to-source voltage over the LO's start, stop and restart at 3 dB above 0 dBm, each LO source (review E3) | at most 1.32 | 0.97642 | V | ss_cold lo_kind=0 | 0.80021 | 0.97642 | core extracted | met |
-| Switching pair's peak gate-to-drain voltage over the LO's start, stop and restart at 3 dB above 0 dBm, each LO source (review E3) | at most 1.32 | 0.97015 | V | ss_cold lo_kind=0 | 0.79614 | 0.97015 | core extracted | met |
-| Switching pair's peak gate-to-bulk voltage over the LO's start, stop and restart at 3 dB above 0 dBm, each LO source (review E3) | at most 1.32 | 1.456 | V | ss_cold lo_kind=0 | 1.1777 | 1.456 | core extracted | missed |
-| LO bias servo with the LO running: overshoot of the pair current, averaged over LO periods, after steps of about 1 % and 2 % of its target, DC-coupled and floating LO (review D7, E2) | at most 10 | 9.785 | % | ss_cold lo_kind=0 | 0.38433 | 9.785 | core extracted | met |
-| Conversion gain at ff and 0 C with the code found at 27 C, at both ends of the supply (review D4) | at least 21 | 21.119 | dB | ff_hot temp=0 vdd=1.08 | 21.119 | 21.196 | core extracted | met |
-| Current from VDD with the LO running at 50 C and 1.32 V, ss and ff, where the operating range draws the most found so far | no limit | 386.56 | uA | ss_cold lo_kind=0 temp=50 vdd=1.32 | 386.56 | 401.99 | core extracted | measured (stretch) |
-| Power from VDD with the LO running at 50 C and 1.32 V, ss and ff | no limit | 0.51026 | mW | ss_cold lo_kind=0 temp=50 vdd=1.32 | 0.51026 | 0.53063 | core extracted | measured (stretch) |
 
 At tt the top bench's logic found code 15, the same as the deck-level search, and
 the fused code gave VLNA = 0.863 V averaged over the gain window, 150 uA in the
 LNA, 0.395 mW from VDD and 23.9 dB of conversion gain, with VLNA moving
-0.021 mV across the window, in the same CI run. The waveforms below were drawn by
+0.013 mV across the window, in the same CI run. The waveforms below were drawn by
 bench/top_plot.py from that run's tt folder (`make plots` draws them from the run that
 `make` leaves). The crossed corners (doc/corners.rst) were run on the schematics before
 the core was drawn and have not been run on this circuit. The drawn core alone, in
@@ -146,7 +147,7 @@ the production code at ff_hot is 2 (doc/design_review.rst, R2). Its cases with T
 and TRIM_MODE 0.1 ns before and after a clock edge check the two input flops. The planted
 faults, each a patch in tests/faults applied to a copy, are caught in the same run: the
 comparator's clamp 10 um wide for 100 um (isense offset), the gate inductor entered as
-3.3 nH for 13.3 nH (the model's conversion gain), trim_sar raising TRIM_FAIL on all-high
+3.3 nH for 13.3 nH (the input match), trim_sar raising TRIM_FAIL on all-high
 answers only (the logic bench), and, in rfcore's configuration, the vias missing at the
 top of the vmix riser (LVS).
 
@@ -234,38 +235,37 @@ of its own.
 
 ## Run time
 
-Each bench run is one single-threaded ngspice process (the top bench five in a row, conv
-two, the model bench four and then Icarus), except the flow, which runs OpenROAD on two
-threads.
-The times below are the wall times of the runs in the clean-clone CI run of d3828b2 on the
-8-core machine, which ran up to eight of them at once, all on the extracted core. A run alone on
-the machine takes about half as long: the 500 ns version of lopair took 252 s alone on a
-scratch netlist of the same circuit, against 484 to 587 s in the first CI run of it. `make
-check` took 3506 s in all, with the two configurations side by side and the tests, of
-which the planted faults took 676 s at the end. That is well over the 30 minutes
-that we aim at, and the lopair runs are over the 5 minutes a deck that we aim at too: they
-spend 500 of their 600 ns settling at the fine step, which a settled state saved at a
-coarse step would avoid (doc/failures.rst).
+Each bench run is one single-threaded ngspice process (the top bench five in a row, lopair
+and conv two, the model bench four and then Icarus), except the flow, which runs OpenROAD
+on two threads. The times below are the wall times in the clean-clone CI run of 24cc279 on
+the 8-core machine, which ran up to eight of them at once, all on the extracted core.
+`make check` took 1507 s in all,
+with the two configurations side by side and the tests: embleed's rows took 1318 s and its
+planted faults 174 s after them. lopair, conv and the top bench let the LO settle at a
+coarse step and save the state, and only their gain windows run at the fine step. Our rows
+on the long LO benches come first in signoff/embleed.toml, so that their runs start early
+and the last two minutes hold only LO-start runs of about 100 s. The longest single ngspice run took 180 s (a
+servostep run at ff_hot).
 
-| bench | runs | tt | ss_cold | ff_hot | CPU in all | what costs |
-|---|---|---|---|---|---|---|
-| lopair | 15 | 438 to 551 s | 513 to 598 s | 538 to 588 s | 8095 s | two copies of the macro, 600 ns of tones at a fixed 12 ps step; five LO cases a corner |
-| servostep | 8 | 274 to 282 s | 222 to 287 s | 235 to 304 s | 2087 s | 1.2 us of LO at 20 ps; two LO sources a corner, and ss and ff at 50 C and 1.32 V |
-| lostart | 12 | 164 to 194 s | 164 to 183 s | 157 to 169 s | 2072 s | 820 ns of LO at 20 ps; four LO sources a corner |
-| conv | 5 | 456 s | 474 s | 315 to 451 s | 2037 s | 700 ns of tones at a fixed 8 ps step; two more runs at ff and 0 C |
-| top | 3 | 584 s | 609 s | 589 s | 1782 s | 500 ns of tones at a fixed 8 ps step with trim_sar in Icarus, after the search and the settling run |
-| noise | 3 | 317 s | 325 s | 332 s | 973 s | 600 ns of LO at 20 ps for the held pair current |
-| trim | 189 | 13 s at most | | | 972 s | each run; 3 temperatures a corner, and 60 mismatch runs at each corner |
-| model | 3 | 309 s | 305 s | 304 s | 919 s | 500 ns of LO at 20 ps, then 350 ns of tones at 8 ps, and the two-tone test in Icarus |
-| match | 3 | 232 s | 225 s | 217 s | 673 s | the same |
-| loop | 3 | 173 s | 175 s | 165 s | 512 s | the same |
-| start | 3 | 150 s | 150 s | 154 s | 453 s | the enable run, then 600 ns with the LO running |
-| stab | 3 | 139 s | 139 s | 133 s | 411 s | the same |
-| flow | 1 | 296 s |  |  | 296 s | trim_sar through synthesis, placement, clock tree and routing, on two threads |
-| cmp | 3 | 13 s | 16 s | 11 s | 40 s |  |
-| servo | 3 | 6 s | 7 s | 5 s | 18 s | operating points and AC only |
-| logic | 1 | 1 s |  |  | 1 s | the logic bench in Icarus |
-| reset | 1 | 0 s |  |  | 0 s |  |
+| bench | runs | tt | ss_cold | ff_hot | longest ngspice run | in all | what costs |
+|---|---|---|---|---|---|---|---|
+| lopair | 15 | 206 to 226 s | 197 to 231 s | 206 to 248 s | 152 s | 3253 s | two copies of the macro, 600 ns of LO and tones at 20 ps with reltol 1e-3, then 140 ns at a fixed 12 ps from the saved state; five LO cases a corner |
+| servostep | 8 | 168 to 171 s | 158 to 165 s | 173 to 180 s | 180 s | 1356 s | 1.2 us of LO at 20 ps; two LO sources a corner, and ss and ff at 50 C and 1.32 V |
+| lostart | 12 | 88 to 97 s | 102 to 111 s | 94 to 105 s | 111 s | 1197 s | 820 ns of LO at 20 ps; four LO sources a corner |
+| top | 3 | 263 s | 272 s | 263 s | 119 s | 797 s | the search with trim_sar in Icarus, the settling run, 400 ns of LO at 20 ps, then 150 ns of tones at a fixed 8 ps |
+| conv | 5 | 145 s | 155 s | 144 to 173 s | 108 s | 771 s | 400 ns of LO and tones at 20 ps, then 350 ns at a fixed 8 ps from the saved state; two more runs at ff and 0 C |
+| model | 3 | 195 s | 205 s | 203 s | 111 s | 604 s | 500 ns of LO at 20 ps, then 350 ns of tones at 8 ps, and the two-tone test in Icarus |
+| trim | 189 | 2 to 5 s | 2 to 4 s | 1 to 3 s | 5 s | 453 s | each run; 3 temperatures a corner, and 60 mismatch runs at each corner |
+| noise | 3 | 138 s | 138 s | 131 s | 138 s | 406 s | 600 ns of LO at 20 ps for the held pair current, then .noise |
+| loop | 3 | 112 s | 111 s | 113 s | 113 s | 336 s | 600 ns of LO at 20 ps for the held pair current, then AC |
+| start | 3 | 93 s | 89 s | 105 s | 105 s | 287 s | the enable run, then 600 ns with the LO running |
+| match | 3 | 104 s | 103 s | 79 s | 104 s | 287 s | 600 ns of LO at 20 ps for the held pair current, then AC |
+| stab | 3 | 83 s | 94 s | 84 s | 94 s | 261 s | 600 ns of LO at 20 ps for the held pair current, then AC |
+| flow | 1 | 164 s |  |  | 164 s | 164 s | trim_sar through synthesis, placement, clock tree and routing, on two threads |
+| cmp | 3 | 10 s | 8 s | 6 s | 10 s | 24 s | operating points |
+| servo | 3 | 4 s | 4 s | 3 s | 4 s | 12 s | operating points and AC only |
+| logic | 1 | 1 s |  |  | 1 s | 1 s | the logic bench in Icarus |
+| reset | 1 | 0 s |  |  | 0 s | 0 s | the reset test in Icarus |
 
 `make curves` (four sweeps on three cores, then the model bench at tt) and `make
 model-params` (the model bench at the three corners) run outside CI.
