@@ -15,7 +15,7 @@ simulate rf.sp rf.log
 
 # the saved state belongs to the code that the tone run used
 code_lo=$(field lo.log code)
-code_rf=$(sed -n 's/^code = \([0-9]*\)$/\1/p' rf.log | tail -1)
+code_rf=$(printed_code rf.log)
 if [ "$code_lo" != "$code_rf" ]; then
   echo "conv: the LO-on run found code $code_lo, the tone run '$code_rf'" >&2; exit 1
 fi

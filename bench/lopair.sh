@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# LO-drive bench: both copies settle on the LO alone at a coarse step, and the tones then
-# run at the fine step from the saved state. Both runs repeat the deck-level search at 27 C.
+# LO-drive bench: both copies settle under the LO and the -60 dBm tones at a coarse step,
+# and the gain window then runs at the fine step from the saved state. Both runs repeat the
+# deck-level search at 27 C.
 set -euo pipefail
 
 bench=lopair
@@ -21,13 +22,13 @@ compose lopair.sp tones.sp "$defaults"
 simulate tones.sp tones.log
 
 # the saved state belongs to the code that the tone run used
-code_settle=$(sed -n 's/^code = \([0-9]*\)$/\1/p' settle.log | tail -1)
-code_tones=$(sed -n 's/^code = \([0-9]*\)$/\1/p' tones.log | tail -1)
+code_settle=$(printed_code settle.log)
+code_tones=$(printed_code tones.log)
 if [ -z "$code_settle" ] || [ "$code_settle" != "$code_tones" ]; then
   echo "lopair: the settling run found code '$code_settle', the tone run '$code_tones'" >&2; exit 1
 fi
 
-# the tone run starts where the settling run ended
+# the servos have settled, and the tone run starts where the settling run ended
 settle_drift_mv=$(field settle.log settle_vblo_drift_mv)
 if ! awk -v drift="$settle_drift_mv" 'BEGIN { exit !(drift < 2) }'; then
   echo "lopair: vblo still moved $settle_drift_mv mV over the last 50 ns of settling" >&2; exit 1

@@ -59,6 +59,11 @@ simulate() {
   fi
 }
 
+# the code that the deck-level search printed, or nothing
+printed_code() {
+  sed -n 's/^code = \([0-9]*\)$/\1/p' "$1" | tail -1
+}
+
 field() {
   local log=$1 name=$2 value
   value=$(sed -n "s/^result .*\b$name \([-+0-9.eE]*\).*/\1/p" "$log" | tail -1)

@@ -17,7 +17,7 @@ cp "$vvp_file" trim_sar_cosim.vvp
 # deck-level search, for reference
 compose top_static.sp static.sp
 simulate static.sp static.log
-code_static=$(sed -n 's/^code = \([0-9]*\)$/\1/p' static.log | tail -1)
+code_static=$(printed_code static.log)
 [ -n "$code_static" ] || { echo "top: the deck-level search printed no code" >&2; exit 1; }
 grep '^trial' static.log | sed 's/^/static /' >&2
 
