@@ -20,10 +20,13 @@ iiref 0 IREF {iref*comparator_on}
 rtester IREF 0 5meg
 ctester IREF 0 3p
 
-* RF port, open-circuit peak 0.632 mV at -60 dBm, stepped to 6.32 mV (-40 dBm) at t_step.
-* The step starts on a whole number of RF periods, so the two sources stay in phase.
+* RF port, open-circuit peak 0.632 mV at -60 dBm, stepped to 6.32 mV (-40 dBm) at t_step,
+* and to rf_step2_peak at t_step2 (never, unless a deck sets it). Each step starts on a
+* whole number of RF periods, so the sources stay in phase.
+.param rf_step_peak={10*rf_peak} rf_step2_peak={10*rf_peak} t_step2=1
 vrf RFSOURCE RFSTEP dc 0 sin(0 {rf_peak} 2.44g)
-vrf40 RFSTEP 0 dc 0 sin(0 {10*rf_peak - rf_peak} 2.44g {t_step})
+vrf40 RFSTEP RFSTEP2 dc 0 sin(0 {rf_step_peak - rf_peak} 2.44g {t_step})
+vrfstep2 RFSTEP2 0 dc 0 sin(0 {rf_step2_peak - rf_step_peak} 2.44g {t_step2})
 rrf RFSOURCE RFIN 50
 
 * LO, 0 dBm per pin in antiphase from 50 ohm, DC-coupled

@@ -1,63 +1,76 @@
 #!/usr/bin/env bash
-# Model bench: block simulations at the corner, the fit, then embleed_rx in Icarus.
+# Model bench: block runs at the corner, the fit, a conversion run that the fit does not
+# read, then embleed_rx in Icarus against it.
 set -euo pipefail
 
-for variable in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_TEMP; do
+bench=model
+source bench/spice.sh
+for variable in SIGNOFF_CORNER SIGNOFF_TEMP; do
   [ -n "${!variable:-}" ] || { echo "model: $variable is not set; run through signoff" >&2; exit 2; }
 done
 for tool in ngspice iverilog vvp python3; do
   command -v "$tool" >/dev/null || { echo "model: $tool is not on PATH" >&2; exit 2; }
 done
-root=$PWD
 cd "$SIGNOFF_DIR"
 
-# .include $ROOT/... lines are inlined, and rfcore comes from signoff's netlist alone
-inline() {
-  local line file
-  while IFS= read -r line || [ -n "$line" ]; do
-    if [[ $line =~ ^\.include\ \$ROOT/(.*)$ ]]; then
-      file=${BASH_REMATCH[1]}
-      [[ $file == spice/rfcore.spice ]] && continue
-      inline "$root/$file"
-    else
-      printf '%s\n' "$line"
-    fi
-  done < "$1"
+# The held-out conversion run is at the corner's temperature, or at check_temp (make model-check).
+check_temp=${SIGNOFF_CHECK_TEMP:-$SIGNOFF_TEMP}
+start_seconds=$SECONDS
+
+# rail, current and small-signal grids
+compose model_trim.sp trim.sp
+simulate trim.sp trim.log trim.err
+compose model_ac.sp ac.sp
+simulate ac.sp ac.log ac.err
+code=$(field trim.log code)
+ac_code=$(field ac.log code)
+[ "$ac_code" = "$code" ] || { echo "model: the grids found codes $code and $ac_code at 27 C" >&2; exit 1; }
+
+# Fit points: three codes either side of the found one at the corner's temperature, where a
+# trimmed part runs (the end of the range where that is nearer, or six codes in from an end
+# code), and the upper one again at the far end of the temperature range. None is the
+# held-out point.
+code_low=$((code > 3 ? code - 3 : (code > 0 ? 0 : 6)))
+code_high=$((code < 28 ? code + 3 : (code < 31 ? 31 : 25)))
+far_temp=$(awk -v temp="$SIGNOFF_TEMP" 'BEGIN { print (temp >= 25) ? 0 : 50 }')
+fit_points=("$code_low $SIGNOFF_TEMP" "$code_high $SIGNOFF_TEMP" "$code_high $far_temp")
+
+same_temp() {
+  awk -v run="$1" -v want="$2" 'BEGIN { exit !(run != "" && (run - want)^2 < 1e-4) }'
 }
 
-compose() {
-  local body=$1 deck=$2
-  grep -qi '^\.subckt rfcore ' "$SIGNOFF_NETLIST" || { echo "model: no rfcore in $SIGNOFF_NETLIST" >&2; exit 2; }
-  {
-    cat "$SIGNOFF_HEADER"
-    cat "$SIGNOFF_NETLIST"
-    inline "$root/bench/$body"
-  } > "$deck"
-}
+# LO-on state at the point's code and temperature, then the three tone levels from it
+fit_logs=()
+for index in "${!fit_points[@]}"; do
+  read -r point_code point_temp <<< "${fit_points[$index]}"
+  name=fit$index
+  header_at "$point_temp" "$name.header"
+  header=$name.header compose conv_lo.sp "${name}_lo.sp" "$(printf '.control\nset run_code = %s\n.endc' "$point_code")"
+  simulate "${name}_lo.sp" "${name}_lo.log" "${name}_lo.err"
+  release_inductor running.ic
+  header=$name.header compose model_fit_rf.sp "${name}_rf.sp" "$(printf '.control\nset run_code = %s\n.endc' "$point_code")"
+  simulate "${name}_rf.sp" "${name}_rf.log" "${name}_rf.err"
+  for log in "${name}_lo.log" "${name}_rf.log"; do
+    [ "$(field "$log" code)" = "$point_code" ] || { echo "model: $log ran at another code than $point_code" >&2; exit 1; }
+  done
+  same_temp "$(field "${name}_rf.log" run_temp)" "$point_temp" \
+    || { echo "model: ${name}_rf.log ran at another temperature than $point_temp C" >&2; exit 1; }
+  fit_logs+=("${name}_rf.log")
+done
 
-# ngspice's notes go to stderr, which is kept apart: in one file they split the deck's own
-# lines where the buffered stdout was flushed.
-simulate() {
-  local deck=$1 log=$2 notes=${2%.log}.err
-  if ! ngspice -b "$deck" > "$log" 2> "$notes"; then
-    echo "model: ngspice failed on $deck (see $SIGNOFF_DIR/$log and $notes)" >&2
-    grep -hiE 'error|fail' "$log" "$notes" | head -5 >&2
-    return 1
-  fi
-  if grep -qiE '^error|simulation interrupted|timestep too small' "$log" "$notes"; then
-    echo "model: $deck reported an error (see $SIGNOFF_DIR/$log and $notes)" >&2
-    grep -hiE '^error|interrupted|timestep' "$log" "$notes" | head -5 >&2
-    return 1
-  fi
-}
-
-# The inductor's inner node leaves the saved state. The inductor is a short in the gain
-# run's initial operating point, and its two ends held at different RF voltages stopped that
-# run at its first step ("timestep too small" at xlg.mid).
-release_inductor() {
-  [ -s "$1" ] || { echo "model: the LO-on run saved no state" >&2; return 1; }
-  sed -i '/xlg\.mid)/d' "$1"
-}
+# held-out conversion run: conv's own decks at the found code
+header_at "$check_temp" check.header
+header=check.header compose conv_lo.sp check_lo.sp
+simulate check_lo.sp check_lo.log check_lo.err
+release_inductor running.ic
+header=check.header compose conv_rf.sp check_rf.sp
+simulate check_rf.sp check_rf.log check_rf.err
+[ "$(field check_lo.log code)" = "$code" ] && [ "$(printed_code check_rf.log)" = "$code" ] \
+  || { echo "model: the held-out run did not run at code $code" >&2; exit 1; }
+! grep -qi 'failed!' check_rf.log || { echo "model: a measure failed in check_rf.log" >&2; exit 1; }
+same_temp "$(sed -n 's/.*Doing analysis at TEMP = \([-+0-9.eE]*\).*/\1/p' check_rf.log | tail -1)" "$check_temp" \
+  || { echo "model: the held-out run did not run at $check_temp C" >&2; exit 1; }
+echo "model: block simulations took $((SECONDS - start_seconds)) s" >&2
 
 # the last 'name = number' line of a file, or a failure
 figure() {
@@ -67,55 +80,33 @@ figure() {
   echo "$value"
 }
 
-compose model_trim.sp trim.sp
-compose model_ac.sp ac.sp
-compose model_lorun.sp lorun.sp
-compose model_conv.sp conv.sp
-
-start_seconds=$SECONDS
-simulate trim.sp trim.log
-simulate ac.sp ac.log
-simulate lorun.sp lorun.log
-release_inductor lorun.ic
-simulate conv.sp conv.log
-echo "model: block simulations took $((SECONDS - start_seconds)) s" >&2
-
-# the measuring runs at the corner's temperature
-for log in ac.log conv.log; do
-  run_temp=$(sed -n 's/^result .*run_temp \([-+0-9.eE]*\).*/\1/p' "$log" | tail -1)
-  if ! awk -v run="$run_temp" -v corner="$SIGNOFF_TEMP" 'BEGIN { exit !(run != "" && (run - corner)^2 < 1e-4) }'; then
-    echo "model: $log ran at '$run_temp' C, the corner is at $SIGNOFF_TEMP C" >&2
-    exit 1
-  fi
-done
-
-# the saved LO-on state belongs to the code that the gain run used
-lorun_code=$(sed -n 's/^result code \([0-9]*\)$/\1/p' lorun.log | tail -1)
-conv_code=$(sed -n 's/^result code \([0-9]*\)$/\1/p' conv.log | tail -1)
-if [ -z "$lorun_code" ] || [ "$lorun_code" != "$conv_code" ]; then
-  echo "model: the LO-on run found code '$lorun_code', the gain run '$conv_code'" >&2
-  exit 1
-fi
-
-python3 "$root/model/fit.py" --grid trim.log --ac ac.log --transient conv.log \
+python3 "$root/model/fit.py" --grid trim.log --ac ac.log --transient "${fit_logs[@]}" \
   --out embleed_rx_params.svh \
   --source "the model bench at corner $SIGNOFF_CORNER (${SIGNOFF_DIR#"$root"/})" > fit.txt
 
-code=$(figure fit.txt code)
-code=$(printf '%.0f' "$code")
 iverilog -g2012 -I "$SIGNOFF_DIR" -o model_tb.vvp "$root/model/embleed_rx.sv" "$root/bench/model_tb.sv" \
   > iverilog.log 2>&1 || { cat iverilog.log >&2; echo "model: the model did not compile" >&2; exit 1; }
-if ! vvp -n model_tb.vvp "+code=$code" > tb.log 2>&1; then
+if ! vvp -n model_tb.vvp "+code=$code" "+temp=$check_temp" > tb.log 2>&1; then
   grep -iE 'error|fatal' tb.log >&2 || true
   echo "model: the model testbench failed (see $SIGNOFF_DIR/tb.log)" >&2
   exit 1
 fi
 [ -s twotone.txt ] || { echo "model: the testbench wrote no twotone.txt" >&2; exit 1; }
 
+# model against the held-out transistor run
 cg_db=$(figure tb.log cg_db)
-cg_transistor_db=$(figure fit.txt cg_transistor_db)
-cg_difference_db=$(awk -v model="$cg_db" -v circuit="$cg_transistor_db" 'BEGIN { printf "%.4f", model - circuit }')
-cg_error_db=$(awk -v difference="$cg_difference_db" 'BEGIN { printf "%.4f", difference < 0 ? -difference : difference }')
+cg_transistor_db=$(figure check_rf.log cg_db)
+drop_db=$(figure tb.log cg_change_db)
+drop_transistor_db=$(figure check_rf.log cg_change_db)
+awk -v model="$cg_db" -v circuit="$cg_transistor_db" -v drop="$drop_db" -v drop_circuit="$drop_transistor_db" 'BEGIN {
+  difference = model - circuit
+  printf "cg_error_db = %.4f\n", difference < 0 ? -difference : difference
+  printf "cg_difference_db = %.4f\n", difference
+  printf "cg_transistor_db = %.4f\n", circuit
+  printf "cg_change_db = %.4f\n", drop
+  printf "cg_change_transistor_db = %.4f\n", drop_circuit
+}'
+echo "check_temp = $check_temp"
 
 # A figure is read into a variable first, so that a missing one stops the bench.
 show() {
@@ -127,10 +118,9 @@ show() {
   done
 }
 
-show tb.log iip3_dbm iip3_fit_dbm cg_db
-echo "cg_error_db = $cg_error_db"
-echo "cg_difference_db = $cg_difference_db"
-show fit.txt cg_transistor_db cg_fit_db cg_large_change_db large_tone_dbm lna_gain_db \
-  lna_gain_tran_db mixer_gain_db input_ratio lna_sat_mv input_p1db_dbm if_pole_mhz nf_db \
-  isense_ratio i_fit_error_pct i_lna_27c_sim_ua vlna_drift_mv vblo_drift_mv ifcm_drift_mv code
+show tb.log iip3_dbm iip3_tanh_dbm cg_db nf_db nf_measured_db
+show fit.txt code fit_code_low fit_code_high fit_far_temp running_factor_spread_db lna_sat_spread_pct \
+  lna_gain_db lna_gain_tran_worst_db mixer_gain_db running_factor input_ratio lna_sat_mv \
+  if_pole_mhz nf_lna_db mixer_noise_share_db surface_error_worst_db isense_ratio i_fit_error_pct \
+  i_lna_27c_sim_ua vlna_drift_mv vblo_drift_mv ifcm_drift_mv
 show tb.log code_model code_model_error i_lna_27c_ua i_lna_0c_ua i_lna_50c_ua i_lna_mid_ua vlna_v

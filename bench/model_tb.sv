@@ -1,6 +1,6 @@
 `timescale 1ns / 1fs
 
-// Model bench in Icarus: trim search, conversion gain and two-tone test of embleed_rx
+// Model bench in Icarus: trim search, conversion gain, two-tone test and noise of embleed_rx
 module model_tb;
 
   localparam real PI = 3.14159265358979;
@@ -22,6 +22,10 @@ module model_tb;
   real rf_source = 0.0;
   real lo = 0.0;
   real if_out, rf_pin_v, vlna_v;
+  real rf_noisy = 0.0;
+  real lo_noisy = 0.0;
+  real if_noisy, rf_pin_noisy, vlna_noisy, i_lna_noisy;
+  logic cmp_noisy;
 
   embleed_rx #(
 `include "embleed_rx_params.svh"
@@ -29,6 +33,17 @@ module model_tb;
     .en(en), .code(code), .temp_c(temp_c), .iref_ua(iref_ua), .cmp_en(cmp_en),
     .cmp(cmp), .i_lna_ua(i_lna_ua),
     .rf_source(rf_source), .lo(lo), .if_out(if_out), .rf_pin_v(rf_pin_v), .vlna_v(vlna_v)
+  );
+
+  // the same model with its noise on, driven only in the noise case
+  embleed_rx #(
+`include "embleed_rx_params.svh"
+    , .noise_on(1), .noise_seed(7)
+  ) dut_noisy (
+    .en(en), .code(code), .temp_c(temp_c), .iref_ua(iref_ua), .cmp_en(cmp_en),
+    .cmp(cmp_noisy), .i_lna_ua(i_lna_noisy),
+    .rf_source(rf_noisy), .lo(lo_noisy), .if_out(if_noisy), .rf_pin_v(rf_pin_noisy),
+    .vlna_v(vlna_noisy)
   );
 
   // binary search as trim_sar runs it, on the model's comparator: a trial bit stays while
@@ -83,6 +98,9 @@ module model_tb;
   real turn_cos [OSCILLATORS];
   real turn_sin [OSCILLATORS];
   real start_ns, next_cos, value;
+  logic drive_noisy = 1'b0;
+  real noise_sum, noise_square_sum;
+  int noise_count;
 
   task run_tones(input real amplitude_1, input real frequency_1,
                  input real amplitude_2, input real frequency_2,
@@ -107,7 +125,17 @@ module model_tb;
       #(start_ns + n * STEP_S * 1.0e9 - $realtime);
       rf_source = amplitude_1 * phase_sin[0] + amplitude_2 * phase_sin[1];
       lo = phase_cos[2];
+      if (drive_noisy) begin
+        rf_noisy = rf_source;
+        lo_noisy = lo;
+      end
       #0;
+      if (n >= settle_steps && drive_noisy) begin
+        value = dut_noisy.product - dut.product;
+        noise_sum += value;
+        noise_square_sum += value * value;
+        noise_count++;
+      end
       if (n >= settle_steps) begin
         for (int k = 0; k < PROBES; k++) begin
           value = (k == 0) ? rf_pin_v : if_out;
@@ -128,7 +156,8 @@ module model_tb;
   endfunction
 
   int transistor_code, code_model, out_file, errors;
-  real cg_db, iip3_dbm, iip3_fit_dbm;
+  real check_temp, cg_db, cg_40_db, iip3_dbm, iip3_tanh_dbm, cg_expected_db;
+  real noise_variance, noise_density, snr_per_hz, nf_measured_db, tone;
   real input_dbm, fundamental_dbm, third_dbm;
   real fundamental, third, pin_small;
 
@@ -136,6 +165,10 @@ module model_tb;
     errors = 0;
     if (!$value$plusargs("code=%d", transistor_code)) begin
       $display("Error: no +code=N, the code that the transistors found at 27 C");
+      $fatal(1);
+    end
+    if (!$value$plusargs("temp=%f", check_temp)) begin
+      $display("Error: no +temp=T, the temperature of the RF tests");
       $fatal(1);
     end
 
@@ -155,7 +188,12 @@ module model_tb;
       errors++;
     end
 
-    // conversion gain at -60 dBm, 100 ns window after 200 ns
+    // RF tests at the transistors' code and the check temperature
+    code = transistor_code;
+    temp_c = check_temp;
+    #1;
+
+    // conversion gain at -60 and -40 dBm, 100 ns windows after 200 ns
     probe_hz[0] = F_RF;
     probe_hz[1] = F_RF - F_LO;
     probe_hz[2] = F_RF - F_LO + TONE_SPACING;
@@ -165,8 +203,12 @@ module model_tb;
     pin_small = amplitude(0, 7776);
     cg_db = 20.0 * $log10(amplitude(1, 7776) / pin_small);
     $display("cg_db = %.4f", cg_db);
-    $display("cg_check_db = %.4f",
-             cg_db - 20.0 * $log10(dut.lna_gain * dut.mixer_gain));
+    run_tones(source_peak(-40.0), F_RF, 0.0, F_RF, 2 * 7776, 7776);
+    cg_40_db = 20.0 * $log10(amplitude(1, 7776) / amplitude(0, 7776));
+    $display("cg_change_db = %.4f", cg_40_db - cg_db);
+    cg_expected_db = 20.0 * $log10(dut.lna_gain * dut.SWITCH_GAIN * dut.product_gain
+                                   / $sqrt(1.0 + (dut.if_test_hz / dut.if_pole_hz) ** 2));
+    $display("cg_check_db = %.4f", cg_db - cg_expected_db);
 
     // Two tones 2 MHz apart, 500 ns window after 100 ns. Third-order products land at 8 and
     // 14 MHz, so each product is referred to the IF pole's response at 10 MHz.
@@ -192,18 +234,41 @@ module model_tb;
     $fclose(out_file);
     $display("iip3_dbm = %.4f", iip3_dbm);
 
-    // tanh's cubic term puts the input intercept at twice the saturation level
-    iip3_fit_dbm = 10.0 * $log10((2.0 * dut.lna_sat_v / dut.lna_gain / dut.input_ratio) ** 2
-                                 / (8.0 * SOURCE_OHM) / 1.0e-3);
-    $display("iip3_fit_dbm = %.4f", iip3_fit_dbm);
-    if (iip3_dbm - iip3_fit_dbm > 0.2 || iip3_fit_dbm - iip3_dbm > 0.2) begin
-      $display("Error: two-tone IIP3 %.3f dBm against %.3f dBm from the fitted saturation",
-               iip3_dbm, iip3_fit_dbm);
+    // The model's own arithmetic: tanh's cubic term puts the input intercept at twice the
+    // saturation level, and the gain is the product of the chain's parameters.
+    iip3_tanh_dbm = 10.0 * $log10((2.0 * dut.lna_sat_v / dut.lna_gain / dut.input_ratio) ** 2
+                                  / (8.0 * SOURCE_OHM) / 1.0e-3);
+    $display("iip3_tanh_dbm = %.4f", iip3_tanh_dbm);
+    if (iip3_dbm - iip3_tanh_dbm > 0.2 || iip3_tanh_dbm - iip3_dbm > 0.2) begin
+      $display("Error: two-tone IIP3 %.3f dBm against %.3f dBm from the saturation level",
+               iip3_dbm, iip3_tanh_dbm);
       errors++;
     end
-    if (cg_db - 20.0 * $log10(dut.lna_gain * dut.mixer_gain) > 0.05
-        || 20.0 * $log10(dut.lna_gain * dut.mixer_gain) - cg_db > 0.05) begin
-      $display("Error: the model's gain in Icarus is off its fitted parameters");
+    if (cg_db - cg_expected_db > 0.05 || cg_expected_db - cg_db > 0.05) begin
+      $display("Error: the model's gain in Icarus is off its parameters");
+      errors++;
+    end
+
+    // Noise: the noisy copy against the quiet one under the same -60 dBm tone. The added
+    // noise is white at the product, so its density is twice the step times its variance;
+    // the IF pole then acts on signal and noise alike at 10 MHz.
+    drive_noisy = 1'b1;
+    noise_sum = 0.0;
+    noise_square_sum = 0.0;
+    noise_count = 0;
+    run_tones(source_peak(-60.0), F_RF, 0.0, F_RF, 7776, 4 * 7776);
+    drive_noisy = 1'b0;
+    noise_variance = noise_square_sum / noise_count - (noise_sum / noise_count) ** 2;
+    noise_density = 2.0 * STEP_S * noise_variance / (1.0 + (dut.if_test_hz / dut.if_pole_hz) ** 2);
+    tone = amplitude(1, 4 * 7776);
+    snr_per_hz = tone * tone / 2.0 / noise_density;
+    nf_measured_db = 10.0 * $log10(1.0 + source_peak(-60.0) ** 2 / (8.0 * SOURCE_OHM)
+                                   / (1.380649e-23 * 290.0 * snr_per_hz));
+    $display("nf_db = %.4f", dut.nf_db);
+    $display("nf_measured_db = %.4f", nf_measured_db);
+    if (nf_measured_db - dut.nf_db > 0.5 || dut.nf_db - nf_measured_db > 0.5) begin
+      $display("Error: the IF signal-to-noise ratio gives a noise figure of %.3f dB, the model's is %.3f dB",
+               nf_measured_db, dut.nf_db);
       errors++;
     end
 

@@ -34,9 +34,12 @@ xcomparator vdd 0 iref isense cmp_en cmp comparator
 echo "result code $trim_code"
 let supply = @vsupply[dc]
 set supply_text = "$&supply"
-foreach temp_text 0 27 50
+set grid_codes = ( 0 4 8 12 16 20 24 28 31 )
+set grid_temps = ( 0 27 50 )
+echo plan codes $grid_codes temps $grid_temps
+foreach temp_text $grid_temps
   option temp=$temp_text
-  foreach code_text 0 4 8 12 16 20 24 28 31 $trim_code
+  foreach code_text $grid_codes $trim_code
     let level0 = $supply_text*($code_text - 2*floor($code_text/2))
     let level1 = $supply_text*(floor($code_text/2) - 2*floor($code_text/4))
     let level2 = $supply_text*(floor($code_text/4) - 2*floor($code_text/8))

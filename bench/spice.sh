@@ -35,28 +35,43 @@ probe_lna() {
   sed -E -e "s/$pattern/\1 vlna_lna \3\nvlnaprobe vlna vlna_lna 0/" "$1"
 }
 
+# The deck's header is signoff's, or the file named in header (a copy at another temperature).
 compose() {
   local body=$1 deck=$2 extra=${3:-}
   {
-    cat "$SIGNOFF_HEADER"
+    cat "${header:-$SIGNOFF_HEADER}"
     cat "$SIGNOFF_NETLIST"
     [ -z "$extra" ] || echo "$extra"
     inline "$root/bench/$body"
   } > "$deck"
 }
 
+# With a third file, ngspice's notes (stderr) go there, because in one file they split the
+# deck's long lines where the buffered stdout was flushed.
 simulate() {
-  local deck=$1 log=$2
-  if ! ngspice -b "$deck" > "$log" 2>&1; then
+  local deck=$1 log=$2 notes=${3:-$2} status=0
+  if [ "$notes" = "$log" ]; then
+    ngspice -b "$deck" > "$log" 2>&1 || status=$?
+  else
+    ngspice -b "$deck" > "$log" 2> "$notes" || status=$?
+  fi
+  if [ "$status" != 0 ]; then
     echo "$bench: ngspice failed on $deck (see $SIGNOFF_DIR/$log)" >&2
-    grep -iE 'error|fail' "$log" | head -5 >&2
+    grep -hiE 'error|fail' "$log" "$notes" | head -5 >&2
     exit 1
   fi
-  if grep -qiE '^error|simulation interrupted|timestep too small' "$log"; then
+  if grep -qiE '^error|simulation interrupted|timestep too small' "$log" "$notes"; then
     echo "$bench: $deck reported an error (see $SIGNOFF_DIR/$log)" >&2
-    grep -iE '^error|interrupted|timestep' "$log" | head -5 >&2
+    grep -hiE '^error|interrupted|timestep' "$log" "$notes" | head -5 >&2
     exit 1
   fi
+}
+
+# a copy of signoff's header at another temperature
+header_at() {
+  local temp=$1 file=$2
+  sed "s/^\.temp .*/.temp $temp/" "$SIGNOFF_HEADER" > "$file"
+  grep -qx "\.temp $temp" "$file" || { echo "$bench: no .temp line to set in $SIGNOFF_HEADER" >&2; exit 2; }
 }
 
 # the code that the deck-level search printed, or nothing

@@ -355,9 +355,13 @@ beside a DC-coupled 0 dBm copy of the macro, in place of the lolevel bench.
      - The model's RF parameters are constants at one point, and its agreement row compares
        it with the transient it was fitted to.
      - major
-     - Not in this revision; it stands in signoff/pending (key model) for the model's own
-       work.
-     - The model bench, once its parameters follow code and temperature.
+     - Every RF parameter is a surface over the rail and the temperature, fitted to .ac and
+       .noise grids at rest, with a running factor and a saturation level from transients
+       at three points away from the found code. The agreement compares the model with
+       conv's decks run at the found code, which the fit does not read.
+     - The model bench at the three corners (model_agreement at tt, model_agreement_corners
+       at ss_cold and ff_hot); ``make model-check`` at 0 and 50 C (model/check.txt); the
+       fit's refusals in tests/test_model_fit.py.
    * - D6
      - IIP3 rests on a tanh limit fitted at one level.
      - medium

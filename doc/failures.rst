@@ -311,6 +311,20 @@ fault is now the gate inductor entered as 3.3 nH for 13.3 nH, with which conv ga
 at tt (signoff sim on a patched copy) and the model's conversion gain fell to 15.4 to
 15.9 dB over the corners (the fault run of the clean-clone CI of 4d0efa4).
 
+**The refitted model missed the transistors by 1.01 dB at ss and 50 C.** The first cut of
+the model that follows code and temperature took its transient points three codes either
+side of the found code, or six codes below it where the code range ended, and its surfaces
+were cubic in the rail with one cross term. A trial ``make model-check`` (signoff sim with
+check_temp 0 and 50, on the working tree before the commit that brought the model in) met
+the agreement within 0.17 dB at tt and ss_cold at their own temperatures, but at ss_cold
+and 50 C the model gave 23.96 dB against 24.97 dB from the transistors. The found code there
+is 29, so both fit codes (23 and 26) were below it and the running factor was extrapolated
+in the rail with the temperature slope of code 23. At ff_hot the fit refused, because the
+IF load's surface missed code 31 at 50 C by 0.64 dB, where the pair's output conductance
+takes the load from 8.9 to 5.8 kohm. The upper fit code now stops at 31, and the surfaces
+are quartic in the rail with two cross terms. The same two runs then gave 0.27 dB at ss_cold
+and 0.05 dB at ff_hot, both at 50 C (signoff sim of the model bench with check_temp 50).
+
 **trim_sar started a search in mission mode.** The logic bench around the model found two
 sequences that the first RTL got wrong. A TRIM_START pulse with TRIM_MODE low started a
 search and turned the comparator on, although CODE still followed the fuses, and a

@@ -3,40 +3,114 @@
 // Real-number model of embleed for receiver testbenches. The regulator's rail follows the
 // code and temperature, the LNA current follows the rail, and cmp compares the isense copies
 // (a quarter of the LNA current) with IREF. The RF path is the input divider, the LNA's gain
-// with a tanh limit at lna_out, a hard-switched mixer and the IF pole, updated whenever the
-// RF or LO input changes. Parameters come from model/fit.py (the defaults are the typical
-// corner's), and the RF ones hold at the code found at 27 C and the corner's temperature.
+// with a tanh limit at lna_out, the pair's RF current switched by the LO's sign into half the
+// IF load, and the IF pole, updated whenever the RF or LO input changes. Every RF parameter
+// follows the rail and the temperature. Parameters come from model/fit.py (the defaults are
+// the typical corner's).
 module embleed_rx #(
   // rail against code and temperature
-  parameter real rail_v0 = 0.746656932,
-  parameter real rail_v1 = 0.00772192286,
-  parameter real rail_v2 = 2.83586153e-06,
-  parameter real rail_v3 = -1.55323431e-07,
-  parameter real rail_t0 = 2.69421536e-05,
-  parameter real rail_t1 = -8.46828258e-07,
+  parameter real rail_v0 = 0.746562104,
+  parameter real rail_v1 = 0.00772752562,
+  parameter real rail_v2 = 3.22057727e-06,
+  parameter real rail_v3 = -1.56058651e-07,
+  parameter real rail_t0 = 2.89951622e-05,
+  parameter real rail_t1 = -8.04043686e-07,
 
   // ln(LNA current / 1 uA) against rail and temperature
-  parameter real current_c00 = 5.02348089,
-  parameter real current_c01 = 0.00877127932,
-  parameter real current_c02 = -1.85365786e-05,
-  parameter real current_c10 = 7.97285402,
-  parameter real current_c11 = -0.0391729243,
-  parameter real current_c12 = 0.000154168644,
-  parameter real current_c20 = -10.3921695,
-  parameter real current_c21 = 0.0911417638,
-  parameter real current_c22 = -0.000496304114,
-  parameter real current_c30 = 11.5891615,
-  parameter real current_c31 = -0.113236868,
-  parameter real current_c32 = 0.000383605473,
-  parameter real isense_ratio = 0.249493096,
+  parameter real current_c00 = 5.0234738,
+  parameter real current_c01 = 0.00877138353,
+  parameter real current_c02 = -1.85362079e-05,
+  parameter real current_c10 = 7.9729301,
+  parameter real current_c11 = -0.0391727309,
+  parameter real current_c12 = 0.000154059312,
+  parameter real current_c20 = -10.3923851,
+  parameter real current_c21 = 0.0911362631,
+  parameter real current_c22 = -0.000495964407,
+  parameter real current_c30 = 11.5809365,
+  parameter real current_c31 = -0.113325244,
+  parameter real current_c32 = 0.000393567847,
+  parameter real isense_ratio = 0.249494721,
 
-  // RF chain
-  parameter real input_ratio = 0.499924,
-  parameter real lna_gain = 3.79895,
-  parameter real lna_sat_v = 0.0821472792,
-  parameter real mixer_gain = 4.91524405,
-  parameter real if_pole_hz = 14094276.8,
-  parameter real nf_db = 4.85073,
+  // RF chain: surfaces over x = rail - 0.864 V and t = temp - 27 C, each
+  // c0 + c1 x + c2 x^2 + c3 x^3 + c4 x^4 + c5 t + c6 x t + c7 x^2 t + c8 t^2
+  // RFIN over the source's open-circuit voltage
+  parameter real input_ratio_c0 = 0.479484969,
+  parameter real input_ratio_c1 = 0.427289377,
+  parameter real input_ratio_c2 = 0.452068255,
+  parameter real input_ratio_c3 = -3.9092888,
+  parameter real input_ratio_c4 = 0.000145265636,
+  parameter real input_ratio_c5 = -8.75717387e-05,
+  parameter real input_ratio_c6 = 3.9806227e-07,
+  parameter real input_ratio_c7 = 0.0,
+  parameter real input_ratio_c8 = 0.0,
+  // lna_out over RFIN, dB
+  parameter real lna_gain_db_c0 = 10.5519821,
+  parameter real lna_gain_db_c1 = 20.356529,
+  parameter real lna_gain_db_c2 = -58.9256313,
+  parameter real lna_gain_db_c3 = 144.405315,
+  parameter real lna_gain_db_c4 = 0.0234234337,
+  parameter real lna_gain_db_c5 = -0.177726402,
+  parameter real lna_gain_db_c6 = -0.000111704097,
+  parameter real lna_gain_db_c7 = 0.0,
+  parameter real lna_gain_db_c8 = 0.0,
+  // pair's RF current over lna_out, dB re 1 mS
+  parameter real mixer_gm_db_c0 = 2.00139868,
+  parameter real mixer_gm_db_c1 = 65.9444131,
+  parameter real mixer_gm_db_c2 = -179.911721,
+  parameter real mixer_gm_db_c3 = 476.089778,
+  parameter real mixer_gm_db_c4 = 0.0410929601,
+  parameter real mixer_gm_db_c5 = -0.344133326,
+  parameter real mixer_gm_db_c6 = -8.74083251e-05,
+  parameter real mixer_gm_db_c7 = 0.0,
+  parameter real mixer_gm_db_c8 = 0.0,
+  // IF load, IFP to IFN, kohm
+  parameter real if_kohm_c0 = 13.0013181,
+  parameter real if_kohm_c1 = -18.3463142,
+  parameter real if_kohm_c2 = 10.9729881,
+  parameter real if_kohm_c3 = 10.6987105,
+  parameter real if_kohm_c4 = -0.0135109234,
+  parameter real if_kohm_c5 = 6.5395375e-05,
+  parameter real if_kohm_c6 = -2.6612183e-05,
+  parameter real if_kohm_c7 = 0.0,
+  parameter real if_kohm_c8 = 0.0,
+  // IF pole, MHz
+  parameter real if_pole_mhz_c0 = 11.3078402,
+  parameter real if_pole_mhz_c1 = 15.6982851,
+  parameter real if_pole_mhz_c2 = 12.1371796,
+  parameter real if_pole_mhz_c3 = -1.80484429,
+  parameter real if_pole_mhz_c4 = 0.0120267436,
+  parameter real if_pole_mhz_c5 = 0.0340408605,
+  parameter real if_pole_mhz_c6 = 3.60513007e-05,
+  parameter real if_pole_mhz_c7 = 0.0,
+  parameter real if_pole_mhz_c8 = 0.0,
+  // LNA noise figure, dB
+  parameter real nf_lna_db_c0 = 5.03339705,
+  parameter real nf_lna_db_c1 = -9.48434266,
+  parameter real nf_lna_db_c2 = 25.8421867,
+  parameter real nf_lna_db_c3 = -46.1151938,
+  parameter real nf_lna_db_c4 = -0.0013707056,
+  parameter real nf_lna_db_c5 = 0.0673776424,
+  parameter real nf_lna_db_c6 = 3.03156605e-05,
+  parameter real nf_lna_db_c7 = 0.0,
+  parameter real nf_lna_db_c8 = 0.0,
+  // IF noise at 10 MHz with the LO at rest, dB re 1 nV/rtHz
+  parameter real if_noise_db_c0 = 28.872029,
+  parameter real if_noise_db_c1 = 22.5605449,
+  parameter real if_noise_db_c2 = -53.0105262,
+  parameter real if_noise_db_c3 = 67.9900964,
+  parameter real if_noise_db_c4 = 0.0179485642,
+  parameter real if_noise_db_c5 = -0.0997329264,
+  parameter real if_noise_db_c6 = -2.73809738e-05,
+  parameter real if_noise_db_c7 = 0.0,
+  parameter real if_noise_db_c8 = 0.0,
+  // the chain's gain under the running LO over its estimate at rest, and the saturation
+  // level at lna_out (V), each c0 + c1 x + c2 t
+  parameter real running_factor_c0 = 1.15916364,
+  parameter real running_factor_c1 = -1.68936834,
+  parameter real running_factor_c2 = -0.00170544216,
+  parameter real lna_sat_v_c0 = 0.0903753671,
+  parameter real lna_sat_v_c1 = -0.0825933859,
+  parameter real lna_sat_v_c2 = 0.000129329523,
 
   // bench constants
   parameter real if_test_hz = 10.0e6,
@@ -93,29 +167,93 @@ module embleed_rx #(
              : 1'bx;
 
   // RF side
-  // The mixer's gain is scaled by pi/2 for the hard switch's fundamental, and by the IF
-  // pole's loss at the test IF, because mixer_gain was measured there.
-  localparam real SWITCH_GAIN = PI / 2.0;
-  real product_gain;
+  localparam real SWITCH_GAIN = 2.0 / PI;
+
+  function automatic real surface(input real c0, c1, c2, c3, c4, c5, c6, c7, c8, input real x, t);
+    return c0 + x * (c1 + x * (c2 + x * (c3 + x * c4))) + t * (c5 + x * (c6 + x * c7) + t * c8);
+  endfunction
+
+  function automatic real from_db(input real db);
+    return 10.0 ** (db / 20.0);
+  endfunction
+
+  // RF parameters at the present rail and temperature
+  real input_ratio, lna_gain, mixer_gm, if_ohm, if_pole_hz, lna_sat_v, running_factor;
+  real product_gain, nf_lna_db, if_noise_v, noise_factor, nf_db, noise_density;
+
+  // The surfaces were fitted over codes 0 to 31 at 0 to 50 C, so they are held at the edge
+  // of that range rather than extrapolated (with the regulator off, the rail is 0).
+  localparam real FIT_RAIL_LOW_V = 0.74;
+  localparam real FIT_RAIL_HIGH_V = 0.99;
+  localparam real FIT_TEMP_LOW_C = 0.0;
+  localparam real FIT_TEMP_HIGH_C = 50.0;
+
+  always @(vlna_v, temp_c, en, code) begin : rf_parameters
+    real x, t, cg_test;
+    x = (vlna_v < FIT_RAIL_LOW_V ? FIT_RAIL_LOW_V : vlna_v > FIT_RAIL_HIGH_V ? FIT_RAIL_HIGH_V : vlna_v)
+        - RAIL_CENTRE_V;
+    t = (temp_c < FIT_TEMP_LOW_C ? FIT_TEMP_LOW_C : temp_c > FIT_TEMP_HIGH_C ? FIT_TEMP_HIGH_C : temp_c)
+        - TEMP_REF_C;
+    input_ratio = surface(input_ratio_c0, input_ratio_c1, input_ratio_c2, input_ratio_c3, input_ratio_c4,
+            input_ratio_c5, input_ratio_c6, input_ratio_c7, input_ratio_c8, x, t);
+    lna_gain = from_db(surface(lna_gain_db_c0, lna_gain_db_c1, lna_gain_db_c2, lna_gain_db_c3, lna_gain_db_c4,
+            lna_gain_db_c5, lna_gain_db_c6, lna_gain_db_c7, lna_gain_db_c8, x, t));
+    mixer_gm = 1.0e-3 * from_db(surface(mixer_gm_db_c0, mixer_gm_db_c1, mixer_gm_db_c2, mixer_gm_db_c3, mixer_gm_db_c4,
+            mixer_gm_db_c5, mixer_gm_db_c6, mixer_gm_db_c7, mixer_gm_db_c8, x, t));
+    if_ohm = 1.0e3 * surface(if_kohm_c0, if_kohm_c1, if_kohm_c2, if_kohm_c3, if_kohm_c4,
+            if_kohm_c5, if_kohm_c6, if_kohm_c7, if_kohm_c8, x, t);
+    if_pole_hz = 1.0e6 * surface(if_pole_mhz_c0, if_pole_mhz_c1, if_pole_mhz_c2, if_pole_mhz_c3, if_pole_mhz_c4,
+            if_pole_mhz_c5, if_pole_mhz_c6, if_pole_mhz_c7, if_pole_mhz_c8, x, t);
+    nf_lna_db = surface(nf_lna_db_c0, nf_lna_db_c1, nf_lna_db_c2, nf_lna_db_c3, nf_lna_db_c4,
+            nf_lna_db_c5, nf_lna_db_c6, nf_lna_db_c7, nf_lna_db_c8, x, t);
+    if_noise_v = 1.0e-9 * from_db(surface(if_noise_db_c0, if_noise_db_c1, if_noise_db_c2, if_noise_db_c3, if_noise_db_c4,
+            if_noise_db_c5, if_noise_db_c6, if_noise_db_c7, if_noise_db_c8, x, t));
+    running_factor = running_factor_c0 + running_factor_c1 * x + running_factor_c2 * t;
+    lna_sat_v = lna_sat_v_c0 + lna_sat_v_c1 * x + lna_sat_v_c2 * t;
+
+    // IF over lna_out is SWITCH_GAIN * product_gain, less the pole
+    product_gain = running_factor * mixer_gm * if_ohm / 2.0;
+
+    // The mixer's share is an estimate: the IF noise with the LO at rest, referred to the
+    // source through the conversion gain at the test IF.
+    cg_test = lna_gain * SWITCH_GAIN * product_gain / $sqrt(1.0 + (if_test_hz / if_pole_hz) ** 2);
+    noise_factor = 10.0 ** (nf_lna_db / 10.0)
+                 + (if_noise_v / (input_ratio * cg_test)) ** 2
+                   / (4.0 * BOLTZMANN * NOISE_TEMP_K * source_ohm);
+    nf_db = 10.0 * $log10(noise_factor);
+
+    // added noise at the product, before the pole: 4kTR(F - 1) at the source, carried
+    // through the chain's gain for the signal band
+    noise_density = 4.0 * BOLTZMANN * NOISE_TEMP_K * source_ohm * (noise_factor - 1.0)
+                  * (input_ratio * lna_gain * SWITCH_GAIN * product_gain) ** 2;
+
+    if (!(inputs_known && en)) begin
+      lna_gain = 0.0;
+      product_gain = 0.0;
+      noise_density = 0.0;
+    end
+  end
+
   real product;
   real last_time_s;
-  real noise_sigma_scale;
+  real noise_v;
+  real noise_time_s;
+  real noise_step_s;
   integer seed;
 
   initial begin
-    product_gain = mixer_gain * SWITCH_GAIN * $sqrt(1.0 + (if_test_hz / if_pole_hz) ** 2);
     product = 0.0;
     last_time_s = 0.0;
+    noise_v = 0.0;
+    noise_time_s = -1.0;
+    noise_step_s = 0.0;
     if_out = 0.0;
     rf_pin_v = 0.0;
     seed = noise_seed;
-    // LNA noise as an open-circuit source voltage, 4kTR(F-1) per Hz
-    noise_sigma_scale = $sqrt(4.0 * BOLTZMANN * NOISE_TEMP_K * source_ohm
-                              * (10.0 ** (nf_db / 10.0) - 1.0));
   end
 
   always @(rf_source, lo) begin : rf_chain
-    real now_s, step_s, source_v, lna_out_v, switch_sign;
+    real now_s, step_s, lna_out_v, switch_sign;
     now_s = $realtime * 1.0e-9;
     step_s = now_s - last_time_s;
 
@@ -124,15 +262,20 @@ module embleed_rx #(
       if_out = if_out + (product - if_out) * (1.0 - $exp(-2.0 * PI * if_pole_hz * step_s));
     last_time_s = now_s;
 
-    source_v = rf_source;
-    if (noise_on != 0 && step_s > 0.0)
-      source_v = source_v + noise_sigma_scale / $sqrt(2.0 * step_s)
-                 * $dist_normal(seed, 0, 1000000) * 1.0e-6;
+    // One noise sample a time point, held while rf_source and lo settle within it. Its
+    // variance spreads the density over the time since the last point.
+    if (noise_on != 0 && now_s != noise_time_s) begin
+      noise_step_s = (noise_time_s < 0.0) ? 0.0 : now_s - noise_time_s;
+      noise_time_s = now_s;
+      noise_v = (noise_step_s > 0.0)
+              ? $sqrt(noise_density / (2.0 * noise_step_s)) * $dist_normal(seed, 0, 1000000) * 1.0e-6
+              : 0.0;
+    end
 
-    rf_pin_v = input_ratio * source_v;
+    rf_pin_v = input_ratio * rf_source;
     lna_out_v = lna_sat_v * $tanh(lna_gain * rf_pin_v / lna_sat_v);
     switch_sign = lo > 0.0 ? 1.0 : (lo < 0.0 ? -1.0 : 0.0);
-    product = product_gain * lna_out_v * switch_sign;
+    product = product_gain * lna_out_v * switch_sign + noise_v;
   end
 
 endmodule

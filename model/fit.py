@@ -14,6 +14,14 @@ IREF_UA = 2 * 18.75 * 1.03
 IF_TEST_HZ = 10e6
 CURRENT_ERROR_LIMIT_PCT = 1.0
 GRID_FIELDS = ("code", "temp", "vlna", "i_lna_ua", "isense_ua")
+AC_FIELDS = ("code", "temp", "vlna", "input_ratio", "lna_gain", "mixer_gm_ms", "if_ohm",
+             "if_phase_deg", "nf_lna_db", "if_noise_nv")
+LEVELS = ("small", "large1", "large2")
+SURFACE_ERROR_LIMIT_DB = 0.5
+RUNNING_SPREAD_LIMIT_DB = 3.0
+BOLTZMANN = 1.380649e-23
+NOISE_TEMP_K = 290.0
+SOURCE_OHM = 50.0
 
 
 class FitError(Exception):
@@ -60,27 +68,49 @@ def read_results(path, names):
     return values
 
 
-def read_grid(path):
+def read_plan(text, path):
+    """The codes and temperatures that a grid deck meant to run ('plan codes ... temps ...')."""
+    plans = [line.split() for line in text.splitlines() if line.startswith("plan ")]
+    if len(plans) != 1:
+        raise FitError(f"{path}: {len(plans)} plan lines, the grid needs one")
+    words = plans[0]
+    if "codes" not in words or "temps" not in words or words.index("codes") > words.index("temps"):
+        raise FitError(f"{path}: garbled plan line {' '.join(words)!r}")
+    codes = [number(word, "plan code", path) for word in words[words.index("codes") + 1:words.index("temps")]]
+    temps = [number(word, "plan temperature", path) for word in words[words.index("temps") + 1:]]
+    if not codes or not temps:
+        raise FitError(f"{path}: the plan names no codes or no temperatures")
+    return codes, temps
+
+
+def read_table(path, keyword, fields):
+    """Grid lines 'keyword name value ...', every planned code at every planned temperature."""
     text = read_text(path)
     rows = []
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0] != "grid":
+        if not words or words[0] != keyword:
             continue
-        if len(words) != 1 + 2 * len(GRID_FIELDS) or tuple(words[1::2]) != GRID_FIELDS:
-            raise FitError(f"{path}: garbled grid line {line.strip()!r}")
-        rows.append([number(value, name, path) for name, value in zip(GRID_FIELDS, words[2::2])])
+        if len(words) != 1 + 2 * len(fields) or tuple(words[1::2]) != fields:
+            raise FitError(f"{path}: garbled {keyword} line {line.strip()!r}")
+        rows.append([number(value, name, path) for name, value in zip(fields, words[2::2])])
     if not rows:
-        raise FitError(f"{path}: no grid lines")
+        raise FitError(f"{path}: no {keyword} lines")
     grid = np.array(rows)
-    temps = sorted(set(grid[:, 1].round(3)))
+    codes, temps = read_plan(text, path)
+    for temp in temps:
+        for code in codes:
+            if not np.any(np.isclose(grid[:, 0], code) & np.isclose(grid[:, 1], temp, atol=0.01)):
+                raise FitError(f"{path}: the grid has no point at code {code:g} and {temp:g} C")
     if len(temps) < 3:
         raise FitError(f"{path}: the grid has {len(temps)} temperatures, the fit needs 3")
-    for temp in temps:
-        codes = set(grid[np.isclose(grid[:, 1], temp, atol=1e-3), 0])
-        if len(codes) < 5:
-            raise FitError(f"{path}: {len(codes)} codes at {temp} C, the fit needs 5")
+    if len(codes) < 5:
+        raise FitError(f"{path}: the grid has {len(codes)} codes, the fit needs 5")
     return grid
+
+
+def read_grid(path):
+    return read_table(path, "grid", GRID_FIELDS)
 
 
 # rail and current
@@ -129,6 +159,83 @@ def fit_trim(grid):
     return params, error_pct
 
 
+# surfaces over rail and temperature
+
+def surface_columns(rail, temp):
+    x = np.asarray(rail, dtype=float) - RAIL_CENTRE_V
+    t = np.asarray(temp, dtype=float) - TEMP_REF_C
+    return np.column_stack([np.ones_like(x), x, x**2, x**3, x**4, t, x * t, x**2 * t, t**2])
+
+
+def surface(coefficients, rail, temp):
+    return surface_columns(np.atleast_1d(rail), np.atleast_1d(temp)) @ coefficients
+
+
+def fit_surface(name, rail, temp, values, in_db):
+    """Least squares over the grid; the worst miss in dB, of the value or of its ratio."""
+    coefficients = np.linalg.lstsq(surface_columns(rail, temp), values, rcond=None)[0]
+    model = surface(coefficients, rail, temp)
+    if in_db:
+        error_db = float(np.abs(model - values).max())
+    else:
+        error_db = float(np.abs(20 * np.log10(model / values)).max())
+    if not error_db <= SURFACE_ERROR_LIMIT_DB:
+        raise FitError(f"the {name} surface misses a grid point by {error_db:.2f} dB, "
+                       f"more than {SURFACE_ERROR_LIMIT_DB} dB")
+    return coefficients, error_db
+
+
+def fit_small_signal(acgrid):
+    code, temp, rail, input_ratio, lna_gain, gm_ms, if_ohm, if_phase, nf_lna, if_noise = acgrid.T
+    if np.any(lna_gain <= 0) or np.any(gm_ms <= 0) or np.any(if_ohm <= 0) or np.any(if_noise <= 0):
+        raise FitError("the small-signal grid has a non-positive gain, impedance or noise")
+    if np.any(if_phase <= -90) or np.any(if_phase >= 0):
+        raise FitError("an IF impedance's phase is outside (-90, 0) deg, so no single pole fits")
+    if np.any(nf_lna <= 0):
+        raise FitError("the small-signal grid has a non-positive noise figure")
+    phase = np.radians(-if_phase)
+    quantities = {
+        "input_ratio": (input_ratio, False),
+        "lna_gain_db": (20 * np.log10(lna_gain), True),
+        "mixer_gm_db": (20 * np.log10(gm_ms), True),
+        "if_kohm": (if_ohm / np.cos(phase) / 1e3, False),
+        "if_pole_mhz": (IF_TEST_HZ / 1e6 / np.tan(phase), False),
+        "nf_lna_db": (nf_lna, True),
+        "if_noise_db": (20 * np.log10(if_noise), True),
+    }
+    surfaces, errors = {}, {}
+    for name, (values, in_db) in quantities.items():
+        surfaces[name], errors[name] = fit_surface(name, rail, temp, values, in_db)
+    return surfaces, errors
+
+
+class Surfaces:
+    """The small-signal surfaces at one rail and temperature, in the model's own units."""
+
+    def __init__(self, surfaces, rail, temp):
+        def value(name):
+            return float(surface(surfaces[name], rail, temp)[0])
+        self.input_ratio = value("input_ratio")
+        self.lna_gain = 10 ** (value("lna_gain_db") / 20)
+        self.mixer_gm = 1e-3 * 10 ** (value("mixer_gm_db") / 20)
+        self.if_ohm = 1e3 * value("if_kohm")
+        self.if_pole_hz = 1e6 * value("if_pole_mhz")
+        self.nf_lna_db = value("nf_lna_db")
+        self.if_noise = 1e-9 * 10 ** (value("if_noise_db") / 20)
+
+    def mixer_gain(self, running_factor, frequency=IF_TEST_HZ):
+        """IF over lna_out: the pair's RF current, switched into half the IF load and its pole."""
+        return (2 / math.pi * running_factor * self.mixer_gm * self.if_ohm / 2
+                / math.sqrt(1 + (frequency / self.if_pole_hz) ** 2))
+
+    def noise_factor(self, running_factor):
+        """The LNA's own noise factor, and the IF's noise referred to the source through the
+        conversion gain, an estimate from the LO at rest."""
+        gain = self.input_ratio * self.lna_gain * self.mixer_gain(running_factor)
+        mixer_share = (self.if_noise / gain) ** 2 / (4 * BOLTZMANN * NOISE_TEMP_K * SOURCE_OHM)
+        return 10 ** (self.nf_lna_db / 10) + mixer_share, mixer_share
+
+
 # compression
 
 def tanh_gain(u):
@@ -149,109 +256,173 @@ def tanh_input(gain_ratio):
     return (low + high) / 2
 
 
-def saturation_level(lna_amplitude, gain_ratio):
-    """lna_out level of the tanh whose fundamental gain falls to gain_ratio at lna_amplitude."""
-    if not 0 < gain_ratio < 1:
-        raise FitError(f"the large tone's gain is {20 * math.log10(gain_ratio):+.3f} dB from the "
-                       "small tone's, so no saturation level fits")
-    return lna_amplitude / tanh_input(gain_ratio)
+def saturation_level(amplitudes, gain_ratios):
+    """lna_out level of the tanh that fits the gain drops at every level (least squares in
+    dB), and the levels that each drop alone gives."""
+    alone = []
+    for amplitude, ratio in zip(amplitudes, gain_ratios):
+        if not 0 < ratio < 1:
+            raise FitError(f"a large tone's gain is {20 * math.log10(ratio):+.3f} dB from the "
+                           "small tone's, so no saturation level fits")
+        alone.append(amplitude / tanh_input(ratio))
+
+    def miss(level):
+        return sum((20 * math.log10(tanh_gain(amplitude / level)) - 20 * math.log10(ratio)) ** 2
+                   for amplitude, ratio in zip(amplitudes, gain_ratios))
+
+    low, high = math.log(min(alone) / 2), math.log(max(alone) * 2)
+    for _ in range(100):
+        first, second = low + (high - low) / 3, high - (high - low) / 3
+        if miss(math.exp(first)) < miss(math.exp(second)):
+            high = second
+        else:
+            low = first
+    return math.exp((low + high) / 2), alone
 
 
-def available_dbm(pin_amplitude, input_ratio):
-    source = pin_amplitude / input_ratio
-    return 10 * math.log10(source**2 / (8 * 50) / 1e-3)
+def available_dbm(source_amplitude):
+    return 10 * math.log10(source_amplitude**2 / (8 * SOURCE_OHM) / 1e-3)
+
+
+# transients under the running LO
+
+def read_transient(path):
+    names = [f"{quantity}_{level}" for level in LEVELS for quantity in ("if", "rf", "lna", "source")]
+    names += ["vlna_drift_mv", "vblo_drift_mv", "ifcm_drift_mv", "ifcm_limit_mv", "run_temp", "code"]
+    values = read_results(path, names)
+    if values["vlna_drift_mv"] > 1 or values["vblo_drift_mv"] > 2 or values["ifcm_drift_mv"] > values["ifcm_limit_mv"]:
+        raise FitError(f"{path}: VLNA, vblo or the IF common mode moved more than 1 mV, 2 mV or "
+                       "2 % of the load drop across a window")
+    for name in names[:12]:
+        if values[name] <= 0:
+            raise FitError(f"{path}: {name} is {values[name]:g}")
+    return values
+
+
+def plane(points, values, name):
+    """c0 + c1 x + c2 t through three points (x, t)."""
+    matrix = np.array([[1.0, x, t] for x, t in points])
+    if abs(np.linalg.det(matrix)) < 1e-9:
+        raise FitError(f"the transient points do not span rail and temperature, so {name} can't be fitted")
+    return np.linalg.solve(matrix, np.array(values))
 
 
 # the whole fit
 
-def fit(grid_log, ac_log, transient_log):
+def fit(grid_log, ac_log, transient_logs):
     grid = read_grid(grid_log)
-    ac = read_results(ac_log, ("input_ratio", "lna_gain", "if_ohm", "if_phase_deg", "nf_db",
-                               "rsil_noise_ratio", "rppd_noise_ratio", "code"))
-    tran = read_results(transient_log, (
-        "if_small", "rf_small", "lna_small", "source_small",
-        "if_large", "rf_large", "lna_large", "source_large",
-        "vlna_drift_mv", "vblo_drift_mv", "ifcm_drift_mv", "ifcm_limit_mv", "code"))
+    acgrid = read_table(ac_log, "acgrid", AC_FIELDS)
+    ac = read_results(ac_log, ("rsil_noise_ratio", "rppd_noise_ratio", "code", "run_temp"))
     grid_code = read_results(grid_log, ("code",))["code"]
-
-    codes = {grid_code, ac["code"], tran["code"]}
-    if len(codes) != 1:
-        raise FitError(f"the block runs found different codes at 27 C: {sorted(codes)}")
-    code = codes.pop()
-
-    # A window on a node still moving would fit a gain that the chip never settles to.
-    if tran["vlna_drift_mv"] > 1 or tran["vblo_drift_mv"] > 2 or tran["ifcm_drift_mv"] > tran["ifcm_limit_mv"]:
-        raise FitError("VLNA, vblo or the IF common mode moved more than 1 mV, 2 mV or "
-                       "2 % of the load drop across a transient window")
+    if grid_code != ac["code"]:
+        raise FitError(f"the grids found different codes at 27 C: {grid_code:g} and {ac['code']:g}")
+    code = grid_code
+    corner_temp = ac["run_temp"]
     if min(ac["rsil_noise_ratio"], ac["rppd_noise_ratio"]) < 0.5:
         raise FitError("rsil or rppd made no thermal noise, so the noise figure can't be used")
+    if len(transient_logs) != 3:
+        raise FitError(f"{len(transient_logs)} transient runs, the fit needs 3")
 
     params, current_error_pct = fit_trim(grid)
 
-    params["input_ratio"] = ac["input_ratio"]
-    params["lna_gain"] = ac["lna_gain"]
-    params["mixer_gain"] = tran["if_small"] / tran["lna_small"]
-    if not -90 < ac["if_phase_deg"] < 0:
-        raise FitError(f"the IF impedance's phase is {ac['if_phase_deg']} deg, outside (-90, 0)")
-    params["if_pole_hz"] = IF_TEST_HZ / math.tan(math.radians(-ac["if_phase_deg"]))
-    params["nf_db"] = ac["nf_db"]
+    def rail_at(code_value, temp):
+        t = temp - TEMP_REF_C
+        return (params["rail_v0"] + params["rail_v1"] * code_value + params["rail_v2"] * code_value**2
+                + params["rail_v3"] * code_value**3 + (params["rail_t0"] + params["rail_t1"] * code_value) * t)
 
-    # Compression is the chain's own, from the pin to the IF, and the model puts it at lna_out.
-    gain_ratio = (tran["if_large"] / tran["rf_large"]) / (tran["if_small"] / tran["rf_small"])
-    params["lna_sat_v"] = saturation_level(params["lna_gain"] * tran["rf_large"], gain_ratio)
+    surfaces, surface_errors = fit_small_signal(acgrid)
 
-    check_ranges(params)
+    # The running factor is the chain's gain under the running LO over its estimate from the
+    # grid at rest, the LNA's .ac gain and the pair's RF current switched into the IF load.
+    points, factors, levels, lna_misses, spreads = [], [], [], [], []
+    for path in transient_logs:
+        run = read_transient(path)
+        if run["code"] == code and abs(run["run_temp"] - corner_temp) < 0.01:
+            raise FitError(f"{path} ran at the found code and the corner's temperature, which the "
+                           "agreement keeps apart from the fit")
+        rail = rail_at(run["code"], run["run_temp"])
+        here = Surfaces(surfaces, rail, run["run_temp"])
+        chain_small = run["if_small"] / run["rf_small"]
+        factors.append(chain_small / here.lna_gain / here.mixer_gain(1.0))
+        lna_misses.append(20 * math.log10(run["lna_small"] / run["rf_small"] / here.lna_gain))
+        ratios = [run[f"if_{level}"] / run[f"rf_{level}"] / chain_small for level in LEVELS[1:]]
+        amplitudes = [here.lna_gain * run[f"rf_{level}"] for level in LEVELS[1:]]
+        level, alone = saturation_level(amplitudes, ratios)
+        levels.append(level)
+        spreads.append(100 * (max(alone) / min(alone) - 1))
+        points.append((rail - RAIL_CENTRE_V, run["run_temp"] - TEMP_REF_C))
+    if min(factors) <= 0 or 20 * math.log10(max(factors) / min(factors)) > RUNNING_SPREAD_LIMIT_DB:
+        raise FitError(f"the running factors {', '.join(f'{f:.3f}' for f in factors)} differ by more "
+                       f"than {RUNNING_SPREAD_LIMIT_DB} dB between the transient points")
+    running_plane = plane(points, factors, "the running factor")
+    saturation_plane = plane(points, levels, "the saturation level")
 
-    cg_transistor_db = 20 * math.log10(tran["if_small"] / tran["rf_small"])
+    for name, coefficients in surfaces.items():
+        for index, value in enumerate(coefficients):
+            params[f"{name}_c{index}"] = value
+    for index, value in enumerate(running_plane):
+        params[f"running_factor_c{index}"] = value
+    for index, value in enumerate(saturation_plane):
+        params[f"lna_sat_v_c{index}"] = value
+
+    # the model at the found code and the corner's temperature
+    rail = rail_at(code, corner_temp)
+    x, t = rail - RAIL_CENTRE_V, corner_temp - TEMP_REF_C
+    running_factor = float(running_plane @ [1, x, t])
+    lna_sat_v = float(saturation_plane @ [1, x, t])
+    here = Surfaces(surfaces, rail, corner_temp)
+    check_ranges({"running_factor": running_factor, "lna_sat_v": lna_sat_v, "input_ratio": here.input_ratio,
+                  "lna_gain": here.lna_gain, "if_pole_hz": here.if_pole_hz, "nf_lna_db": here.nf_lna_db})
+    noise_factor, mixer_share = here.noise_factor(running_factor)
+    mixer_gain = here.mixer_gain(running_factor)
+    at_code = np.isclose(grid[:, 0], code) & np.isclose(grid[:, 1], TEMP_REF_C, atol=0.01)
     figures = {
         "code": code,
-        "cg_transistor_db": cg_transistor_db,
-        "cg_fit_db": 20 * math.log10(params["lna_gain"] * params["mixer_gain"]),
-        "cg_large_change_db": 20 * math.log10(gain_ratio),
-        "large_tone_dbm": available_dbm(tran["source_large"], 1.0),
-        "lna_gain_db": 20 * math.log10(params["lna_gain"]),
-        "lna_gain_tran_db": 20 * math.log10(tran["lna_small"] / tran["rf_small"]),
-        "mixer_gain_db": 20 * math.log10(params["mixer_gain"]),
-        "input_ratio": params["input_ratio"],
-        "lna_sat_mv": 1e3 * params["lna_sat_v"],
-        "input_p1db_dbm": available_dbm(tanh_input(10 ** (-1 / 20)) * params["lna_sat_v"]
-                                        / params["lna_gain"], params["input_ratio"]),
-        "if_pole_mhz": params["if_pole_hz"] / 1e6,
-        "nf_db": params["nf_db"],
+        "fit_code_low": min(read_results(path, ("code",))["code"] for path in transient_logs),
+        "fit_code_high": max(read_results(path, ("code",))["code"] for path in transient_logs),
+        "fit_far_temp": max((read_results(path, ("run_temp",))["run_temp"] for path in transient_logs),
+                            key=lambda temp: abs(temp - corner_temp)),
+        "cg_fit_db": 20 * math.log10(here.lna_gain * mixer_gain),
+        "lna_gain_db": 20 * math.log10(here.lna_gain),
+        "lna_gain_tran_worst_db": max(lna_misses, key=abs),
+        "mixer_gain_db": 20 * math.log10(mixer_gain),
+        "running_factor": running_factor,
+        "running_factor_spread_db": 20 * math.log10(max(factors) / min(factors)),
+        "input_ratio": here.input_ratio,
+        "lna_sat_mv": 1e3 * lna_sat_v,
+        "lna_sat_spread_pct": max(spreads),
+        "input_p1db_dbm": available_dbm(tanh_input(10 ** (-1 / 20)) * lna_sat_v
+                                        / here.lna_gain / here.input_ratio),
+        "if_pole_mhz": here.if_pole_hz / 1e6,
+        "nf_lna_db": here.nf_lna_db,
+        "nf_db": 10 * math.log10(noise_factor),
+        "mixer_noise_share_db": 10 * math.log10(noise_factor) - here.nf_lna_db,
+        "surface_error_worst_db": max(surface_errors.values()),
         "isense_ratio": params["isense_ratio"],
         "i_fit_error_pct": current_error_pct,
-        "vlna_drift_mv": tran["vlna_drift_mv"],
-        "vblo_drift_mv": tran["vblo_drift_mv"],
-        "ifcm_drift_mv": tran["ifcm_drift_mv"],
+        "i_lna_27c_sim_ua": grid[at_code, 3][0] if at_code.any() else float("nan"),
+        "vlna_drift_mv": max(read_transient(path)["vlna_drift_mv"] for path in transient_logs),
+        "vblo_drift_mv": max(read_transient(path)["vblo_drift_mv"] for path in transient_logs),
+        "ifcm_drift_mv": max(read_transient(path)["ifcm_drift_mv"] for path in transient_logs),
     }
-    at_code = np.isclose(grid[:, 0], code) & np.isclose(grid[:, 1], TEMP_REF_C, atol=0.01)
     if not at_code.any():
         raise FitError(f"the grid has no point at code {code:g} and {TEMP_REF_C:g} C")
-    figures["i_lna_27c_sim_ua"] = grid[at_code, 3][0]
     return params, figures
 
 
-def check_ranges(params):
+def check_ranges(values):
     limits = {
-        "rail_v0": (0.5, 1.2),
-        "rail_v1": (1e-3, 20e-3),
-        "isense_ratio": (0.2, 0.3),
+        "running_factor": (0.2, 2.0),
+        "lna_sat_v": (1e-4, 10),
         "input_ratio": (0.05, 1.5),
         "lna_gain": (0.1, 100),
-        "lna_sat_v": (1e-4, 10),
-        "mixer_gain": (0.1, 1000),
         "if_pole_hz": (1e5, 1e10),
-        "nf_db": (0.01, 30),
+        "nf_lna_db": (0.01, 30),
     }
     for name, (low, high) in limits.items():
-        value = params.get(name)
-        if value is None or not math.isfinite(value):
-            raise FitError(f"no value fitted for {name}")
-        if not low <= value <= high:
-            raise FitError(f"{name} = {value:.6g} is outside its range {low:g} to {high:g}")
-    for name, value in params.items():
-        if not math.isfinite(value):
-            raise FitError(f"{name} fitted to {value}")
+        value = values[name]
+        if not math.isfinite(value) or not low <= value <= high:
+            raise FitError(f"{name} = {value:.6g} at the found code is outside its range {low:g} to {high:g}")
 
 
 def write_overrides(path, params, source):
@@ -266,14 +437,18 @@ def write_overrides(path, params, source):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--grid", required=True, help="log of the rail and current grid")
-    parser.add_argument("--ac", required=True, help="log of the small-signal and noise run")
-    parser.add_argument("--transient", required=True, help="log of the transient with the LO")
+    parser.add_argument("--ac", required=True, help="log of the small-signal and noise grid")
+    parser.add_argument("--transient", required=True, nargs="+",
+                        help="logs of the three transients with the LO, at points other than the found code")
     parser.add_argument("--out", required=True, help="parameter override file to write")
     parser.add_argument("--source", help="run named in the override file's first line")
     args = parser.parse_args(argv)
 
     try:
         params, figures = fit(args.grid, args.ac, args.transient)
+        for name, value in params.items():
+            if not math.isfinite(value):
+                raise FitError(f"{name} fitted to {value}")
     except FitError as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1
