@@ -10,6 +10,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import twotone  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ff_hot": "tab:red"}
 BAND_GHZ = (2.40, 2.48)
@@ -246,21 +249,51 @@ def plot_current(sweeps, path):
     save(fig, path)
 
 
-def plot_twotone(table, iip3, oip3, path):
+def transistor_twotone(path, corner="tt"):
+    """The levels of one corner of the transistors' two-tone record, and their intercepts."""
+    try:
+        record = twotone.read_record(path)
+        if corner not in record:
+            fail(f"{path} has no rows for {corner}")
+        levels = np.array(sorted(record[corner]["levels"]))
+        return levels, twotone.intercepts(levels.tolist())
+    except twotone.TwoToneError as error:
+        fail(str(error))
+
+
+def plot_twotone(table, iip3, oip3, path, transistor=None):
     table = table[np.argsort(table[:, 0])]
     fig, axis = small_figure()
-    axis.plot(table[:, 0], table[:, 1], "o", color="tab:blue", label="fundamental")
-    axis.plot(table[:, 0], table[:, 2], "s", color="tab:red", label="third order")
+    model_style = {"color": "gray", "markerfacecolor": "none", "linestyle": "none"}
+    axis.plot(table[:, 0], table[:, 1], "o", label="model, IF tone", **model_style)
+    axis.plot(table[:, 0], table[:, 2], "s", label=f"model, mean product (IIP3 {iip3:.1f})", **model_style)
     reach = np.array([table[0, 0], iip3 + 3])
-    axis.plot(reach, oip3 + (reach - iip3), color="tab:blue", linewidth=0.8)
-    axis.plot(reach, oip3 + 3 * (reach - iip3), color="tab:red", linewidth=0.8)
-    axis.plot([iip3], [oip3], "k+", markersize=10)
-    axis.annotate(f"IIP3 {iip3:.1f} dBm", (iip3, oip3), textcoords="offset points",
-                  xytext=(-70, 8), fontsize=8)
+    axis.plot(reach, oip3 + (reach - iip3), color="gray", linewidth=0.8)
+    axis.plot(reach, oip3 + 3 * (reach - iip3), color="gray", linewidth=0.8)
+    axis.plot([iip3], [oip3], "+", color="gray", markersize=10)
+    if transistor is not None:
+        levels, found = transistor
+        power, gain = levels[:, 0], found["gain_db"]
+        axis.plot(power, (levels[:, 1] + levels[:, 2]) / 2, "o", color="tab:blue",
+                  label="transistors, IF tones")
+        for key, column, marker, colour in [("lower", 3, "v", "tab:red"), ("upper", 4, "^", "tab:orange")]:
+            axis.plot(power, levels[:, column], marker, color=colour,
+                      label=f"transistors, {key} product (IIP3 {found[key]:.1f})")
+            reach = np.array([power.min(), found[key] + 3])
+            axis.plot(reach, 3 * reach + gain - 2 * found[key], color=colour, linewidth=0.8, linestyle="--")
+        reach = np.array([power.min(), max(found["lower"], found["upper"]) + 3])
+        axis.plot(reach, reach + gain, color="tab:blue", linewidth=0.8)
+        axis.plot([found["mean"]], [found["mean"] + gain], "k+", markersize=10)
+        axis.annotate(f"mean {found['mean']:.1f} dBm", (found["mean"], found["mean"] + gain),
+                      textcoords="offset points", xytext=(-75, 6), fontsize=7)
+        axis.set_title("two tones at tt: transistors and real-number model", fontsize=10)
+    else:
+        axis.annotate(f"IIP3 {iip3:.1f} dBm", (iip3, oip3), textcoords="offset points",
+                      xytext=(-70, 8), fontsize=8)
+        axis.set_title("two tones, real-number model", fontsize=10)
     axis.set_xlabel("input power per tone (dBm)")
     axis.set_ylabel("output power (dBm)")
-    axis.set_title("two tones, real-number model", fontsize=10)
-    axis.legend(fontsize=8, loc="lower right")
+    axis.legend(fontsize=6, loc="lower right")
     save(fig, path)
 
 
@@ -271,15 +304,25 @@ def main(argv=None):
     parser.add_argument("run", help="the --out folder of the curves run")
     parser.add_argument("images", help="folder for the PNGs")
     parser.add_argument("--twotone", help="the model bench's twotone.txt; draws only the IIP3 curve")
+    parser.add_argument("--transistor", help="the transistors' two-tone record (make twotone), "
+                        "drawn at tt beside the model's")
     options = parser.parse_args(argv)
     images = Path(options.images)
     images.mkdir(parents=True, exist_ok=True)
 
+    if options.transistor and not options.twotone:
+        fail("--transistor goes with --twotone")
     if options.twotone:
         table = load_table(options.twotone, 3, 3)
         iip3, oip3 = intercept(table)
-        plot_twotone(table, iip3, oip3, images / "curve_iip3.png")
+        transistor = transistor_twotone(options.transistor) if options.transistor else None
+        plot_twotone(table, iip3, oip3, images / "curve_iip3.png", transistor)
         print(f"| model two-tone | IIP3 {iip3:.2f} dBm, OIP3 {oip3:.2f} dBm |")
+        if transistor is not None:
+            found = transistor[1]
+            print(f"| transistor two-tone, tt | IIP3 lower {found['lower']:.2f} dBm, upper "
+                  f"{found['upper']:.2f} dBm, mean {found['mean']:.2f} dBm; model less mean "
+                  f"{iip3 - found['mean']:+.2f} dB |")
         return
 
     lo = lo_sweep(options.run)

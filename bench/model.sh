@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Model bench: block runs at the corner, the fit, a conversion run that the fit does not
-# read, then embleed_rx in Icarus against it.
+# read, then embleed_rx in Icarus against it. The recorded two-tone test on the transistors
+# (doc/twotone.txt, make twotone) is printed beside the model's.
 set -euo pipefail
 
 bench=model
@@ -81,7 +82,7 @@ figure() {
 }
 
 python3 "$root/model/fit.py" --grid trim.log --ac ac.log --transient "${fit_logs[@]}" \
-  --out embleed_rx_params.svh \
+  --twotone "$root/doc/twotone.txt" --corner "$SIGNOFF_CORNER" --out embleed_rx_params.svh \
   --source "the model bench at corner $SIGNOFF_CORNER (${SIGNOFF_DIR#"$root"/})" > fit.txt
 
 iverilog -g2012 -I "$SIGNOFF_DIR" -o model_tb.vvp "$root/model/embleed_rx.sv" "$root/bench/model_tb.sv" \
@@ -122,5 +123,6 @@ show tb.log iip3_dbm iip3_tanh_dbm cg_db nf_db nf_measured_db
 show fit.txt code fit_code_low fit_code_high fit_far_temp running_factor_spread_db lna_sat_spread_pct \
   lna_gain_db lna_gain_tran_worst_db mixer_gain_db running_factor input_ratio lna_sat_mv \
   if_pole_mhz nf_lna_db mixer_noise_share_db surface_error_worst_db isense_ratio i_fit_error_pct \
-  i_lna_27c_sim_ua vlna_drift_mv vblo_drift_mv ifcm_drift_mv
+  i_lna_27c_sim_ua vlna_drift_mv vblo_drift_mv ifcm_drift_mv \
+  iip3_transistor_lower_dbm iip3_transistor_upper_dbm iip3_transistor_dbm
 show tb.log code_model code_model_error i_lna_27c_ua i_lna_0c_ua i_lna_50c_ua i_lna_mid_ua vlna_v

@@ -209,3 +209,43 @@ def test_twotone_plot(tmp_path, capsys):
     curves_plot.main([str(tmp_path), str(tmp_path), "--twotone", str(CASES / "curves_twotone.txt")])
     assert (tmp_path / "curve_iip3.png").stat().st_size > 1000
     assert "IIP3 -20.00 dBm" in capsys.readouterr().out
+
+
+# the transistors' two-tone record beside the model's
+
+def test_twotone_plot_with_transistors(tmp_path, capsys):
+    curves_plot.main([str(tmp_path), str(tmp_path), "--twotone", str(CASES / "curves_twotone.txt"),
+                      "--transistor", str(CASES / "twotone_known.txt")])
+    size = (tmp_path / "curve_iip3.png").stat().st_size
+    assert 1000 < size < 100_000
+    summary = capsys.readouterr().out
+    assert "IIP3 -20.00 dBm" in summary
+    assert "| transistor two-tone, tt | IIP3 lower -14.00 dBm, upper -17.00 dBm, mean -15.50 dBm; " \
+           "model less mean -4.50 dB |" in summary
+
+
+def test_transistor_record_without_tt_fails(tmp_path):
+    record = tmp_path / "twotone.txt"
+    record.write_text((CASES / "twotone_known.txt").read_text().replace(" tt ", " ss_cold "))
+    with pytest.raises(SystemExit):
+        curves_plot.main([str(tmp_path), str(tmp_path), "--twotone", str(CASES / "curves_twotone.txt"),
+                          "--transistor", str(record)])
+
+
+def test_garbled_transistor_record_fails(tmp_path):
+    record = tmp_path / "twotone.txt"
+    record.write_text((CASES / "twotone_known.txt").read_text().replace("-68.550", "x"))
+    with pytest.raises(SystemExit):
+        curves_plot.main([str(tmp_path), str(tmp_path), "--twotone", str(CASES / "curves_twotone.txt"),
+                          "--transistor", str(record)])
+
+
+def test_missing_transistor_record_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        curves_plot.main([str(tmp_path), str(tmp_path), "--twotone", str(CASES / "curves_twotone.txt"),
+                          "--transistor", str(tmp_path / "absent.txt")])
+
+
+def test_transistor_record_alone_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        curves_plot.main([str(tmp_path), str(tmp_path), "--transistor", str(CASES / "twotone_known.txt")])

@@ -11,6 +11,7 @@ CASES = os.path.join(HERE, "cases")
 GRID = os.path.join(CASES, "model_fit_grid.log")
 AC = os.path.join(CASES, "model_fit_ac.log")
 TRANSIENTS = [os.path.join(CASES, f"model_fit_transient_{name}.log") for name in ("low", "high", "far")]
+TWOTONE = os.path.join(CASES, "twotone_known.txt")
 
 # the laws that the case files were written from (see their first lines and model_fit_cases.py)
 EXPECTED = {
@@ -45,11 +46,12 @@ EXPECTED = {
 }
 
 
-def run(tmp_path, grid=GRID, ac=AC, transients=TRANSIENTS):
+def run(tmp_path, grid=GRID, ac=AC, transients=TRANSIENTS, twotone=None, corner="tt"):
     out = tmp_path / "params.svh"
+    extra = [] if twotone is None else ["--twotone", str(twotone), "--corner", corner]
     result = subprocess.run(
         [sys.executable, SCRIPT, "--grid", str(grid), "--ac", str(ac),
-         "--transient", *map(str, transients), "--out", str(out), "--source", "a test case"],
+         "--transient", *map(str, transients), "--out", str(out), "--source", "a test case", *extra],
         capture_output=True, text=True)
     return result, out
 
@@ -192,3 +194,31 @@ def test_bad_input_fails(tmp_path, what, kind, old, new, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert not out.exists()
+
+
+def test_twotone_record_is_printed(tmp_path):
+    result, out = run(tmp_path, twotone=TWOTONE)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["iip3_transistor_lower_dbm"] == pytest.approx(-14, abs=0.05)
+    assert printed["iip3_transistor_upper_dbm"] == pytest.approx(-17, abs=0.05)
+    assert printed["iip3_transistor_dbm"] == pytest.approx(-15.5, abs=0.05)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    # the upper product rising 2 dB per dB instead of 3
+    ("-83.550 -77.550", "-83.550 -67.550", "rises 2.00 dB per dB"),
+    ("level tt -40.00 -16.500 -16.600 -68.550 -62.550\n", "", "2 levels"),
+], ids=["products off 3 dB per dB", "two levels"])
+def test_bad_twotone_record_fails(tmp_path, old, new, message):
+    path = edited(tmp_path, TWOTONE, "twotone.txt", old, new)
+    result, out = run(tmp_path, twotone=path)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not out.exists()
+
+
+def test_twotone_record_without_the_corner_fails(tmp_path):
+    result, out = run(tmp_path, twotone=TWOTONE, corner="ss_cold")
+    assert result.returncode != 0
+    assert "no two-tone levels at ss_cold" in result.stderr
