@@ -455,7 +455,8 @@ Curves
 The curves come from ``make curves``, which runs the four sweep benches of
 signoff/curves/curves.toml (the sign-off configuration with those benches added) into
 build/curves, runs the model bench at tt, and draws the plots with bench/curves_plot.py.
-The plots below come from the ``make curves`` run on the working tree of revision 4d0efa4,
+The plots below, except the two-tone curve, come from the ``make curves`` run on the
+working tree of revision 4d0efa4,
 on the extracted core as it was then: before the LO coupling moved on chip, the IF loads
 became 9 kohm and the extraction took pre_layout=1. They have not been redrawn for the
 present circuit, so their figures are those of 4d0efa4 and differ from the table above. Every point uses the code found at 27 C at
@@ -492,11 +493,55 @@ and 185.0 uA. At code 16 they spread from 43 uA (ss_cold at 0 C) to 372 uA (ff_h
 
 .. image:: img/curve_iip3.png
 
-Two-tone test of the real-number model at tt, fitted in the same ``make curves`` run. Each
-tone's available power is on the x axis, and the IF tone and the mean third-order product
-are referred to the IF response at 10 MHz. Lines of slope 1 and 3 through the two lowest
-levels meet at an input IP3 of -17.1 dBm (output 8.0 dBm). The fundamental is 1.2 dB
-compressed at -30 dBm and 3 dB at -25 dBm, where the LNA's tanh limit takes over.
+Two-tone test at tt, with tones at 2.440 and 2.442 GHz of equal available power from 50 ohm
+and the LO at 2.43 GHz and 0 dBm per pin, on the transistors (filled) and on the
+real-number model (open). Every IF tone and product is referred to the IF response at
+10 MHz, measured by .ac of the IF impedance with the LO at rest, so the IF pole does not
+show as a difference between the products (at tt the response at 14 MHz is 1.53 dB below
+that at 10 MHz, and at 8 MHz 0.75 dB above). The transistor figures come from ``make
+twotone``, which runs bench/twotone.sh at the three corners on the extracted core with the
+code found at 27 C and writes doc/twotone.txt. The figures below are from its run on
+revision 7a6d195 with the two-tone bench in the working tree (build/twotone, 799 s). Lines
+of slope 1 and 3 are fitted to -41, -38 and -35 dBm per tone, where the products rise 2.96
+to 3.12 dB per dB, the IF tones 0.97 dB per dB, and the products stand at least 33.9 dB above
+a run with the tones off.
+
+======= ============================= ============================= ======
+corner  IIP3, lower product           IIP3, upper product           mean
+        (2f1 - f2, 8 MHz IF), dBm     (2f2 - f1, 14 MHz IF), dBm    dBm
+======= ============================= ============================= ======
+tt      -12.7                         -15.3                         -14.0
+ss_cold -14.1                         -15.6                         -14.9
+ff_hot  -12.3                         -16.1                         -14.2
+======= ============================= ============================= ======
+
+The model's points come from the model bench at tt in the ``make model-params`` run of
+e24da63 (build/model_params), whose fit reads no two-tone run: its tanh limit is fitted to
+the gain drops at -35 and -30 dBm in single-tone transients at three codes other than the
+found one. It prints an intercept (iip3_dbm) of -14.94 dBm at tt, 0.9 dB below the
+transistors' mean, -15.46 dBm at ss_cold (0.6 dB below) and -15.36 dBm at ff_hot (1.2 dB
+below). The model's only third-order term is the LNA's tanh limit, which has no memory, so
+its two products are equal and it cannot show the spread between them. The model bench
+prints the recorded transistor intercepts beside its own at each corner (fit.py reads
+doc/twotone.txt and refuses it if its products do not rise about 3 dB per dB). The plot
+was drawn by bench/curves_plot.py from that run's tt twotone.txt and doc/twotone.txt, as
+``make curves`` draws it.
+
+The two products differ because the mixer's LO servo follows the 2 MHz beat of the tones.
+At tt the pair's average current carries 0.94 uA at 2 MHz at -35 dBm per tone, and vblo
+3.7 mV, rising 2 dB per dB from 0.94 mV at -41 dBm. The servo's answer modulates the
+mixer's gain at the beat, which adds a third-order term with its own phase to the LNA's.
+It adds to one product and partly cancels in the other. We showed this by rerunning the
+-35 dBm window at tt by hand with one change to the bench each time. With 1 nF from vblo
+to ground, which holds vblo through the beat (0.02 mV left), the products fell from -56.3
+and -51.4 dBm to -59.8 and -59.9 dBm, within 0.1 dB of each other. With VLNA held by 1 uF
+they stayed 6.2 dB apart (-57.4 and -51.1 dBm). With the IF capacitors cut to 0.2 pF, so
+that 14 MHz lies 0.09 dB below 10 MHz, they stayed 3.7 dB apart (-53.6 and -49.9 dBm). The
+supply and the IF pole therefore do not set the difference, and what is left with vblo held
+(the LNA's own AM-PM among it) is within 0.1 dB at this level. At -45 dBm with vblo held
+the products came out at -85.0 and -92.0 dBm. The upper one is 18 dB above the floor
+there, so that case is not resolved. The servo's share depends on the tone spacing against
+the servo loop's bandwidth, and only the 2 MHz spacing has been run.
 
 .. image:: img/rfcore_layout.png
 
@@ -540,19 +585,99 @@ vlna_v       output    regulator rail, V
 The rail is a cubic in the code with a temperature term, fitted to the regulator at ten
 codes and at 0, 27 and 50 C. The LNA current is exp of a polynomial in the rail (cubic)
 and the temperature (quadratic), fitted to the same grid on the extracted core, and cmp
-compares the fitted isense share of it with IREF. On the RF side the source voltage is
-divided by the input network, amplified by the LNA's small-signal gain into a tanh limit
-at lna_out, multiplied by the sign of the LO and by the mixer's gain, and filtered by the
-IF pole. The gains come from .ac (LNA) and from a transient with the LO running (mixer,
-lna_out to IF), the limit from the gain drop at -35 dBm in the same transient, the IF pole
-from the IF impedance's phase, and the noise figure from .noise. With ``noise_on`` set, the
-model adds the LNA's noise at the source as 4kTR(F - 1). The RF parameters hold at the
-code found at 27 C and at the corner's temperature, and only the LNA's noise is modelled.
+compares the fitted isense share of it with IREF.
 
-The model bench refits all of this at every corner in each sign-off and compares the
-model's conversion gain with the transistors' in the same run. The two-tone test runs in
-Icarus with tones 2 MHz apart, and the input IP3 is read from the third-order products at
-the lowest input level.
+On the RF side every parameter follows the rail (so the code) and the temperature. With
+x the rail less 0.864 V and t the temperature less 27 C, each small-signal quantity below
+is a surface, a quartic in x whose constant, linear and square terms move with t (c0 + c1 x
++ c2 x\ :sup:`2` + c3 x\ :sup:`3` + c4 x\ :sup:`4` + (c5 + c6 x + c7 x\ :sup:`2`) t + c8
+t\ :sup:`2`), fitted to .ac and .noise runs of the extracted core with the LO at rest, at
+codes 0, 8, 16, 24, 31 and the found code, each at 0, 27 and 50 C:
+
+================ ==================================================================
+surface          quantity
+================ ==================================================================
+input_ratio      RFIN over the source's open-circuit voltage at 2.44 GHz
+lna_gain_db      lna_out over RFIN at 2.44 GHz
+mixer_gm_db      the pair's RF current (what reaches the IF capacitors) over lna_out
+if_kohm          IF load from IFP to IFN at DC, from the IF impedance at 10 MHz
+if_pole_mhz      IF pole, from the same impedance's phase
+nf_lna_db        LNA noise figure at 2.44 GHz by .noise, mixer attached
+if_noise_db      noise from IFP to IFN at 10 MHz with the LO at rest
+================ ==================================================================
+
+The source voltage is divided by input_ratio and amplified by the LNA into a tanh limit at
+lna_out. The sign of the LO then steers the pair's RF current into half the IF load, which
+gives 2/pi of the current times half the load at the IF, and the IF pole follows. Two
+things the grid at rest can't give come from transients with the LO running, at three
+points: three codes either side of the found code at the corner's temperature (code 31
+where that is nearer), and the upper one again at the far end of the temperature range. The running factor is the chain's
+gain under the LO over the estimate at rest (the LNA's gain also changes once the pair
+switches), and the saturation level of the tanh fits the gain drops at -35 and -30 dBm.
+Each is a plane c0 + c1 x + c2 t through the three points.
+
+The noise figure that the model applies is the LNA's from .noise plus the mixer's share,
+which is an estimate: the IF noise with the LO at rest, referred to the source through the
+conversion gain. It leaves out the transconductor's noise that the running LO converts and
+the noise that the switches fold, so the running part is noisier. With ``noise_on`` set,
+the model adds 4kTR(F - 1) at the source, carried through the chain's gain for the signal
+band, as one sample for each time point, which is held while rf_source and lo change within
+it. The image band's noise, which a single-balanced mixer also brings to the IF, is not
+added.
+
+The model bench refits all of this at every corner in each sign-off. It then compares the
+model's conversion gain at the found code and the corner's temperature with a conversion
+run on the transistors that the fit does not read (conv's own decks, run again inside the
+model bench). ``make model-check`` does the same at 0 and 50 C at the three corners, and
+model/check.txt holds its record. The two-tone test runs in Icarus with tones 2 MHz apart,
+and the input IP3 is read from the third-order products at the lowest input level. A case
+with the noise on checks the IF signal-to-noise ratio against the model's noise figure.
+
+The model's own figures below come from the ``make model-params`` run of e24da63
+(build/model_params), the model bench at the three corners, each at the code found at
+27 C and the corner's temperature. The transistor column is the held-out conversion run,
+and the model's noise figure includes the mixer's estimated share.
+
+=========================================== ======= ======= =======
+figure                                      tt      ss_cold ff_hot
+=========================================== ======= ======= =======
+code found at 27 C                          15      29      2
+codes of the fit's transients               12, 18  26, 31  0, 5
+conversion gain, model (dB)                 23.58   23.18   23.88
+conversion gain, transistors (dB)           23.48   23.17   23.83
+model less transistors (dB)                 0.10    0.01    0.05
+gain change at -40 dBm, model (dB)          -0.027  -0.031  -0.030
+gain change at -40 dBm, transistors (dB)    -0.040  -0.053  -0.039
+input IP3, model (dBm)                      -14.9   -15.5   -15.4
+LNA noise figure, .noise (dB)               5.05    4.93    5.13
+noise figure with the mixer estimate (dB)   13.3    14.1    12.6
+noise figure from the noisy IF (dB)         13.3    14.0    12.6
+running factor at the found code            1.166   1.118   1.189
+largest surface miss over the grid (dB)     0.06    0.32    0.39
+=========================================== ======= ======= =======
+
+The mixer's estimated share is large, because the LNA's voltage gain from RFIN to lna_out
+is only about 3.4 (10.5 dB) and the IF noise at rest (28 nV per root hertz at tt, of which
+the 9.7 kohm IF load alone gives 13) is referred through it. The figure is an estimate and
+not a specification row. The agreement away from the found code was read once, at tt, on a
+trial fit made before e24da63 with surfaces cubic in the rail (signoff sim of the model
+bench). The transients of an earlier trial at codes 9 and 21 (27 C) and 21 (0 C), which
+that fit did not read, were within 0.27, 0.18 and 0.03 dB of its model.
+
+``make model-check`` ran the model bench at each corner with the held-out conversion run
+at 0 and 50 C instead, with the same fits (model/check.txt, from 55daa0a, whose working tree
+differed only in doc/, README.md and signoff/pending). Every case is within 0.27 dB:
+
+======= ====== ==== ============= =================== ==========
+corner  temp   code model (dB)    transistors (dB)    difference
+======= ====== ==== ============= =================== ==========
+tt      0 C    15   22.13         22.12               0.01
+tt      50 C   15   24.56         24.43               0.13
+ss_cold 0 C    29   23.18         23.17               0.01
+ss_cold 50 C   29   25.25         24.97               0.27
+ff_hot  0 C    2    21.07         21.20               -0.13
+ff_hot  50 C   2    23.88         23.83               0.05
+======= ====== ==== ============= =================== ==========
 
 Trim at production test
 -----------------------

@@ -365,8 +365,14 @@ beside a DC-coupled 0 dBm copy of the macro, in place of the lolevel bench.
    * - D6
      - IIP3 rests on a tanh limit fitted at one level.
      - medium
-     - Not in this revision, with D5.
-     - A two-tone test on transistors beside the model's.
+     - The tanh limit is fitted to the gain drops at -35 and -30 dBm at three points, and a
+       two-tone test on the transistors at three levels and three corners is recorded. Its
+       two products differ by 1.5 to 3.9 dB because the LO servo follows the 2 MHz beat,
+       which the memoryless model can't show; the model's IIP3 is 0.6 to 1.2 dB below the
+       transistors' mean.
+     - ``make twotone`` (doc/twotone.txt), printed by the model bench at each corner; the
+       datasheet's IIP3 curve; the record's refusals in tests/test_twotone.py and
+       tests/test_model_fit.py.
    * - D7
      - The servo's margin is measured with the LO at rest only.
      - medium
