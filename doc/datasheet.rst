@@ -122,16 +122,35 @@ CLK                     10 MHz                           during trim only
 Electrical characteristics
 --------------------------
 
-The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff,
-1.32 V, 50 C, passives bcs). Every bench first finds the code at 27 C, as trim_sar does,
-and then measures at the corner with that code. Min and max are over the three corners,
-and typical is tt. Mismatch rows take 20 fixed-seed samples at each corner.
+The operating range is ss to ff, 1.08 to 1.32 V and 0 to 50 C, and the part runs with the
+code that the trim found at 27 C at its own process and supply. Every bench first finds
+that code, as trim_sar does, and then measures at the corner with it. Min and max below
+are over nine corners:
 
-Every figure below comes from one run, ``signoff run signoff/embleed.toml`` in the
-clean-clone CI run of revision 24cc279, the run of the README's results table, and the
-last column names its bench. "Extracted" means the extracted rfcore with the regulator and
-comparator schematics. "Model" figures come from the real-number model, fitted in the same
-run from block simulations of that netlist at the same corner.
+============================ ======= ====== ====== ========= ========== =====================
+corner                       process VDD    temp   resistors capacitors run
+============================ ======= ====== ====== ========= ========== =====================
+tt                           tt      1.2 V  27 C   typical   typical    CI of 24cc279
+ss_cold                      ss      1.08 V 0 C    wcs       wcs        CI of 24cc279
+ff_hot                       ff      1.32 V 50 C   bcs       bcs        CI of 24cc279
+ff_cold                      ff      1.32 V 0 C    bcs       bcs        ``make crossed``
+ss_hot                       ss      1.08 V 50 C   wcs       wcs        ``make crossed``
+ff_low                       ff      1.08 V 50 C   bcs       bcs        ``make crossed``
+ss_high                      ss      1.32 V 0 C    wcs       wcs        ``make crossed``
+tt_res_wcs_cap_bcs           tt      1.2 V  27 C   wcs       bcs        ``make crossed``
+tt_res_bcs_cap_wcs           tt      1.2 V  27 C   bcs       wcs        ``make crossed``
+============================ ======= ====== ====== ========= ========== =====================
+
+The first three are the locked corners of sign-off. Their figures come from ``signoff run
+signoff/embleed.toml`` in the clean-clone CI run of revision 24cc279, the run of the
+README's results table. The other six come from one ``make crossed`` run on revision
+7a6d195 with the same limits (Crossed corners, section "Running them"). Between the two
+revisions only the documents and the way three bench scripts read the search's code
+changed, and the points that both runs share gave the same figures. Typical is tt. Rows measured at several points of a corner
+(temperature, supply, LO drive) count every point. Mismatch rows take 20 fixed-seed
+samples at each locked corner, and the crossed run has none. The model rows come from the
+locked corners alone, because the model bench was not run at the others. "Extracted"
+means the extracted rfcore with the regulator and comparator schematics.
 
 .. list-table::
    :header-rows: 1
@@ -147,15 +166,15 @@ run from block simulations of that netlist at the same corner.
      - bench
    * - Conversion gain, RFIN to IFP - IFN, -60 dBm
      - at least 20
-     - 23.17
+     - 21.12
      - 23.48
-     - 23.83
+     - 24.97
      - dB
      - extracted
      - conv
    * - Gain change at -40 dBm against -60 dBm
      - at most 1
-     - 0.039
+     - 0.033
      - 0.040
      - 0.053
      - dB
@@ -163,37 +182,37 @@ run from block simulations of that netlist at the same corner.
      - conv
    * - LNA noise figure at 2.44 GHz (.noise, mixer as load)
      - at most 7
-     - 4.93
+     - 4.87
      - 5.05
-     - 5.13
+     - 5.32
      - dB
      - extracted
      - noise
    * - Mixer noise figure, an estimate (.noise, LO held at its bias)
      - none
-     - 13.26
+     - 13.05
      - 13.50
-     - 13.50
+     - 14.06
      - dB
      - schematic of the mixer
      - noise
    * - Worst S11, 2.40 to 2.48 GHz
      - at most -7 (stretch -10)
-     - -21.97
+     - -22.05
      - -16.62
-     - -13.60
+     - -12.68
      - dB
      - extracted
      - match
    * - LNA current at 27 C after trim
      - 120 to 180
-     - 149.9
+     - 148.2
      - 149.9
      - 153.6
      - uA
      - extracted
      - trim
-   * - LNA current at 27 C after trim, 20 mismatch samples a corner
+   * - LNA current at 27 C after trim, 20 mismatch samples a locked corner
      - 120 to 180
      - 142.0
      -
@@ -203,13 +222,13 @@ run from block simulations of that netlist at the same corner.
      - trim
    * - LNA current at 0 C and 50 C, code found at 27 C
      - 85 to 250
-     - 115.5
+     - 114.5
      - 116.0, 182.4
-     - 184.9
+     - 185.4
      - uA
      - extracted
      - trim
-   * - LNA current at 0 C and 50 C, mismatch samples
+   * - LNA current at 0 C and 50 C, mismatch samples at the locked corners
      - 85 to 250
      - 109.4
      -
@@ -219,9 +238,9 @@ run from block simulations of that netlist at the same corner.
      - trim
    * - Regulator phase margin, LNA, replica and mixer as load
      - at least 50
-     - 85.3
+     - 83.6
      - 89.8
-     - 95.0
+     - 97.1
      - deg
      - extracted
      - loop
@@ -235,29 +254,29 @@ run from block simulations of that netlist at the same corner.
      - start
    * - Total power from VDD, LO running
      - at most 0.82 (tt)
-     -
+     - 0.350
      - 0.395
-     -
+     - 0.537
      - mW
      - extracted
-     - conv
+     - conv, servostep
    * - Current from VDD, LO running
      - budget 340 (tt)
-     -
+     - 265.2
      - 329.1
-     -
+     - 406.8
      - uA
      - extracted
-     - conv
+     - conv, servostep
    * - Whole circuit: trim_sar trims, then conversion gain with the fused code
      - at least 20
-     - 23.65
+     - 21.73
      - 23.90
-     - 24.14
+     - 25.31
      - dB
      - extracted
      - top
-   * - Two-tone input IP3
+   * - Two-tone input IP3, locked corners
      - stretch, at least -27
      - -15.98
      - -15.40
@@ -273,16 +292,25 @@ run from block simulations of that netlist at the same corner.
      - dB
      - model and extracted
      - model
-   * - Model conversion gain
+   * - Model conversion gain, locked corners
      - at least 20 (the project's own row)
      - 23.40
      - 23.66
-     - 23.96
+     - 23.95
      - dB
      - model
      - model
 
-The rows below are not in the specification but are what an integrator tends to ask.
+Over the range the conversion gain is least at ff and 0 C, 21.12 dB at 1.08 V and
+21.20 dB at 1.32 V (ff_cold), and greatest at ss and 50 C, 24.97 dB (ss_hot). The worst
+S11 is -12.68 dB at ss_hot, and the LNA noise figure is highest, 5.32 dB, at tt with
+resistors bcs and capacitors wcs. The specification holds total power and the 340 uA
+budget at tt alone. Their min and max here take in every corner and the servostep bench's
+point at 50 C and 1.32 V (see Supply current).
+
+The rows below are not in the specification but are what an integrator tends to ask. They
+come from the same two runs, and the logic rows from the CI run alone, where no SPICE
+corner applies.
 
 .. list-table::
    :header-rows: 1
@@ -298,9 +326,9 @@ The rows below are not in the specification but are what an integrator tends to 
      - bench
    * - Stability factor mu, RFIN to lna_out, 0.1 to 10 GHz
      - at least 1
-     - 1.037
+     - 1.016
      - 1.039
-     - 1.045
+     - 1.059
      -
      - extracted
      - stab
@@ -314,25 +342,33 @@ The rows below are not in the specification but are what an integrator tends to 
      - start
    * - Gain change over LO from 3 dB below to 3 dB above 0 dBm
      - at most 1
-     - 0.04
+     - 0.03
      - 0.12
-     - 0.12
+     - 0.22
      - dB
      - extracted
      - lopair
    * - Switching pair's average current, LO at 0 dBm
      - 40 to 80
-     - 46.9
+     - 46.3
      - 51.3
      - 57.5
      - uA
      - extracted
      - conv
+   * - Switching pair's average current, LO from 3 dB below to 3 dB above 0 dBm
+     - 40 to 80
+     - 45.2
+     -
+     - 60.4
+     - uA
+     - extracted
+     - lopair
    * - LO servo phase margin, LO at rest
      - at least 50
-     - 52.9
+     - 52.3
      - 61.5
-     - 67.8
+     - 70.3
      - deg
      - extracted
      - servo
@@ -340,7 +376,7 @@ The rows below are not in the specification but are what an integrator tends to 
      - at most 0.35
      - 0.202
      - 0.276
-     - 0.337
+     - 0.342
      - us
      - extracted
      - servostep
@@ -348,7 +384,7 @@ The rows below are not in the specification but are what an integrator tends to 
      - at most 10
      - 0.4
      - 4.7
-     - 9.8
+     - 11.5
      - %
      - extracted
      - servostep
@@ -362,10 +398,18 @@ The rows below are not in the specification but are what an integrator tends to 
      - lopair
    * - Switching pair's average current with those LO sources
      - 40 to 80
-     - 46.9
+     - 46.2
      - 51.3
      - 57.5
      - uA
+     - extracted
+     - lopair
+   * - Switches' peak VGS and VGD, LO 3 dB above 0 dBm, running
+     - at most 1.32
+     - 0.56, 0.78
+     -
+     - 0.65, 0.83
+     - V
      - extracted
      - lopair
    * - Switches' peak VGS and VGD over LO start, stop and restart, +3 dBm
@@ -392,14 +436,30 @@ The rows below are not in the specification but are what an integrator tends to 
      - dB
      - extracted
      - conv
-   * - Current from VDD at 50 C and 1.32 V (ss and ff), LO running
+   * - Current from VDD at 50 C and 1.32 V, LO running
      - none
-     - 386.6
+     - 386.0
      -
-     - 402.0
+     - 406.8
      - uA
      - extracted
      - servostep
+   * - Comparator trip against isense at the code found at 27 C
+     - at most 3
+     - 0.07
+     -
+     - 0.18
+     - %
+     - extracted
+     - cmp
+   * - isense with the comparator off (CMP_EN low)
+     - at most 10
+     - 0.000
+     -
+     - 11.645
+     - pA
+     - extracted
+     - cmp
    * - Code found at 27 C
      -
      - 2
@@ -408,7 +468,7 @@ The rows below are not in the specification but are what an integrator tends to 
      -
      - extracted
      - trim
-   * - Code found at 27 C, mismatch samples
+   * - Code found at 27 C, mismatch samples at the locked corners
      -
      - 1
      -
@@ -448,6 +508,167 @@ The rows below are not in the specification but are what an integrator tends to 
      - ns
      - layout of trim_sar
      - flow
+
+Three of these rows fail inside the operating range, at corners outside the locked ones
+(Crossed corners, section "Results"). The LO servo overshoots by up to 11.5 % after its
+target steps, against 10 %, at ss_hot (also 10.9 % at tt with resistors wcs and
+capacitors bcs, and 10.2 % at ss_high). isense with the comparator off reaches 11.6 pA at
+ss_hot, against 10 pA. The switch gate reaches 1.45 V to VSS as the LO starts at ss_high
+and 1.42 V at ss_hot, which is the item already open at ss_cold. Our own 21.5 dB margin
+row on the conversion gain, which is not in these tables, reads 21.20 dB at ff_cold.
+
+Supply current
+~~~~~~~~~~~~~~
+
+The current from VDD with the LO running rises with temperature, because the trimmed
+currents do, and moves little with the supply, which the regulator takes up. It is
+highest at 50 C and 1.32 V, where the servostep bench reads it at each corner's process
+and passives (row supply_current_worst). The most found anywhere in the range is
+406.8 uA, or 0.537 mW, at tt with resistors bcs and capacitors wcs, 50 C and 1.32 V (crossed
+run). The least is 265.2 uA at ss, 0 C and 1.32 V.
+
+========================== ====== ===== ============ ========== ========= ===================
+process and passives       VDD    temp  current (uA) power (mW) bench     run
+========================== ====== ===== ============ ========== ========= ===================
+tt, res bcs, cap wcs       1.32 V 50 C  406.8        0.537      servostep crossed
+ff, bcs                    1.32 V 50 C  402.0        0.531      servostep CI and crossed
+ff, bcs                    1.08 V 50 C  396.8        0.429      conv      crossed (ff_low)
+ss, wcs                    1.08 V 50 C  391.3        0.423      conv      crossed (ss_hot)
+ss, wcs                    1.32 V 50 C  386.6        0.510      servostep CI and crossed
+tt, res wcs, cap bcs       1.32 V 50 C  386.0        0.510      servostep crossed
+tt, res bcs, cap wcs       1.2 V  27 C  339.8        0.408      conv      crossed
+tt                         1.2 V  27 C  329.1        0.395      conv      CI
+tt, res wcs, cap bcs       1.2 V  27 C  321.3        0.386      conv      crossed
+ff, bcs                    1.32 V 0 C   267.1        0.353      conv      crossed (ff_cold)
+ss, wcs                    1.32 V 0 C   265.2        0.350      conv      crossed (ss_high)
+========================== ====== ===== ============ ========== ========= ===================
+
+Note that the specification's 340 uA is a budget at tt. At 50 C every process draws more
+than that. CI did not read the current at ss_cold and ff_hot themselves, because that row
+holds at tt only.
+
+LO interface
+~~~~~~~~~~~~
+
+The LO reaches the switch gates through the on-chip coupling (see Design), so the pins
+need only an antiphase pair at 2.43 GHz. The reference drive, which every LO bench uses, is
+two 50 ohm sources in antiphase, DC-coupled at 0 V, each at 0 dBm (0.632 V peak
+open-circuit). The benches run the drives below as well. lopair runs each one beside a
+DC-coupled 0 dBm copy of the macro in the same run and reports the distance between their
+gains. lostart starts the LO at 3 dB above 0 dBm, stops it after 300 ns and starts it again
+300 ns later, and servostep runs the DC-coupled and the floating LO.
+
+====================================================== ================= ==================
+LO drive                                               peak per pin,     benches
+                                                       open-circuit
+====================================================== ================= ==================
+two 50 ohm sources, DC-coupled at 0 V, 0 dBm           0.632 V           every LO bench
+the same, 3 dB below 0 dBm                             0.447 V           lopair
+the same, 3 dB above 0 dBm                             0.893 V           lopair, lostart
+the same through 10 pF DC blocks, 0 dBm                0.632 V           lopair
+the same through 100 pF DC blocks, 0 dBm               0.632 V           lopair
+floating differential source behind 100 ohm, 0 dBm     1.264 V across    lopair, servostep
+                                                       the pair
+each of the four sources at 3 dB above 0 dBm           0.893 V           lostart
+====================================================== ================= ==================
+
+Over the nine corners of the tables above, the pins need and tolerate the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 8 12 10
+
+   * - quantity
+     - min
+     - typ
+     - max
+     - unit
+     - limit
+     - bench
+   * - Gain change at 3 dB below and above 0 dBm, against 0 dBm in the same run
+     - 0.03
+     - 0.12
+     - 0.22
+     - dB
+     - at most 1
+     - lopair
+   * - Gain change with 10 pF or 100 pF DC blocks or the floating source, against DC-coupled
+     - 0.01
+     - 0.13
+     - 0.14
+     - dB
+     - at most 1
+     - lopair
+   * - Switching pair's average current, LO from 3 dB below to 3 dB above 0 dBm
+     - 45.2
+     -
+     - 60.4
+     - uA
+     - 40 to 80
+     - lopair
+   * - Switching pair's average current with the DC blocks or the floating source
+     - 46.2
+     - 51.3
+     - 57.5
+     - uA
+     - 40 to 80
+     - lopair
+   * - LO pin impedance at 2.43 GHz with the LO at rest, parallel R
+     - 1.77
+     - 1.97
+     - 2.17
+     - kohm
+     -
+     - servo
+   * - LO pin impedance at 2.43 GHz with the LO at rest, parallel C
+     - 0.20
+     - 0.22
+     - 0.24
+     - pF
+     -
+     - servo
+   * - LO servo settling after the LO starts
+     - 0.202
+     - 0.276
+     - 0.342
+     - us
+     - at most 0.35
+     - servostep
+   * - Switches' peak VGS and VGD, running at 3 dB above 0 dBm
+     - 0.56, 0.78
+     -
+     - 0.65, 0.83
+     - V
+     - at most 1.32
+     - lopair
+   * - Switches' peak VGS and VGD over the start, stop and restart at 3 dB above 0 dBm
+     - 0.80, 0.80
+     -
+     - 0.98, 0.97
+     - V
+     - at most 1.32
+     - lostart
+   * - Switches' peak gate to VSS over the start, stop and restart at 3 dB above 0 dBm
+     - 1.18
+     - 1.31
+     - 1.46
+     - V
+     - at most 1.32 (open)
+     - lostart
+
+The gain holds within 0.22 dB of the 0 dBm copy in the same run from 3 dB below to 3 dB
+above, and within 0.14 dB with each of the sources, and the servo keeps the pair within
+its window. Note that lopair's gain reading itself moves by about 0.35 dB from run to run
+at a corner (Crossed corners, section "Operating points"), which the distance within one
+run cancels. In steady running the switches see well under 1.32 V. When an LO at 3 dB
+above 0 dBm starts, its first crests take the gate above 1.32 V to VSS at the slow
+process, because the servo holds vblo at its ceiling while the LO is off. This holds for every source and is open (see "Where the design
+departs from its intent"). The IF is valid once the servo has settled, within 0.35 us of
+the LO starting.
+
+No run covers an LO frequency other than 2.43 GHz, a DC level other than 0 V on
+DC-coupled pins, a level outside 3 dB either side of 0 dBm, a DC block under 10 pF, or a
+single-ended LO on this circuit, so none of them is specified.
 
 Curves
 ------
@@ -682,64 +903,110 @@ ff_hot  50 C   2    23.88         23.83               0.05
 Trim at production test
 -----------------------
 
-The trim is done once per die at 27 C and at the supply that the part will run from. The
-tester drives the trim_sar pins and the embleed pins named below, with trim_sar's CODE and
-CMP_EN wired to the macro. Times assume the 10 MHz clock.
+The trim is done once per die at 27 C and at the supply that the part will run from,
+because the code depends on the supply as well as the process. At ss, for example, the
+search found 29 at 1.08 V and 28 at 1.32 V (trim bench, ss_hot and ss_high in the crossed
+run). The tester drives the trim_sar pins and the embleed pins named below, with trim_sar's
+CODE and CMP_EN wired to the macro. Times assume the 10 MHz clock. No run has trimmed at
+another temperature or at a supply other than the one the part then runs from, so neither
+has a tolerance here.
+
+Each figure in the table names its source. "RTL" is rtl/trim_sar.sv. "Top bench" is the
+whole-circuit bench, in which trim_sar runs in Icarus against the transistors, and its
+search waveform was read with bench/search_timing.py (VLNA within 1 mV of its level in each
+trial, and the time of the comparator's last change). CI is the clean-clone CI run of
+24cc279 at the locked corners, and "crossed" the ``make crossed`` run at the six others.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 45 50
+   :widths: 5 35 30 30
 
    * - step
      - tester applies
-     - tester reads
+     - wait
+     - tester reads, pass and fail
    * - 1
-     - VDD at the supply that the part will run from (1.2 V typical), VREF 0.6 V. RF and
+     - VDD at the supply that the part will run from, 1.08 to 1.32 V. VREF 0.6 V. RF and
        LO off. EN low, RST_N low, TRIM_START low, TRIM_MODE high. CLK running at 10 MHz.
+       Die at 27 C.
+     -
      -
    * - 2
      - EN high.
+     - VLNA is within 1 % of its level 0.19 to 0.95 us after EN, and the self-biased nodes
+       within 1 % after 1.07 to 1.86 us (start bench, CI and crossed). No wait is needed
+       before step 5, because trim_sar samples its first trial 102 clocks after the search
+       starts (RTL).
      -
    * - 3
-     - IREF 38.63 uA into the pin. The pin sits at about 0.2 to 0.3 V.
-     -
+     - IREF 38.625 uA into the pin (2 x 18.75 uA x 1.03, half a step above the target).
+     - The benches model the tester as that current with 4 or 5 Mohm and 3 pF on the pin.
+     - No bench varies IREF, so its tolerance has no run behind it. The search ends on the
+       highest code whose isense is below IREF, so the trimmed current follows IREF in
+       proportion. At the nominal IREF the LNA drew 148.2 to 153.6 uA at 27 C over the nine
+       corners, and 142.0 to 158.2 uA over the CI's mismatch samples, against the 120 to
+       180 uA of the specification (trim bench). The comparator trips within 0.18 % of
+       isense at the code found (cmp bench, CI and crossed).
    * - 4
      - RST_N high. It must have been low since power-up, because trim_sar's registers are
-       unknown until reset and an unknown CMP_EN leaves the comparator half on.
-     - TRIM_DONE and TRIM_FAIL low, CMP_EN low.
-   * - 5
-     - TRIM_START rising, after RST_N and no earlier than EN. trim_sar raises CMP_EN and
-       holds the first trial
-       (code 16) for 104 clocks, so that the core has started up before it is sampled,
-       and each later trial for 32 clocks.
+       unknown until reset, and an unknown CMP_EN leaves the comparator half on.
      -
+     - TRIM_DONE and TRIM_FAIL low, CMP_EN low, and CODE at 16 (RTL).
+   * - 5
+     - TRIM_START rising, after RST_N and no earlier than EN.
+     - trim_sar starts the search two clocks after the edge that first samples TRIM_START,
+       raises CMP_EN and holds code 16 for 104 clocks. Each later trial is held for 32
+       clocks. The comparator is read through two flops, so its answer is taken as it stood
+       102 clocks after the search starts, and 30 clocks (3.0 us) after each later code
+       change (RTL).
+     - CMP_EN high.
    * - 6
-     - Wait at least 240 clocks (24 us). TRIM_START and TRIM_MODE pass two flops, and
-       the search ends 234 clocks (23.4 us) after the clock edge that first samples
-       TRIM_START.
+     -
+     - Wait at least 240 clocks (24 us) from the TRIM_START edge. TRIM_DONE rises 234
+       clocks after the edge that first samples TRIM_START (RTL), 23.95 us after EN in the
+       top bench at every corner, with EN at 0.1 us and TRIM_START at 0.6 us. After a code
+       change VLNA is within 1 mV of its new level in 0.13 to 0.79 us, and the comparator's
+       answer is final within 0.70 us, against the 3.0 us that trim_sar allows (top bench,
+       crossed run, worst at ss_hot). The CI run did not keep the search waveform, so the
+       locked corners have no figure here.
      -
    * - 7
      -
-     - TRIM_DONE high and TRIM_FAIL low. A high TRIM_FAIL means that all five answers
-       agreed, because IREF was missing or the target lay outside the code range, and
-       the die is rejected.
+     -
+     - Pass: TRIM_DONE high and TRIM_FAIL low. Fail: TRIM_FAIL high, which means that all
+       five answers agreed because IREF was missing or the target lay outside the code
+       range, or TRIM_DONE still low after the wait of step 6 (RTL). The logic bench raises
+       TRIM_FAIL for a missing IREF and for a comparator stuck at either level (CI).
    * - 8
      -
-     - CODE[4:0], the trim code. Over corners and mismatch the sign-off found 1 to 30.
+     -
+     - CODE[4:0], the trim code. A pass ends on 1 to 30, since codes 0 and 31 come only
+       with TRIM_FAIL (RTL). The runs found 2 to 29 over the nine corners (trim bench, CI
+       and crossed) and 1 to 30 over the CI's mismatch samples, so the range has no spare
+       step at either end.
    * - 9
      - IREF off. Burn the fuses that drive FUSE[4:0] with the code read in step 8.
      -
+     -
    * - 10
      - TRIM_MODE low.
+     - None. The pin forces fuse mode without a clock (RTL).
      - CODE[4:0] equal to the burnt code, CMP_EN low.
    * - 11
      - LO at 0 dBm per pin at 2.43 GHz, RF at -60 dBm at 2.44 GHz.
-     - IF at 10 MHz with at least 20 dB of conversion gain, and the VDD current
-       (23.9 dB and 0.395 mW at tt in the top bench, 329 uA in conv).
+     - The LO servo settles within 0.34 us of the LO starting (servostep bench, CI and
+       crossed).
+     - IF at 10 MHz with at least 20 dB of conversion gain. The VDD current at 1.2 V and
+       27 C was 329.1 uA at tt (conv, CI), and 321.3 and 339.8 uA with the passives
+       crossed at tt (conv, crossed), against the specification's 340 uA at tt. No run
+       covers ss or ff at 27 C, so there is no pass window for those dies at the tester.
+       Over the whole operating range the current lies between 265.2 and 406.8 uA (see
+       Supply current).
 
-In the top bench (CI 24cc279) EN rose at 0.1 us, RST_N at 0.3 us and TRIM_START at
-0.6 us. TRIM_DONE rose 23.95 us after EN at every corner, and trim_sar found the same code
-as the deck-level search (15, 29 and 2 at tt, ss_cold and ff_hot).
+In the top bench EN rose at 0.1 us, RST_N at 0.3 us and TRIM_START at 0.6 us. At each of
+the nine corners trim_sar found the same code as the deck-level search (15, 29 and 2 at
+tt, ss_cold and ff_hot in CI, 2, 29, 2, 28, 15 and 15 at ff_cold, ss_hot, ff_low, ss_high
+and the two tt crossings in the crossed run).
 
 Without trim the LNA current at mid code 16 spreads by more than five times over the
 corners, as the table shows (trim bench, i_lna_mid_ua and i_lna_ua at 27 C, CI 24cc279).
@@ -780,20 +1047,25 @@ a schematic copy of the mixer with the LO pins held at the DC level that gives t
 its running current. It leaves out the switching gain and the noise folded from the LO
 harmonics, so it is a guide rather than a figure to design against.
 
-**The LO servo has thin margins at ss_cold.** The 9 kohm IF loads, which buy the gain at ff
+**The LO servo has thin margins at ss_cold, and misses its overshoot row at three crossed
+corners.** The 9 kohm IF loads, which buy the gain at ff
 and 0 C, put the IF pole at about 7 MHz, inside the reach of the servo's loop. With 5 pF on
 vblo and 100 fF across each sense resistor, the ss_cold corner sits close to three of our
 rows at once: the phase margin at rest, the overshoot of the servo step with the LO
 running, and the settling after the LO starts (the table above). A faster loop rings and
 a slower one misses the settling row. A servo that senses the pair's current away from the
 IF pins would take the IF pole out of the loop. Inside the operating range but outside the
-locked corners, the servo step at ss, 50 C and 1.32 V overshoots by 9.95 % (the servostep
-run of the supply row in the same CI run), against the 10 % of our row.
+locked corners the servo step overshoots by more than the 10 % of our row: 11.45 % at
+ss_hot with the floating LO, 11.30 % there with the DC-coupled LO, 10.95 % at tt with
+resistors wcs and capacitors bcs, and 10.21 % at ss_high (servostep, crossed run). At ss,
+50 C and 1.32 V it reads 9.95 % (the servostep run of the supply row in CI).
 
 **The switch gates see more than 1.32 V to VSS when the LO starts.** With the LO off the
 servo drives vblo to its ceiling, about VLNA - 0.07 V, and the first crests of an LO that
 starts at 3 dB above 0 dBm land on it before vblo slews down, up to about 1.46 V from gate
-to VSS at ss_cold and 1.31 V at tt. The switches are in strong inversion then, and VGS and
+to VSS at ss_cold and 1.31 V at tt. The crossed run finds 1.45 V at ss_high and 1.42 V at
+ss_hot, so the slow process exceeds the rating at both ends of the supply and of the
+temperature range. The switches are in strong inversion then, and VGS and
 VGD stay under 1 V, but the gate-to-bulk voltage exceeds the rating for those first crests.
 A clamp on vblo at 0.757 of VLNA kept the gate within 1.29 V at every corner, but with the
 LO off it took the mixer's current off VLNA, which moved the trim code and the model's
