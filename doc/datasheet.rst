@@ -142,15 +142,18 @@ tt_res_bcs_cap_wcs           tt      1.2 V  27 C   bcs       wcs        ``make c
 ============================ ======= ====== ====== ========= ========== =====================
 
 The first three are the locked corners of sign-off. Their figures come from ``signoff run
-signoff/embleed.toml`` in the clean-clone CI run of revision 24cc279, the run of the
-README's results table. The other six come from one ``make crossed`` run on revision
-7a6d195 with the same limits (Crossed corners, section "Running them"). Between the two
-revisions only the documents and the way three bench scripts read the search's code
-changed, and the points that both runs share gave the same figures. Typical is tt. Rows measured at several points of a corner
-(temperature, supply, LO drive) count every point. Mismatch rows take 20 fixed-seed
-samples at each locked corner, and the crossed run has none. The model rows come from the
-locked corners alone, because the model bench was not run at the others. "Extracted"
-means the extracted rfcore with the regulator and comparator schematics.
+signoff/embleed.toml`` in the clean-clone CI run of revision 24cc279. The other six come
+from one ``make crossed`` run on revision 7a6d195 with the same limits (Crossed corners,
+section "Running them"). Between the two revisions only the documents and the way three
+bench scripts read the search's code changed, and the points that both runs share gave the
+same figures. The clean-clone CI run of 9e5fe20, the run of the README's results table,
+gave every row of the circuit the same figures as that of 24cc279. Typical is tt. Rows
+measured at several points of a corner (temperature, supply, LO drive) count every point.
+Mismatch rows take 20 fixed-seed samples at each locked corner, and the crossed run has
+none. The model rows come from the locked corners alone, in the CI run of 9e5fe20, because
+the model was refitted after 24cc279 and the model bench was not run at the other corners.
+The transistors' two-tone intercepts come from ``make twotone`` (doc/twotone.txt).
+"Extracted" means the extracted rfcore with the regulator and comparator schematics.
 
 .. list-table::
    :header-rows: 1
@@ -276,27 +279,35 @@ means the extracted rfcore with the regulator and comparator schematics.
      - dB
      - extracted
      - top
-   * - Two-tone input IP3, locked corners
+   * - Two-tone input IP3, locked corners (model)
      - stretch, at least -27
-     - -15.98
-     - -15.40
-     - -15.40
+     - -15.46
+     - -14.94
+     - -14.94
      - dBm
      - model
      - model
-   * - Model conversion gain against the transistors
-     - stretch, at most 1 (tt)
-     - 0.184
-     - 0.184
-     - 0.184
+   * - Two-tone input IP3, locked corners (transistors, mean of the two products)
+     - none
+     - -14.89
+     - -14.04
+     - -14.04
+     - dBm
+     - extracted
+     - twotone
+   * - Model conversion gain against a transistor run that the fit does not read
+     - stretch, at most 1 (tt), and at most 1 (the project's own row, ss_cold and ff_hot)
+     - 0.011
+     - 0.100
+     - 0.100
      - dB
      - model and extracted
      - model
    * - Model conversion gain, locked corners
      - at least 20 (the project's own row)
-     - 23.40
-     - 23.66
-     - 23.95
+     - 23.18
+     - 23.58
+     - 23.88
      - dB
      - model
      - model

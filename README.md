@@ -41,8 +41,8 @@ corner in the same run from block simulations of that netlist, and compares with
 conversion run on that netlist that its fit does not read. The logic rows come from
 trim_sar's RTL in Icarus and from its layout in the stock OpenROAD flow. The table is
 signoff's spec/table.md from the `signoff run signoff/embleed.toml` that `.ci/run` made on
-a clean clone of 24cc279, the revision before this table was copied in, which ended
-SIGNOFF OPEN, with only the row on the pending list open (spec 47 of 48, faults 3 of 3),
+a clean clone of 9e5fe20, the revision before this table was copied in, which ended
+SIGNOFF OPEN, with only the row on the pending list open (spec 48 of 49, faults 4 of 4),
 while rfcore's configuration ended SIGNOFF PASS. Only the Netlist column is ours: signoff
 marks a row "on the schematic" when any cell of its bench is a schematic, as the regulator
 and comparator are, and that mark is dropped from the Status column. The rows after the
@@ -83,8 +83,8 @@ servo's target by about 1 % and 2 % with the LO running.
 | Total power from VDD with the LO running | at most 0.82 | 0.39495 | mW | tt | 0.39495 | 0.39495 | core extracted | met |
 | Whole circuit: logic trims the supply at 27 C, then conversion gain at the typical corner | at least 20 | 23.901 | dB | tt | 23.901 | 23.901 | core extracted | met |
 | Whole circuit: logic trims the supply at 27 C, then conversion gain at every corner | at least 20 | 23.651 | dB | ss_cold | 23.651 | 24.139 | core extracted | met |
-| Two-tone input IP3 from the real-number model | at least -27 | -15.976 | dBm | ss_cold | -15.976 | -15.4 | model, fitted on the extracted core | met (stretch) |
-| Model conversion gain against the transistors | at most 1 | 0.1837 | dB | tt | 0.1837 | 0.1837 | model against the extracted core | met (stretch) |
+| Two-tone input IP3 from the real-number model | at least -27 | -15.462 | dBm | ss_cold | -15.462 | -14.942 | model, fitted on the extracted core | met (stretch) |
+| Model conversion gain against the transistors | at most 1 | 0.1003 | dB | tt | 0.1003 | 0.1003 | model against the extracted core | met (stretch) |
 | Failed checks in the self-checking trim bench around the model | at most 0 | 0 |  | tt | 0 | 0 | RTL and model | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | RTL | met |
 | Violations after detailed routing in the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | trim_sar's layout | met |
@@ -120,7 +120,8 @@ servo's target by about 1 % and 2 % with the LO running.
 | LO bias servo loop phase margin, LO at rest with both gates lifted over vblo by bench currents | at least 50 | 52.857 | deg | ss_cold | 52.857 | 67.75 | core extracted | met |
 | Conversion gain with 1.5 dB over the specification's 20 dB, first held on the schematic to leave room for the wiring (review C2, C12) | at least 21.5 | 23.173 | dB | ss_cold | 23.173 | 23.832 | core extracted | met |
 | Current from VDD with the LO running, against the specification's 340 uA budget | at most 340 | 329.13 | uA | tt | 329.13 | 329.13 | core extracted | met |
-| The real-number model's conversion gain, from block runs at the corner, against the specification's 20 dB | at least 20 | 23.397 | dB | ss_cold | 23.397 | 23.955 | model, fitted on the extracted core | met |
+| Model conversion gain against a conversion run on the extracted core that the fit does not read, at the slow and fast corners (review D5) | at most 1 | 0.0492 | dB | ff_hot | 0.0107 | 0.0492 | model against the extracted core | met |
+| The real-number model's conversion gain, from block runs at the corner, against the specification's 20 dB | at least 20 | 23.183 | dB | ss_cold | 23.183 | 23.881 | model, fitted on the extracted core | met |
 
 At tt the top bench's logic found code 15, the same as the deck-level search, and
 the fused code gave VLNA = 0.863 V averaged over the gain window, 150 uA in the
@@ -150,9 +151,20 @@ the production code at ff_hot is 2 (doc/design_review.rst, R2). Its cases with T
 and TRIM_MODE 0.1 ns before and after a clock edge check the two input flops. The planted
 faults, each a patch in tests/faults applied to a copy, are caught in the same run: the
 comparator's clamp 10 um wide for 100 um (isense offset), the gate inductor entered as
-3.3 nH for 13.3 nH (the input match), trim_sar raising TRIM_FAIL on all-high
+3.3 nH for 13.3 nH (the input match, and in a second entry the model's conversion gain,
+which the model puts at 14.1 to 14.4 dB, within 0.1 dB of the held-out transistor run), trim_sar raising TRIM_FAIL on all-high
 answers only (the logic bench), and, in rfcore's configuration, the vias missing at the
 top of the vmix riser (LVS).
+
+The model bench fits the real-number model at each corner from grids at rest and three
+transients with the LO running, away from the found code, and compares its conversion gain
+with conv's decks run at the found code, which the fit does not read: 0.10, 0.01 and
+0.05 dB apart at tt, ss_cold and ff_hot in the same CI run. `make model-check` does the same
+at 0 and 50 C and puts every case within 0.27 dB (model/check.txt). The two-tone test on
+the transistors (`make twotone`, doc/twotone.txt) gives a mean input IP3 of -14.0, -14.9
+and -14.2 dBm at tt, ss_cold and ff_hot, 0.6 to 1.2 dB above the model's. Its two
+third-order products lie 1.5 to 3.9 dB apart, because the LO servo follows the 2 MHz beat
+of the tones, which the memoryless model can't show.
 
 ![top bench waveforms](doc/img/top_waves.png)
 
@@ -242,36 +254,40 @@ of its own.
 ## Run time
 
 Each bench run is one single-threaded ngspice process (the top bench five in a row, lopair
-and conv two, the model bench four and then Icarus), except the flow, which runs OpenROAD
-on two threads. The times below are the wall times in the clean-clone CI run of 24cc279 on
+and conv two, the model bench ten and then Icarus), except the flow, which runs OpenROAD
+on two threads. The times below are the wall times in the clean-clone CI run of 9e5fe20 on
 the 8-core machine, which ran up to eight of them at once, all on the extracted core.
-`make check` took 1507 s in all,
-with the two configurations side by side and the tests: embleed's rows took 1318 s and its
-planted faults 174 s after them. lopair, conv and the top bench let the LO settle at a
-coarse step and save the state, and only their gain windows run at the fine step. Our rows
-on the long LO benches come first in signoff/embleed.toml, so that their runs start early
-and the last two minutes hold only LO-start runs of about 100 s. The longest single ngspice run took 180 s (a
-servostep run at ff_hot).
+`make check` took 2072 s in all, with the two configurations side by side and the tests:
+embleed's rows took 986 s and its planted faults 1069 s after them. The faults took that
+long because the model's fault (the gate inductor read by the model bench, about 500 s a
+corner) was fourth of four, and its ff_hot run started only as its tt run ended. It now
+comes first. lopair, conv and the top bench let the LO settle at a coarse step and save the
+state, and only their gain windows run at the fine step. Our rows on the long LO benches
+come first in signoff/embleed.toml, so that their runs start early. The longest single
+ngspice run took 114 s (a servostep run at ff_hot), and the model bench's runs took 495 to
+498 s each.
 
 | bench | runs | tt | ss_cold | ff_hot | longest ngspice run | in all | what costs |
 |---|---|---|---|---|---|---|---|
-| lopair | 15 | 206 to 226 s | 197 to 231 s | 206 to 248 s | 152 s | 3253 s | two copies of the macro, 600 ns of LO and tones at 20 ps with reltol 1e-3, then 140 ns at a fixed 12 ps from the saved state; five LO cases a corner |
-| servostep | 8 | 168 to 171 s | 158 to 165 s | 173 to 180 s | 180 s | 1356 s | 1.2 us of LO at 20 ps; two LO sources a corner, and ss and ff at 50 C and 1.32 V |
-| lostart | 12 | 88 to 97 s | 102 to 111 s | 94 to 105 s | 111 s | 1197 s | 820 ns of LO at 20 ps; four LO sources a corner |
-| top | 3 | 263 s | 272 s | 263 s | 119 s | 797 s | the search with trim_sar in Icarus, the settling run, 400 ns of LO at 20 ps, then 150 ns of tones at a fixed 8 ps |
-| conv | 5 | 145 s | 155 s | 144 to 173 s | 108 s | 771 s | 400 ns of LO and tones at 20 ps, then 350 ns at a fixed 8 ps from the saved state; two more runs at ff and 0 C |
-| model | 3 | 195 s | 205 s | 203 s | 111 s | 604 s | 500 ns of LO at 20 ps, then 350 ns of tones at 8 ps, and the two-tone test in Icarus |
-| trim | 189 | 2 to 5 s | 2 to 4 s | 1 to 3 s | 5 s | 453 s | each run; 3 temperatures a corner, and 60 mismatch runs at each corner |
-| noise | 3 | 138 s | 138 s | 131 s | 138 s | 406 s | 600 ns of LO at 20 ps for the held pair current, then .noise |
-| loop | 3 | 112 s | 111 s | 113 s | 113 s | 336 s | 600 ns of LO at 20 ps for the held pair current, then AC |
-| start | 3 | 93 s | 89 s | 105 s | 105 s | 287 s | the enable run, then 600 ns with the LO running |
-| match | 3 | 104 s | 103 s | 79 s | 104 s | 287 s | 600 ns of LO at 20 ps for the held pair current, then AC |
-| stab | 3 | 83 s | 94 s | 84 s | 94 s | 261 s | 600 ns of LO at 20 ps for the held pair current, then AC |
-| flow | 1 | 164 s |  |  | 164 s | 164 s | trim_sar through synthesis, placement, clock tree and routing, on two threads |
-| cmp | 3 | 10 s | 8 s | 6 s | 10 s | 24 s | operating points |
-| servo | 3 | 4 s | 4 s | 3 s | 4 s | 12 s | operating points and AC only |
+| lopair | 15 | 132 to 154 s | 134 to 160 s | 133 to 155 s | 106 s | 2196 s | two copies of the macro, 600 ns of LO and tones at 20 ps with reltol 1e-3, then 140 ns at a fixed 12 ps from the saved state; five LO cases a corner |
+| model | 3 | 495 s | 498 s | 495 s | 99 s | 1489 s | the rail and small-signal grids, three fit runs (400 ns of LO at 20 ps, then 550 ns at a fixed 8 ps with three tone levels) and conv's two decks at the found code, then the model in Icarus |
+| servostep | 8 | 109 to 111 s | 103 to 108 s | 107 to 114 s | 114 s | 868 s | 1.2 us of LO at 20 ps; two LO sources a corner, and ss and ff at 50 C and 1.32 V |
+| lostart | 12 | 69 to 72 s | 67 to 69 s | 62 to 63 s | 72 s | 806 s | 820 ns of LO at 20 ps; four LO sources a corner |
+| conv | 5 | 97 s | 97 s | 92 to 98 s | 65 s | 480 s | 400 ns of LO and tones at 20 ps, then 350 ns at a fixed 8 ps from the saved state; two more runs at ff and 0 C |
+| top | 3 | 161 s | 157 s | 161 s | 67 s | 478 s | the search with trim_sar in Icarus, the settling run, 400 ns of LO at 20 ps, then 150 ns of tones at a fixed 8 ps |
+| trim | 189 | 1 to 3 s | 1 to 2 s | 1 to 2 s | 3 s | 297 s | each run; 3 temperatures a corner, and 60 mismatch runs at each corner |
+| noise | 3 | 88 s | 88 s | 87 s | 88 s | 263 s | 600 ns of LO at 20 ps for the held pair current, then .noise |
+| loop | 3 | 66 s | 67 s | 63 s | 67 s | 196 s | 600 ns of LO at 20 ps for the held pair current, then AC |
+| match | 3 | 66 s | 64 s | 58 s | 66 s | 187 s | 600 ns of LO at 20 ps for the held pair current, then AC |
+| start | 3 | 54 s | 56 s | 57 s | 57 s | 167 s | the enable run, then 600 ns with the LO running |
+| stab | 3 | 50 s | 52 s | 53 s | 53 s | 155 s | 600 ns of LO at 20 ps for the held pair current, then AC |
+| flow | 1 | 100 s |  |  | 100 s | 100 s | trim_sar through synthesis, placement, clock tree and routing, on two threads |
+| cmp | 3 | 5 s | 5 s | 4 s | 5 s | 14 s | operating points |
+| servo | 3 | 2 s | 3 s | 2 s | 3 s | 7 s | operating points and AC only |
 | logic | 1 | 1 s |  |  | 1 s | 1 s | the logic bench in Icarus |
 | reset | 1 | 0 s |  |  | 0 s | 0 s | the reset test in Icarus |
 
-`make curves` (four sweeps on three cores, then the model bench at tt) and `make
-model-params` (the model bench at the three corners) run outside CI.
+`make curves` (four sweeps on three cores, then the model bench at tt), `make
+model-params` (the model bench at the three corners), `make model-check` (the model bench
+six times, about 20 minutes on three cores), `make twotone` (799 s on three cores) and
+`make crossed` (72 minutes on three cores) run outside CI.
