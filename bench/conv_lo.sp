@@ -4,11 +4,8 @@
 
 .include $ROOT/bench/search27.inc
 
-* the model bench's fit runs set run_code before the search
-.include $ROOT/bench/runcode.inc
-
 .control
-* mission mode: comparator off
+* mission mode: comparator off, the found code kept
 alterparam comparator_on = 0
 reset
 

@@ -29,8 +29,8 @@ ac_code=$(field ac.log code)
 
 # Fit points: three codes either side of the found one at the corner's temperature, where a
 # trimmed part runs (the end of the range where that is nearer, or six codes in from an end
-# code), and the upper one again at the far end of the temperature range. None is the
-# held-out point.
+# code), with three tone levels, and the upper one again at the far end of the temperature
+# range with the small tone alone. None is the held-out point.
 code_low=$((code > 3 ? code - 3 : (code > 0 ? 0 : 6)))
 code_high=$((code < 28 ? code + 3 : (code < 31 ? 31 : 25)))
 far_temp=$(awk -v temp="$SIGNOFF_TEMP" 'BEGIN { print (temp >= 25) ? 0 : 50 }')
@@ -49,7 +49,9 @@ for index in "${!fit_points[@]}"; do
   header=$name.header compose conv_lo.sp "${name}_lo.sp" "$(printf '.control\nset run_code = %s\n.endc' "$point_code")"
   simulate "${name}_lo.sp" "${name}_lo.log" "${name}_lo.err"
   release_inductor running.ic
-  header=$name.header compose model_fit_rf.sp "${name}_rf.sp" "$(printf '.control\nset run_code = %s\n.endc' "$point_code")"
+  levels=""
+  [ "$index" -lt 2 ] || levels="set fit_levels = 1"
+  header=$name.header compose model_fit_rf.sp "${name}_rf.sp" "$(printf '.control\nset run_code = %s\n%s\n.endc' "$point_code" "$levels")"
   simulate "${name}_rf.sp" "${name}_rf.log" "${name}_rf.err"
   for log in "${name}_lo.log" "${name}_rf.log"; do
     [ "$(field "$log" code)" = "$point_code" ] || { echo "model: $log ran at another code than $point_code" >&2; exit 1; }

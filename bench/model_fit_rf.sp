@@ -1,10 +1,9 @@
-* embleed model: chain gain at -60, -35 and -30 dBm under the running LO, from the saved LO-on state
+* embleed model: chain gain at -60, -35 and -30 dBm (or -60 dBm alone) under the running LO, from the saved LO-on state
 .param t_step=150n
 .include $ROOT/bench/conv_circuit.inc
-.param rf_step_peak=11.25m t_step2=350n rf_step2_peak=20m
+.param rf_step_peak=11.25m t_step2=300n rf_step2_peak=20m
 
 .include $ROOT/bench/search27.inc
-.include $ROOT/bench/runcode.inc
 .include running.ic
 .save v(xdut.lna_out)
 
@@ -13,10 +12,17 @@
 alterparam comparator_on = 0
 reset
 
-* As conv's tone run: every source restarts at phase 0 from the saved state, each window
-* holds 100 ns (244 RF, 243 LO and one IF period) and opens 100 ns after its level step
-* (50 ns after the restart for the first). A fixed 8 ps step.
-tran 8p 550n 0 8p
+* As conv's tone run, every source restarts at phase 0 from the saved state, and each window
+* holds 100 ns (244 RF, 243 LO and one IF period). Each opens 50 ns after the restart or
+* its level step, on a whole number of RF periods. A fixed 8 ps step. With fit_levels = 1
+* (set by the model bench) only the -60 dBm window runs.
+if $?fit_levels
+  set level_names = ( small )
+  tran 8p 150n 0 8p
+else
+  set level_names = ( small large1 large2 )
+  tran 8p 450n 0 8p
+end
 
 let vif = v(IFP) - v(IFN)
 let if_cos = vif*cos(2*pi*10e6*time)
@@ -34,8 +40,8 @@ let worst_vlna = 0
 let worst_vblo = 0
 let worst_ifcm = 0
 let level_index = 0
-foreach level small large1 large2
-  let start = 50e-9 + 200e-9*level_index
+foreach level $level_names
+  let start = 50e-9 + 150e-9*level_index
   let level_index = level_index + 1
   let middle = start + 50e-9
   let stop = start + 100e-9

@@ -288,17 +288,26 @@ def available_dbm(source_amplitude):
 
 # transients under the running LO
 
-def read_transient(path):
-    names = [f"{quantity}_{level}" for level in LEVELS for quantity in ("if", "rf", "lna", "source")]
-    names += ["vlna_drift_mv", "vblo_drift_mv", "ifcm_drift_mv", "ifcm_limit_mv", "run_temp", "code"]
+def read_transient(path, levels=LEVELS):
+    amplitudes = [f"{quantity}_{level}" for level in levels for quantity in ("if", "rf", "lna", "source")]
+    names = amplitudes + ["vlna_drift_mv", "vblo_drift_mv", "ifcm_drift_mv", "ifcm_limit_mv", "run_temp", "code"]
     values = read_results(path, names)
     if values["vlna_drift_mv"] > 1 or values["vblo_drift_mv"] > 2 or values["ifcm_drift_mv"] > values["ifcm_limit_mv"]:
         raise FitError(f"{path}: VLNA, vblo or the IF common mode moved more than 1 mV, 2 mV or "
                        "2 % of the load drop across a window")
-    for name in names[:12]:
+    for name in amplitudes:
         if values[name] <= 0:
             raise FitError(f"{path}: {name} is {values[name]:g}")
     return values
+
+
+def line(points, values, name):
+    """c0 + c1 x through two points (x, t) at one temperature."""
+    (x0, t0), (x1, t1) = points
+    if abs(t0 - t1) > 0.01 or abs(x1 - x0) < 1e-4:
+        raise FitError(f"the two large-tone points are not at one temperature and two rails, so {name} can't be fitted")
+    slope = (values[1] - values[0]) / (x1 - x0)
+    return np.array([values[0] - slope * x0, slope, 0.0])
 
 
 def plane(points, values, name):
@@ -323,7 +332,7 @@ def fit(grid_log, ac_log, transient_logs):
     if min(ac["rsil_noise_ratio"], ac["rppd_noise_ratio"]) < 0.5:
         raise FitError("rsil or rppd made no thermal noise, so the noise figure can't be used")
     if len(transient_logs) != 3:
-        raise FitError(f"{len(transient_logs)} transient runs, the fit needs 3")
+        raise FitError(f"{len(transient_logs)} transient runs, the fit needs 3 (the last with the small tone alone)")
 
     params, current_error_pct = fit_trim(grid)
 
@@ -336,9 +345,10 @@ def fit(grid_log, ac_log, transient_logs):
 
     # The running factor is the chain's gain under the running LO over its estimate from the
     # grid at rest, the LNA's .ac gain and the pair's RF current switched into the IF load.
-    points, factors, levels, lna_misses, spreads = [], [], [], [], []
-    for path in transient_logs:
-        run = read_transient(path)
+    points, factors, levels, level_points, lna_misses, spreads = [], [], [], [], [], []
+    for index, path in enumerate(transient_logs):
+        large = index < 2
+        run = read_transient(path, LEVELS if large else LEVELS[:1])
         if run["code"] == code and abs(run["run_temp"] - corner_temp) < 0.01:
             raise FitError(f"{path} ran at the found code and the corner's temperature, which the "
                            "agreement keeps apart from the fit")
@@ -347,17 +357,19 @@ def fit(grid_log, ac_log, transient_logs):
         chain_small = run["if_small"] / run["rf_small"]
         factors.append(chain_small / here.lna_gain / here.mixer_gain(1.0))
         lna_misses.append(20 * math.log10(run["lna_small"] / run["rf_small"] / here.lna_gain))
-        ratios = [run[f"if_{level}"] / run[f"rf_{level}"] / chain_small for level in LEVELS[1:]]
-        amplitudes = [here.lna_gain * run[f"rf_{level}"] for level in LEVELS[1:]]
-        level, alone = saturation_level(amplitudes, ratios)
-        levels.append(level)
-        spreads.append(100 * (max(alone) / min(alone) - 1))
         points.append((rail - RAIL_CENTRE_V, run["run_temp"] - TEMP_REF_C))
+        if large:
+            ratios = [run[f"if_{level}"] / run[f"rf_{level}"] / chain_small for level in LEVELS[1:]]
+            amplitudes = [here.lna_gain * run[f"rf_{level}"] for level in LEVELS[1:]]
+            level, alone = saturation_level(amplitudes, ratios)
+            levels.append(level)
+            level_points.append(points[-1])
+            spreads.append(100 * (max(alone) / min(alone) - 1))
     if min(factors) <= 0 or 20 * math.log10(max(factors) / min(factors)) > RUNNING_SPREAD_LIMIT_DB:
         raise FitError(f"the running factors {', '.join(f'{f:.3f}' for f in factors)} differ by more "
                        f"than {RUNNING_SPREAD_LIMIT_DB} dB between the transient points")
     running_plane = plane(points, factors, "the running factor")
-    saturation_plane = plane(points, levels, "the saturation level")
+    saturation_plane = line(level_points, levels, "the saturation level")
 
     for name, coefficients in surfaces.items():
         for index, value in enumerate(coefficients):
@@ -403,9 +415,9 @@ def fit(grid_log, ac_log, transient_logs):
         "isense_ratio": params["isense_ratio"],
         "i_fit_error_pct": current_error_pct,
         "i_lna_27c_sim_ua": grid[at_code, 3][0] if at_code.any() else float("nan"),
-        "vlna_drift_mv": max(read_transient(path)["vlna_drift_mv"] for path in transient_logs),
-        "vblo_drift_mv": max(read_transient(path)["vblo_drift_mv"] for path in transient_logs),
-        "ifcm_drift_mv": max(read_transient(path)["ifcm_drift_mv"] for path in transient_logs),
+        "vlna_drift_mv": max(read_transient(path, LEVELS[:1])["vlna_drift_mv"] for path in transient_logs),
+        "vblo_drift_mv": max(read_transient(path, LEVELS[:1])["vblo_drift_mv"] for path in transient_logs),
+        "ifcm_drift_mv": max(read_transient(path, LEVELS[:1])["ifcm_drift_mv"] for path in transient_logs),
     }
     if not at_code.any():
         raise FitError(f"the grid has no point at code {code:g} and {TEMP_REF_C:g} C")
@@ -452,7 +464,8 @@ def main(argv=None):
     parser.add_argument("--grid", required=True, help="log of the rail and current grid")
     parser.add_argument("--ac", required=True, help="log of the small-signal and noise grid")
     parser.add_argument("--transient", required=True, nargs="+",
-                        help="logs of the three transients with the LO, at points other than the found code")
+                        help="logs of the three transients with the LO, at points other than the found code; "
+                        "the first two with three tone levels, the last with the small tone alone")
     parser.add_argument("--out", required=True, help="parameter override file to write")
     parser.add_argument("--source", help="run named in the override file's first line")
     parser.add_argument("--twotone", help="record of the two-tone test on the transistors, printed beside the fit")

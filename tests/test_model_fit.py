@@ -42,7 +42,6 @@ EXPECTED = {
     "running_factor_c2": -0.001,
     "lna_sat_v_c0": 0.09,
     "lna_sat_v_c1": 0.2,
-    "lna_sat_v_c2": 2e-4,
 }
 
 
@@ -91,6 +90,7 @@ def test_known_answer(tmp_path):
     assert abs(values["rail_t1"]) * 31 * 23 < 1e-6
     assert abs(values["current_c30"]) * 0.124**3 < 1e-6
     assert abs(values["mixer_gm_db_c8"]) * 27**2 < 1e-6
+    assert values["lna_sat_v_c2"] == 0
     assert abs(values["if_pole_mhz_c7"]) * 0.124**2 * 27 < 1e-6
 
     printed = figures(result.stdout)

@@ -27,7 +27,7 @@ def laws(code, temp):
         "nf_lna_db": 5.0 - 8 * x + 0.002 * t,
         "if_noise_db": 28.9 + 20 * x + 0.03 * t,
         "running_factor": 0.8 + 0.5 * x - 0.001 * t,
-        "lna_sat_v": 0.09 + 0.2 * x + 2e-4 * t,
+        "lna_sat_v": 0.09 + 0.2 * x,
     }
 
 
@@ -61,15 +61,16 @@ def ac_case():
     return "\n".join(lines) + "\n"
 
 
-def transient_case(code, temp):
+def transient_case(code, temp, levels):
     law = laws(code, temp)
     ratio = 10 / law["if_pole_mhz"]
     gain = 10 ** (law["lna_gain_db"] / 20)
     mixer = (2 / math.pi * law["running_factor"] * 1e-3 * 10 ** (law["mixer_gm_db"] / 20)
              * 1e3 * law["if_kohm"] / 2 / math.sqrt(1 + ratio**2))
     lines = [f"* model fit case, written by tests/cases/model_fit_cases.py: code {code} at {temp} C,",
-             "* the running factor 0.8 + 0.5 x - 0.001 t and a tanh at lna_out of 0.09 + 0.2 x + 2e-4 t V"]
-    for level, rf in RF_PEAKS.items():
+             "* the running factor 0.8 + 0.5 x - 0.001 t and a tanh at lna_out of 0.09 + 0.2 x V"]
+    for level in levels:
+        rf = RF_PEAKS[level]
         lna = gain * rf
         if_amplitude = mixer * fundamental(law["lna_sat_v"], lna)
         lines.append(f"result if_{level} {if_amplitude:.9g} rf_{level} {rf:.9g} lna_{level} {lna:.9g} "
@@ -82,7 +83,8 @@ def transient_case(code, temp):
 def main():
     (HERE / "model_fit_ac.log").write_text(ac_case())
     for name, (code, temp) in zip(("low", "high", "far"), POINTS):
-        (HERE / f"model_fit_transient_{name}.log").write_text(transient_case(code, temp))
+        levels = ("small",) if name == "far" else tuple(RF_PEAKS)
+        (HERE / f"model_fit_transient_{name}.log").write_text(transient_case(code, temp, levels))
 
 
 if __name__ == "__main__":
