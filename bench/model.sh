@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# Model bench: block runs at the corner, the fit, a conversion run that the fit does not
-# read, then embleed_rx in Icarus against it. The recorded two-tone test on the transistors
+# Model bench: block runs at the corner, the fit, a conversion run at the found code that
+# the fit does not read, then embleed_rx in Icarus against it. The recorded two-tone test on the transistors
 # (doc/twotone.txt, make twotone) is printed beside the model's.
 set -euo pipefail
 
@@ -21,9 +21,9 @@ start_seconds=$SECONDS
 # rail, current and small-signal grids
 compose model_trim.sp trim.sp
 simulate trim.sp trim.log trim.err
-compose model_ac.sp ac.sp
-simulate ac.sp ac.log ac.err
 code=$(field trim.log code)
+compose model_ac.sp ac.sp "$(printf '.control\nset run_code = %s\n.endc' "$code")"
+simulate ac.sp ac.log ac.err
 ac_code=$(field ac.log code)
 [ "$ac_code" = "$code" ] || { echo "model: the grids found codes $code and $ac_code at 27 C" >&2; exit 1; }
 
@@ -61,17 +61,17 @@ for index in "${!fit_points[@]}"; do
   fit_logs+=("${name}_rf.log")
 done
 
-# held-out conversion run: conv's own decks at the found code
+# held-out conversion run at the found code, the fit's own decks with the small tone alone
 header_at "$check_temp" check.header
-header=check.header compose conv_lo.sp check_lo.sp
+header=check.header compose conv_lo.sp check_lo.sp "$(printf '.control\nset run_code = %s\n.endc' "$code")"
 simulate check_lo.sp check_lo.log check_lo.err
 release_inductor running.ic
-header=check.header compose conv_rf.sp check_rf.sp
+header=check.header compose model_fit_rf.sp check_rf.sp "$(printf '.control\nset run_code = %s\nset fit_levels = 1\n.endc' "$code")"
 simulate check_rf.sp check_rf.log check_rf.err
-[ "$(field check_lo.log code)" = "$code" ] && [ "$(printed_code check_rf.log)" = "$code" ] \
-  || { echo "model: the held-out run did not run at code $code" >&2; exit 1; }
-! grep -qi 'failed!' check_rf.log || { echo "model: a measure failed in check_rf.log" >&2; exit 1; }
-same_temp "$(sed -n 's/.*Doing analysis at TEMP = \([-+0-9.eE]*\).*/\1/p' check_rf.log | tail -1)" "$check_temp" \
+for log in check_lo.log check_rf.log; do
+  [ "$(field "$log" code)" = "$code" ] || { echo "model: the held-out run did not run at code $code" >&2; exit 1; }
+done
+same_temp "$(field check_rf.log run_temp)" "$check_temp" \
   || { echo "model: the held-out run did not run at $check_temp C" >&2; exit 1; }
 echo "model: block simulations took $((SECONDS - start_seconds)) s" >&2
 
@@ -98,16 +98,14 @@ fi
 
 # model against the held-out transistor run
 cg_db=$(figure tb.log cg_db)
-cg_transistor_db=$(figure check_rf.log cg_db)
-drop_db=$(figure tb.log cg_change_db)
-drop_transistor_db=$(figure check_rf.log cg_change_db)
-awk -v model="$cg_db" -v circuit="$cg_transistor_db" -v drop="$drop_db" -v drop_circuit="$drop_transistor_db" 'BEGIN {
+if_small=$(field check_rf.log if_small)
+rf_small=$(field check_rf.log rf_small)
+awk -v model="$cg_db" -v if_small="$if_small" -v rf_small="$rf_small" 'BEGIN {
+  circuit = 20 * log(if_small / rf_small) / log(10)
   difference = model - circuit
   printf "cg_error_db = %.4f\n", difference < 0 ? -difference : difference
   printf "cg_difference_db = %.4f\n", difference
   printf "cg_transistor_db = %.4f\n", circuit
-  printf "cg_change_db = %.4f\n", drop
-  printf "cg_change_transistor_db = %.4f\n", drop_circuit
 }'
 echo "check_temp = $check_temp"
 
@@ -121,7 +119,7 @@ show() {
   done
 }
 
-show tb.log iip3_dbm iip3_tanh_dbm cg_db nf_db nf_measured_db
+show tb.log iip3_dbm iip3_tanh_dbm cg_db cg_change_db nf_db nf_measured_db
 show fit.txt code fit_code_low fit_code_high fit_far_temp running_factor_spread_db lna_sat_spread_pct \
   lna_gain_db lna_gain_tran_worst_db mixer_gain_db running_factor input_ratio lna_sat_mv \
   if_pole_mhz nf_lna_db mixer_noise_share_db surface_error_worst_db isense_ratio i_fit_error_pct \

@@ -841,12 +841,16 @@ if_noise_db      noise from IFP to IFN at 10 MHz with the LO at rest
 The source voltage is divided by input_ratio and amplified by the LNA into a tanh limit at
 lna_out. The sign of the LO then steers the pair's RF current into half the IF load, which
 gives 2/pi of the current times half the load at the IF, and the IF pole follows. Two
-things the grid at rest can't give come from transients with the LO running, at three
-points: three codes either side of the found code at the corner's temperature (code 31
-where that is nearer), and the upper one again at the far end of the temperature range. The running factor is the chain's
-gain under the LO over the estimate at rest (the LNA's gain also changes once the pair
-switches), and the saturation level of the tanh fits the gain drops at -35 and -30 dBm.
-Each is a plane c0 + c1 x + c2 t through the three points.
+things the grid at rest can't give come from transients with the LO running: three codes
+either side of the found code at the corner's temperature (code 31 where that is nearer),
+each at -60, -35 and -30 dBm, and the upper one again at the far end of the temperature
+range at -60 dBm alone. The running factor is the chain's gain under the LO over the
+estimate at rest (the LNA's gain also changes once the pair switches), a plane c0 + c1 x +
+c2 t through the three points. The saturation level of the tanh fits the gain drops at
+-35 and -30 dBm, and is a line c0 + c1 x through the two points at the corner's
+temperature, so compression follows the temperature only through the LNA's gain. The far
+point runs the small tone alone to keep the model bench, and the model's planted fault,
+within CI's time (Design failures).
 
 The noise figure that the model applies is the LNA's from .noise plus the mixer's share,
 which is an estimate: the IF noise with the LO at rest, referred to the source through the

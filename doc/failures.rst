@@ -325,6 +325,16 @@ takes the load from 8.9 to 5.8 kohm. The upper fit code now stops at 31, and the
 are quartic in the rail with two cross terms. The same two runs then gave 0.27 dB at ss_cold
 and 0.05 dB at ff_hot, both at 50 C (signoff sim of the model bench with check_temp 50).
 
+**The model's fault took CI past 30 minutes.** With the refitted model bench, about 500 s
+a run, and the gate-inductor fault read by the model too, ``make check`` took 2072 s and
+2035 s in the clean-clone CI runs of 9e5fe20 and decdd9b. signoff runs each fault's rows
+two at a time (-j 2 on the fault's command line), so the fault ran the model bench twice
+in a row after the rows, about 1050 s, and putting it first among the faults changed
+nothing. The model bench now opens each tone level 50 ns after its step instead of 100 ns,
+runs the far-temperature fit point with the small tone alone, so that the saturation level
+follows the rail but not the temperature, and skips the 27 C search in decks that run at
+a set code. CI_TIME_RESULT
+
 **trim_sar started a search in mission mode.** The logic bench around the model found two
 sequences that the first RTL got wrong. A TRIM_START pulse with TRIM_MODE low started a
 search and turned the comparator on, although CODE still followed the fuses, and a

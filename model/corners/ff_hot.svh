@@ -84,6 +84,6 @@
 .running_factor_c0(1.01033235),
 .running_factor_c1(-1.97994848),
 .running_factor_c2(-0.000889771435),
-.lna_sat_v_c0(0.0729478557),
-.lna_sat_v_c1(-0.176440866),
-.lna_sat_v_c2(2.06450888e-05)
+.lna_sat_v_c0(0.0701963315),
+.lna_sat_v_c1(-0.233927993),
+.lna_sat_v_c2(0)

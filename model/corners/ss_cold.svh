@@ -81,9 +81,9 @@
 .if_noise_db_c6(-0.108308124),
 .if_noise_db_c7(-0.200165094),
 .if_noise_db_c8(-5.15441999e-05),
-.running_factor_c0(1.37200094),
+.running_factor_c0(1.37200284),
 .running_factor_c1(-2.2981336),
-.running_factor_c2(0.000620526701),
-.lna_sat_v_c0(0.067473124),
-.lna_sat_v_c1(0.149129539),
-.lna_sat_v_c2(8.68849032e-05)
+.running_factor_c2(0.000620597172),
+.lna_sat_v_c0(0.0754117135),
+.lna_sat_v_c1(0.0519407166),
+.lna_sat_v_c2(0)

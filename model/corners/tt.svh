@@ -84,6 +84,6 @@
 .running_factor_c0(1.16331958),
 .running_factor_c1(-1.67831992),
 .running_factor_c2(-0.00012621939),
-.lna_sat_v_c0(0.0902848117),
-.lna_sat_v_c1(-0.0826062963),
-.lna_sat_v_c2(8.95658156e-05)
+.lna_sat_v_c0(0.0923232953),
+.lna_sat_v_c1(-0.168662457),
+.lna_sat_v_c2(0)
