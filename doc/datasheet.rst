@@ -281,9 +281,9 @@ The transistors' two-tone intercepts come from ``make twotone`` (doc/twotone.txt
      - top
    * - Two-tone input IP3, locked corners (model)
      - stretch, at least -27
-     - -15.46
-     - -14.94
-     - -14.94
+     - -15.43
+     - -14.74
+     - -14.74
      - dBm
      - model
      - model
@@ -748,10 +748,10 @@ ff_hot  -12.3                         -16.1                         -14.2
 ======= ============================= ============================= ======
 
 The model's points come from the model bench at tt in the ``make model-params`` run of
-e24da63 (build/model_params), whose fit reads no two-tone run: its tanh limit is fitted to
-the gain drops at -35 and -30 dBm in single-tone transients at three codes other than the
-found one. It prints an intercept (iip3_dbm) of -14.94 dBm at tt, 0.9 dB below the
-transistors' mean, -15.46 dBm at ss_cold (0.6 dB below) and -15.36 dBm at ff_hot (1.2 dB
+583dc5f (build/model_params), whose fit reads no two-tone run: its tanh limit is fitted to
+the gain drops at -35 and -30 dBm in single-tone transients at two codes other than the
+found one. It prints an intercept (iip3_dbm) of -14.74 dBm at tt, 0.7 dB below the
+transistors' mean, -15.43 dBm at ss_cold (0.5 dB below) and -15.12 dBm at ff_hot (0.9 dB
 below). The model's only third-order term is the LNA's tanh limit, which has no memory, so
 its two products are equal and it cannot show the spread between them. The model bench
 prints the recorded transistor intercepts beside its own at each corner (fit.py reads
@@ -863,13 +863,13 @@ added.
 
 The model bench refits all of this at every corner in each sign-off. It then compares the
 model's conversion gain at the found code and the corner's temperature with a conversion
-run on the transistors that the fit does not read (conv's own decks, run again inside the
-model bench). ``make model-check`` does the same at 0 and 50 C at the three corners, and
+run on the transistors that the fit does not read (the fit's own decks at the found code,
+with the -60 dBm tone alone). ``make model-check`` does the same at 0 and 50 C at the three corners, and
 model/check.txt holds its record. The two-tone test runs in Icarus with tones 2 MHz apart,
 and the input IP3 is read from the third-order products at the lowest input level. A case
 with the noise on checks the IF signal-to-noise ratio against the model's noise figure.
 
-The model's own figures below come from the ``make model-params`` run of e24da63
+The model's own figures below come from the ``make model-params`` run of 583dc5f
 (build/model_params), the model bench at the three corners, each at the code found at
 27 C and the corner's temperature. The transistor column is the held-out conversion run,
 and the model's noise figure includes the mixer's estimated share.
@@ -882,9 +882,8 @@ codes of the fit's transients               12, 18  26, 31  0, 5
 conversion gain, model (dB)                 23.58   23.18   23.88
 conversion gain, transistors (dB)           23.48   23.17   23.83
 model less transistors (dB)                 0.10    0.01    0.05
-gain change at -40 dBm, model (dB)          -0.027  -0.031  -0.030
-gain change at -40 dBm, transistors (dB)    -0.040  -0.053  -0.039
-input IP3, model (dBm)                      -14.9   -15.5   -15.4
+gain change at -40 dBm, model (dB)          -0.026  -0.031  -0.028
+input IP3, model (dBm)                      -14.7   -15.4   -15.1
 LNA noise figure, .noise (dB)               5.05    4.93    5.13
 noise figure with the mixer estimate (dB)   13.3    14.1    12.6
 noise figure from the noisy IF (dB)         13.3    14.0    12.6
@@ -901,8 +900,9 @@ bench). The transients of an earlier trial at codes 9 and 21 (27 C) and 21 (0 C)
 that fit did not read, were within 0.27, 0.18 and 0.03 dB of its model.
 
 ``make model-check`` ran the model bench at each corner with the held-out conversion run
-at 0 and 50 C instead, with the same fits (model/check.txt, from 55daa0a, whose working tree
-differed only in doc/, README.md and signoff/pending). Every case is within 0.27 dB:
+at 0 and 50 C instead, with the same fits (model/check.txt, from 583dc5f, whose working
+tree differed only in the documents and in embleed_rx.sv's default parameter values, which
+the model bench overrides). Every case is within 0.27 dB:
 
 ======= ====== ==== ============= =================== ==========
 corner  temp   code model (dB)    transistors (dB)    difference

@@ -358,7 +358,7 @@ beside a DC-coupled 0 dBm copy of the macro, in place of the lolevel bench.
      - Every RF parameter is a surface over the rail and the temperature, fitted to .ac and
        .noise grids at rest, with a running factor and a saturation level from transients
        away from the found code. The agreement compares the model with
-       conv's decks run at the found code, which the fit does not read.
+       a conversion run at the found code, which the fit does not read.
      - The model bench at the three corners (model_agreement at tt, model_agreement_corners
        at ss_cold and ff_hot); ``make model-check`` at 0 and 50 C (model/check.txt); the
        fit's refusals in tests/test_model_fit.py.
@@ -368,7 +368,7 @@ beside a DC-coupled 0 dBm copy of the macro, in place of the lolevel bench.
      - The tanh limit is fitted to the gain drops at -35 and -30 dBm at two codes, and a
        two-tone test on the transistors at three levels and three corners is recorded. Its
        two products differ by 1.5 to 3.9 dB because the LO servo follows the 2 MHz beat,
-       which the memoryless model can't show; the model's IIP3 is 0.6 to 1.2 dB below the
+       which the memoryless model can't show; the model's IIP3 is 0.5 to 0.9 dB below the
        transistors' mean.
      - ``make twotone`` (doc/twotone.txt), printed by the model bench at each corner; the
        datasheet's IIP3 curve; the record's refusals in tests/test_twotone.py and

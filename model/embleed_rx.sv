@@ -108,9 +108,9 @@ module embleed_rx #(
   parameter real running_factor_c0 = 1.16331958,
   parameter real running_factor_c1 = -1.67831992,
   parameter real running_factor_c2 = -0.00012621939,
-  parameter real lna_sat_v_c0 = 0.0902848117,
-  parameter real lna_sat_v_c1 = -0.0826062963,
-  parameter real lna_sat_v_c2 = 8.95658156e-05,
+  parameter real lna_sat_v_c0 = 0.0923232953,
+  parameter real lna_sat_v_c1 = -0.168662457,
+  parameter real lna_sat_v_c2 = 0,
 
   // bench constants
   parameter real if_test_hz = 10.0e6,

@@ -158,11 +158,12 @@ top of the vmix riser (LVS).
 
 The model bench fits the real-number model at each corner from grids at rest and three
 transients with the LO running, away from the found code, and compares its conversion gain
-with conv's decks run at the found code, which the fit does not read: 0.10, 0.01 and
+with a conversion run at the found code (the fit's own decks, with the small tone alone),
+which the fit does not read: 0.10, 0.01 and
 0.05 dB apart at tt, ss_cold and ff_hot in the same CI run. `make model-check` does the same
 at 0 and 50 C and puts every case within 0.27 dB (model/check.txt). The two-tone test on
 the transistors (`make twotone`, doc/twotone.txt) gives a mean input IP3 of -14.0, -14.9
-and -14.2 dBm at tt, ss_cold and ff_hot, 0.6 to 1.2 dB above the model's. Its two
+and -14.2 dBm at tt, ss_cold and ff_hot, 0.5 to 0.9 dB above the model's. Its two
 third-order products lie 1.5 to 3.9 dB apart, because the LO servo follows the 2 MHz beat
 of the tones, which the memoryless model can't show.
 
