@@ -146,11 +146,11 @@ signoff/embleed.toml`` in the clean-clone CI run of revision 24cc279. The other 
 from one ``make crossed`` run on revision 7a6d195 with the same limits (Crossed corners,
 section "Running them"). Between the two revisions only the documents and the way three
 bench scripts read the search's code changed, and the points that both runs share gave the
-same figures. The clean-clone CI run of 9e5fe20, the run of the README's results table,
+same figures. The clean-clone CI run of df1c0a8, the run of the README's results table,
 gave every row of the circuit the same figures as that of 24cc279. Typical is tt. Rows
 measured at several points of a corner (temperature, supply, LO drive) count every point.
 Mismatch rows take 20 fixed-seed samples at each locked corner, and the crossed run has
-none. The model rows come from the locked corners alone, in the CI run of 9e5fe20, because
+none. The model rows come from the locked corners alone, in the CI run of df1c0a8, because
 the model was refitted after 24cc279 and the model bench was not run at the other corners.
 The transistors' two-tone intercepts come from ``make twotone`` (doc/twotone.txt).
 "Extracted" means the extracted rfcore with the regulator and comparator schematics.

@@ -333,7 +333,9 @@ in a row after the rows, about 1050 s, and putting it first among the faults cha
 nothing. The model bench now opens each tone level 50 ns after its step instead of 100 ns,
 runs the far-temperature fit point with the small tone alone, so that the saturation level
 follows the rail but not the temperature, and skips the 27 C search in decks that run at
-a set code. CI_TIME_RESULT
+a set code, and its held-out run takes the fit's own decks with the small tone alone instead
+of conv's (its -40 dBm window is gone). The clean-clone CI run of df1c0a8 then took
+1687 s, with the model bench at 345 to 347 s a run and the faults at 780 s.
 
 **trim_sar started a search in mission mode.** The logic bench around the model found two
 sequences that the first RTL got wrong. A TRIM_START pulse with TRIM_MODE low started a

@@ -41,7 +41,7 @@ corner in the same run from block simulations of that netlist, and compares with
 conversion run on that netlist that its fit does not read. The logic rows come from
 trim_sar's RTL in Icarus and from its layout in the stock OpenROAD flow. The table is
 signoff's spec/table.md from the `signoff run signoff/embleed.toml` that `.ci/run` made on
-a clean clone of 9e5fe20, the revision before this table was copied in, which ended
+a clean clone of df1c0a8, the revision before this table was copied in, which ended
 SIGNOFF OPEN, with only the row on the pending list open (spec 48 of 49, faults 4 of 4),
 while rfcore's configuration ended SIGNOFF PASS. Only the Netlist column is ours: signoff
 marks a row "on the schematic" when any cell of its bench is a schematic, as the regulator
@@ -83,7 +83,7 @@ servo's target by about 1 % and 2 % with the LO running.
 | Total power from VDD with the LO running | at most 0.82 | 0.39495 | mW | tt | 0.39495 | 0.39495 | core extracted | met |
 | Whole circuit: logic trims the supply at 27 C, then conversion gain at the typical corner | at least 20 | 23.901 | dB | tt | 23.901 | 23.901 | core extracted | met |
 | Whole circuit: logic trims the supply at 27 C, then conversion gain at every corner | at least 20 | 23.651 | dB | ss_cold | 23.651 | 24.139 | core extracted | met |
-| Two-tone input IP3 from the real-number model | at least -27 | -15.462 | dBm | ss_cold | -15.462 | -14.942 | model, fitted on the extracted core | met (stretch) |
+| Two-tone input IP3 from the real-number model | at least -27 | -15.432 | dBm | ss_cold | -15.432 | -14.735 | model, fitted on the extracted core | met (stretch) |
 | Model conversion gain against the transistors | at most 1 | 0.1003 | dB | tt | 0.1003 | 0.1003 | model against the extracted core | met (stretch) |
 | Failed checks in the self-checking trim bench around the model | at most 0 | 0 |  | tt | 0 | 0 | RTL and model | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | RTL | met |
@@ -256,34 +256,34 @@ of its own.
 
 Each bench run is one single-threaded ngspice process (the top bench five in a row, lopair
 and conv two, the model bench ten and then Icarus), except the flow, which runs OpenROAD
-on two threads. The times below are the wall times in the clean-clone CI run of 9e5fe20 on
+on two threads. The times below are the wall times in the clean-clone CI run of df1c0a8 on
 the 8-core machine, which ran up to eight of them at once, all on the extracted core.
-`make check` took 2072 s in all, with the two configurations side by side and the tests:
-embleed's rows took 986 s and its planted faults 1069 s after them. The faults took that
-long because signoff runs each fault's rows two at a time (-j 2 on its command line), so
-the model's fault (the gate inductor read by the model bench, about 500 s a corner) ran
-the model bench twice in a row. The model bench has since been shortened (doc/failures.rst). lopair, conv and the top bench let the LO settle at a coarse step and save the
-state, and only their gain windows run at the fine step. Our rows on the long LO benches
-come first in signoff/embleed.toml, so that their runs start early. The longest single
-ngspice run took 114 s (a servostep run at ff_hot), and the model bench's runs took 495 to
-498 s each.
+`make check` took 1687 s in all, with the two configurations side by side and the tests:
+embleed's rows took 893 s and its planted faults 780 s after them. signoff runs each
+fault's rows two at a time (-j 2 on its command line), so the model's fault (the gate
+inductor read by the model bench) runs the model bench twice in a row, and the faults
+take about two model bench runs. lopair, conv, the top bench and the model bench let the
+LO settle at a coarse step and save the state, and only their gain windows run at the
+fine step. Our rows on the long LO benches come first in signoff/embleed.toml, so that
+their runs start early. The longest single ngspice run took 111 s (a servostep run at
+ff_hot), and the model bench's runs took 345 to 347 s each.
 
 | bench | runs | tt | ss_cold | ff_hot | longest ngspice run | in all | what costs |
 |---|---|---|---|---|---|---|---|
-| lopair | 15 | 132 to 154 s | 134 to 160 s | 133 to 155 s | 106 s | 2196 s | two copies of the macro, 600 ns of LO and tones at 20 ps with reltol 1e-3, then 140 ns at a fixed 12 ps from the saved state; five LO cases a corner |
-| model | 3 | 495 s | 498 s | 495 s | 99 s | 1489 s | the rail and small-signal grids, three fit runs (400 ns of LO at 20 ps, then 550 ns at a fixed 8 ps with three tone levels) and conv's two decks at the found code, then the model in Icarus |
-| servostep | 8 | 109 to 111 s | 103 to 108 s | 107 to 114 s | 114 s | 868 s | 1.2 us of LO at 20 ps; two LO sources a corner, and ss and ff at 50 C and 1.32 V |
-| lostart | 12 | 69 to 72 s | 67 to 69 s | 62 to 63 s | 72 s | 806 s | 820 ns of LO at 20 ps; four LO sources a corner |
-| conv | 5 | 97 s | 97 s | 92 to 98 s | 65 s | 480 s | 400 ns of LO and tones at 20 ps, then 350 ns at a fixed 8 ps from the saved state; two more runs at ff and 0 C |
-| top | 3 | 161 s | 157 s | 161 s | 67 s | 478 s | the search with trim_sar in Icarus, the settling run, 400 ns of LO at 20 ps, then 150 ns of tones at a fixed 8 ps |
-| trim | 189 | 1 to 3 s | 1 to 2 s | 1 to 2 s | 3 s | 297 s | each run; 3 temperatures a corner, and 60 mismatch runs at each corner |
-| noise | 3 | 88 s | 88 s | 87 s | 88 s | 263 s | 600 ns of LO at 20 ps for the held pair current, then .noise |
-| loop | 3 | 66 s | 67 s | 63 s | 67 s | 196 s | 600 ns of LO at 20 ps for the held pair current, then AC |
-| match | 3 | 66 s | 64 s | 58 s | 66 s | 187 s | 600 ns of LO at 20 ps for the held pair current, then AC |
-| start | 3 | 54 s | 56 s | 57 s | 57 s | 167 s | the enable run, then 600 ns with the LO running |
-| stab | 3 | 50 s | 52 s | 53 s | 53 s | 155 s | 600 ns of LO at 20 ps for the held pair current, then AC |
-| flow | 1 | 100 s |  |  | 100 s | 100 s | trim_sar through synthesis, placement, clock tree and routing, on two threads |
-| cmp | 3 | 5 s | 5 s | 4 s | 5 s | 14 s | operating points |
+| lopair | 15 | 135 to 142 s | 137 to 145 s | 137 to 149 s | 96 s | 2110 s | two copies of the macro, 600 ns of LO and tones at 20 ps with reltol 1e-3, then 140 ns at a fixed 12 ps from the saved state; five LO cases a corner |
+| model | 3 | 345 s | 347 s | 347 s | 76 s | 1038 s | the rail and small-signal grids, three fit runs (400 ns of LO at 20 ps, then 450 ns at a fixed 8 ps with three tone levels, or 150 ns with the small tone alone for the far-temperature point), the held-out run at the found code (400 ns of LO, 150 ns of tone), then the model in Icarus |
+| servostep | 8 | 107 s | 104 s | 109 to 111 s | 111 s | 858 s | 1.2 us of LO at 20 ps; two LO sources a corner, and ss and ff at 50 C and 1.32 V |
+| lostart | 12 | 64 to 66 s | 68 to 69 s | 66 to 68 s | 69 s | 804 s | 820 ns of LO at 20 ps; four LO sources a corner |
+| conv | 5 | 93 s | 93 s | 88 to 91 s | 61 s | 455 s | 400 ns of LO and tones at 20 ps, then 350 ns at a fixed 8 ps from the saved state; two more runs at ff and 0 C |
+| top | 3 | 147 s | 145 s | 148 s | 62 s | 441 s | the search with trim_sar in Icarus, the settling run, 400 ns of LO at 20 ps, then 150 ns of tones at a fixed 8 ps |
+| trim | 189 | 1 to 4 s | 2 to 2 s | 1 to 2 s | 4 s | 313 s | each run; 3 temperatures a corner, and 60 mismatch runs at each corner |
+| noise | 3 | 81 s | 84 s | 81 s | 84 s | 246 s | 600 ns of LO at 20 ps for the held pair current, then .noise |
+| loop | 3 | 62 s | 62 s | 62 s | 62 s | 186 s | 600 ns of LO at 20 ps for the held pair current, then AC |
+| match | 3 | 59 s | 59 s | 60 s | 60 s | 177 s | 600 ns of LO at 20 ps for the held pair current, then AC |
+| start | 3 | 53 s | 53 s | 55 s | 55 s | 162 s | the enable run, then 600 ns with the LO running |
+| stab | 3 | 49 s | 49 s | 49 s | 49 s | 147 s | 600 ns of LO at 20 ps for the held pair current, then AC |
+| flow | 1 | 93 s |  |  | 93 s | 93 s | trim_sar through synthesis, placement, clock tree and routing, on two threads |
+| cmp | 3 | 6 s | 6 s | 4 s | 6 s | 16 s | operating points |
 | servo | 3 | 2 s | 3 s | 2 s | 3 s | 7 s | operating points and AC only |
 | logic | 1 | 1 s |  |  | 1 s | 1 s | the logic bench in Icarus |
 | reset | 1 | 0 s |  |  | 0 s | 0 s | the reset test in Icarus |
