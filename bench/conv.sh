@@ -4,6 +4,7 @@
 set -euo pipefail
 
 bench=conv
+supply_probes=1
 source bench/spice.sh
 cd "$SIGNOFF_DIR"
 

@@ -5,6 +5,9 @@
 .include $ROOT/bench/search27.inc
 .include running.ic
 
+* the core's supply pins, through the bench's probes
+.save i(v.xdut.vlnaprobe) i(v.xdut.vmixprobe) i(v.xdut.vrepprobe)
+
 .control
 * mission mode: comparator off, the found code kept
 alterparam comparator_on = 0
@@ -33,6 +36,12 @@ let rf_sin = v(RFIN)*sin(2*pi*2.44e9*time)
 let source_cos = v(RFSOURCE)*cos(2*pi*2.44e9*time)
 let source_sin = v(RFSOURCE)*sin(2*pi*2.44e9*time)
 let supply_current = -i(vsupply)
+
+* budget shares: the LNA with the replica, the mixer, and what is left for the regulator,
+* comparator and biases
+let lna_current = i(v.xdut.vlnaprobe) + i(v.xdut.vrepprobe)
+let mixer_current = i(v.xdut.vmixprobe)
+
 let ifcm = (v(IFP) + v(IFN))/2
 * The pair's drain current as the IF nodes see it: what the load copies carry, less what
 * leaves into the IF capacitors. On the schematic it read the switches' channel current
@@ -49,6 +58,8 @@ meas tran rf_sin_60 integ rf_sin from=50n to=150n
 meas tran source_cos_60 integ source_cos from=50n to=150n
 meas tran source_sin_60 integ source_sin from=50n to=150n
 meas tran supply_average avg supply_current from=50n to=150n
+meas tran lna_average avg lna_current from=50n to=150n
+meas tran mixer_average avg mixer_current from=50n to=150n
 meas tran pair_average avg ipair from=50n to=150n
 meas tran vblo_average avg v(xdut.xcore.vblo) from=50n to=150n
 
@@ -88,6 +99,9 @@ let cg_change_db = cg_40_db - cg_db
 let cg_drop_db = abs(cg_change_db)
 let power_mw = supply_average*@vsupply[dc]*1e3
 let supply_ua = supply_average*1e6
+let i_lna_share_ua = lna_average*1e6
+let i_mixer_share_ua = mixer_average*1e6
+let i_bias_share_ua = (supply_average - lna_average - mixer_average)*1e6
 let i_pair_ua = pair_average*1e6
 let i_pair_op_ua = $pair_op
 let i_pair_40_ua = pair_average_40*1e6
@@ -103,6 +117,7 @@ let vlna_drift_40_mv = 1e3*(vlna_second_40 - vlna_first_40)
 let vblo_drift_40_mv = 1e3*(vblo_second_40 - vblo_first_40)
 let ifcm_drift_40_mv = 1e3*(ifcm_second_40 - ifcm_first_40)
 print cg_db cg_40_db cg_drop_db cg_change_db power_mw supply_ua s11_lo_db
+print i_lna_share_ua i_mixer_share_ua i_bias_share_ua
 print i_pair_ua i_pair_op_ua i_pair_40_ua i_pair_min_ua i_pair_rf_ua pair_rf_ratio vblo_v
 print vlna_drift_mv vblo_drift_mv ifcm_drift_mv vlna_drift_40_mv vblo_drift_40_mv ifcm_drift_40_mv
 

@@ -1,5 +1,5 @@
 # Deck composition and ngspice runs for the command benches, sourced after setting bench
-# (the name that prefixes messages). lna_probe=1 adds the LNA's current probe.
+# (the name that prefixes messages). supply_probes=1 adds the core's supply probes.
 
 for variable in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST; do
   [ -n "${!variable:-}" ] || { echo "$bench: $variable is not set; run through signoff" >&2; exit 2; }
@@ -16,8 +16,8 @@ inline() {
       if [[ $file == spice/rfcore.spice ]] && grep -qi '^\.subckt rfcore ' "$SIGNOFF_NETLIST"; then
         continue
       fi
-      if [[ $file == spice/embleed.spice && ${lna_probe:-0} == 1 ]]; then
-        probe_lna "$root/$file"
+      if [[ $file == spice/embleed.spice && ${supply_probes:-0} == 1 ]]; then
+        probe_supplies "$root/$file"
       else
         inline "$root/$file"
       fi
@@ -27,12 +27,13 @@ inline() {
   done < "$1"
 }
 
-# The LNA's current is read through a 0 V source in the bench's copy of embleed, in the
-# core's vlna pin alone, because the extracted core's devices cannot be probed by name.
-probe_lna() {
-  local pattern='^(xcore( [^ ]+){6}) vlna (.* rfcore)$'
-  grep -Eq "$pattern" "$1" || { echo "$bench: no rfcore instance with its vlna pin in $1" >&2; exit 2; }
-  sed -E -e "s/$pattern/\1 vlna_lna \3\nvlnaprobe vlna vlna_lna 0/" "$1"
+# The core's three supply pins (the LNA's vlna, the mixer's vmix and the replica's vrep) take
+# their current through 0 V sources in the bench's copy of embleed, because the extracted
+# core's devices cannot be probed by name.
+probe_supplies() {
+  local pattern='^(xcore( [^ ]+){6}) vlna vlna vlna (.* rfcore)$'
+  grep -Eq "$pattern" "$1" || { echo "$bench: no rfcore instance with its three supply pins on vlna in $1" >&2; exit 2; }
+  sed -E -e "s/$pattern/\1 vlna_lna vlna_mix vlna_rep \3\nvlnaprobe vlna vlna_lna 0\nvmixprobe vlna vlna_mix 0\nvrepprobe vlna vlna_rep 0/" "$1"
 }
 
 # The deck's header is signoff's, or the file named in header (a copy at another temperature).

@@ -7,7 +7,7 @@
 set -euo pipefail
 
 bench=top
-lna_probe=1
+supply_probes=1
 source bench/spice.sh
 vvp_file=$root/build/rtl/trim_sar_cosim.vvp
 [ -f "$vvp_file" ] || { echo "top: $vvp_file is missing; run make first" >&2; exit 2; }
