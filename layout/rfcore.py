@@ -765,7 +765,7 @@ def draw_mixer_servo(layout):
 
     # C15 over the LO network, its bottom plate down to the vss rail beside the coupling caps
     c15_y = vblo_plate[1] + 8.8
-    device(cell, "cmim", {"w": "57.7u", "l": "57.7u"}, gate_x, c15_y)
+    device(cell, "cmim", {"w": "44.7u", "l": "44.7u"}, gate_x, c15_y)
     rect(cell, "Metal2", vss_riser_x - 0.3, 1.5, vss_riser_x + 0.3, c15_y + 0.6)
     via(cell, "Metal2", "Metal3", vss_riser_x, 1.5)
     via(cell, "Metal2", "Metal5", vss_riser_x, c15_y + 0.6)
@@ -782,8 +782,8 @@ def draw_mixer_servo(layout):
     y_nlow = centre - 7.5
 
     # PMOS mirror row, mirror-symmetric about its middle
-    pmos_order = [("MA5a", "dc", "da"), ("MA6a", "vblo", "db"), ("MA5b", "dc", "da"), ("MA3", "da", "da"),
-                  ("MA4", "db", "db"), ("MA6b", "vblo", "db"), ("MA5c", "dc", "da"), ("MA6c", "vblo", "db")]
+    pmos_order = [("MA5a", "dc", "da"), ("MA6a", "vblo", "db"), ("MA3", "da", "da"),
+                  ("MA4", "db", "db"), ("MA5b", "dc", "da"), ("MA6b", "vblo", "db")]
     track_y = {"dc": centre + 0.7, "vblo": centre, "da": centre - 0.7, "db": centre - 1.4}
     gate_line_y = {"da": y_pmos - 0.6, "db": y_pmos - 1.2}
     for index, (name, drain, gate) in enumerate(pmos_order):

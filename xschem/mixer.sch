@@ -232,16 +232,6 @@ C {devices/lab_pin.sym} 2430 -590 0 0 {name=l125 lab=vdd}
 C {devices/lab_pin.sym} 2390 -560 0 0 {name=l126 lab=db}
 C {devices/lab_pin.sym} 2430 -530 0 0 {name=l127 lab=vblo}
 C {devices/lab_pin.sym} 2430 -560 0 0 {name=l128 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2170 -560 0 0 {name=MA5c l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2190 -590 0 0 {name=l129 lab=vdd}
-C {devices/lab_pin.sym} 2150 -560 0 0 {name=l130 lab=da}
-C {devices/lab_pin.sym} 2190 -530 0 0 {name=l131 lab=dc}
-C {devices/lab_pin.sym} 2190 -560 0 0 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -560 0 0 {name=MA6c l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2540 -590 0 0 {name=l133 lab=vdd}
-C {devices/lab_pin.sym} 2500 -560 0 0 {name=l134 lab=db}
-C {devices/lab_pin.sym} 2540 -530 0 0 {name=l135 lab=vblo}
-C {devices/lab_pin.sym} 2540 -560 0 0 {name=l136 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1950 -320 0 0 {name=MA7 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1970 -350 0 0 {name=l137 lab=dc}
 C {devices/lab_pin.sym} 1930 -320 0 0 {name=l138 lab=dc}
@@ -252,7 +242,7 @@ C {devices/lab_pin.sym} 2320 -350 0 0 {name=l141 lab=vblo}
 C {devices/lab_pin.sym} 2280 -320 0 0 {name=l142 lab=dc}
 C {devices/lab_pin.sym} 2320 -290 0 0 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 2320 -320 0 0 {name=l144 lab=vss}
-T {MA5, MA6 three to one over MA3, MA4: 15 uA to swing the LO pins when the LO starts} 1950 -240 0 0 0.25 0.25 {}
+T {MA5, MA6 two to one over MA3, MA4: up to twice the tail current, about 9 uA, to slew vblo when the LO starts} 1950 -240 0 0 0.25 0.25 {}
 T {MA7, MA8 0.5u/0.5u: the output spans about 0.1 V to VLNA - 0.15 V} 1950 -215 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 100 0 0 {name=C13 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 70 0 0 {name=l145 lab=lop}
@@ -266,10 +256,10 @@ C {devices/lab_pin.sym} 1100 280 0 0 {name=l150 lab=vss}
 C {sg13g2_pr/rppd.sym} 1300 250 0 0 {name=R12 w=1e-6 l=11.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1300 220 0 0 {name=l151 lab=lon}
 C {devices/lab_pin.sym} 1300 280 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1600 100 0 0 {name=C15 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 100 0 0 {name=C15 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 70 0 0 {name=l153 lab=vblo}
 C {devices/lab_pin.sym} 1600 130 0 0 {name=l154 lab=vss}
-T {C15 5 pF, with C13 and C14 about 6 pF on vblo: the crossover stays below the IF pole of the 9 kohm loads, about 7 MHz at ss_cold} 1600 170 0 0 0.25 0.25 {}
+T {C15 3 pF, with C13 and C14 about 4 pF on vblo: with the 2:1 output mirrors the crossover stays below the IF pole of the 9 kohm loads, about 7 MHz at ss_cold} 1600 170 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 100 0 0 {name=C16 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 70 0 0 {name=l155 lab=ifp}
 C {devices/lab_pin.sym} 1800 130 0 0 {name=l156 lab=ifcm}
