@@ -47,7 +47,7 @@ The LO coupling is on chip. Each LO pin has 3 kohm to VSS and 0.6 pF in series t
 switch gate, and the gate has 0.3 pF to vblo and its DC from vblo through 2 kohm. The gate
 so takes about 0.6 of the source's open-circuit LO through a divider of about 270 ohm,
 which a 50 ohm source, a DC block of 10 pF or more, or a floating balun hardly changes,
-and the servo's compensation (5 pF on vblo) does not depend on what drives the pins.
+and the servo's compensation (3 pF on vblo) does not depend on what drives the pins.
 
 The LNA, the mixer and the replica run from VLNA, which a small regulator makes from VDD.
 The regulator is a five-transistor OTA with a PMOS pass device and a 5-bit rppd feedback
@@ -1064,7 +1064,7 @@ harmonics, so it is a guide rather than a figure to design against.
 
 **The LO servo has thin margins at ss_cold, and misses its overshoot row at three crossed
 corners.** The 9 kohm IF loads, which buy the gain at ff
-and 0 C, put the IF pole at about 7 MHz, inside the reach of the servo's loop. With 5 pF on
+and 0 C, put the IF pole at about 7 MHz, inside the reach of the servo's loop. With 3 pF on
 vblo and 100 fF across each sense resistor, the ss_cold corner sits close to three of our
 rows at once: the phase margin at rest, the overshoot of the servo step with the LO
 running, and the settling after the LO starts (the table above). A faster loop rings and

@@ -322,7 +322,7 @@ beside a DC-coupled 0 dBm copy of the macro, in place of the lolevel bench.
        source, because the benches' 2 pF DC blocks were its dominant pole.
      - block
      - The coupling and every pole of the servo are on chip: 0.6 pF in series from each
-       pin to its gate (C13, C14), 3 kohm from each pin to VSS (R11, R12) and 5 pF on vblo
+       pin to its gate (C13, C14), 3 kohm from each pin to VSS (R11, R12) and 3 pF on vblo
        (C15). The IF common mode reaches the amplifier through 250 kohm with 100 fF across
        each resistor (R7, R8, C16, C17), which keeps the sense pole out of the loop.
      - lopair at every corner with the floating source (our rows lo_source_gain and

@@ -298,6 +298,54 @@ the vmix feed of the IF loads, because the bleeder's Metal1 bar, which also carr
 to the loads, had been shortened with the row. LVS caught it (port vmix lacking one rppd
 end), and the bar now keeps its length.
 
+**The mixer drew 152.5 uA against its 150 uA share of the budget.** With the LO running,
+conv at tt read 152.5 uA into the core's mixer pin, 169.2 uA into the LNA and replica pins
+and 7.4 uA for the regulator, comparator and biases (signoff sim of conv on the extraction
+of 5b8f6a2, through 0 V probes in the bench's copy of embleed). The 150 uA had been
+planned for the transconductor alone, before the LO servo existed. Its reference divider
+(R9, R10, MR) took 9.2 uA and its amplifier about 17 uA, most of it in the two 3:1 output
+mirrors, and the pair's rectified LO current adds about 11 uA while the LO runs. No row
+read a block's current, only the total from VDD against 340 uA.
+
+**Halving the servo's reference divider raised the step overshoot at ss_cold (first
+attempt).** R9 at 52 kohm (six 32.76 um segments), R10 at 230 kohm (0.5 um wide) and MR as
+two quarter-unit NMOS in series kept the target drop within 1.5 mV at tt, ss_cold and
+ff_hot and took the mixer to 148.0 uA at tt (signoff sim of conv, with the servo step's
+current halved to keep its 1 % and 2 % steps). MR as one eighth-unit NMOS had not kept the
+target, because at 0.6 um its current fell to 0.41 of the quarter unit's at ss_cold
+against 0.50 at ff_hot, and the pair lost 2.7 uA and 0.27 dB there (signoff sim of conv on
+a hand-edited copy of the extraction). The divider's
+Thevenin resistance rose from 21 to 42 kohm, and the reference node then followed the
+amplifier's tail through MA1's gate capacitance. The servo's margin at rest fell from 52.9
+to 52.3 degrees at ss_cold and the step overshoot read 10.32 % there against 9.79 % (signoff
+sim of servo and servostep), so our 10 % row would have failed. In scratch runs of the
+same decks on edited copies of that extraction, C16 and C17 at 121 fF gave the margin back
+(52.9 degrees) but not the step (10.20 %), and a 0.5 pF capacitor on the reference node
+gave 52.9 degrees and 3 to 6 % overshoot, but only because the step itself then passed a
+22 ns pole, so the row would no longer have judged the loop. The divider stays as it
+was.
+
+**The servo step's figure carries the pair current's own drift.** The same servostep deck
+at ss_cold with the DC-coupled LO and no step shows the pair current still falling by 10
+to 30 nA between 600 and 1200 ns after the LO starts, with ripples of about 10 nA over a
+few blocks, against steps of 0.5 and 1.0 uA. With that run subtracted from the stepped
+run, the circuit of 5b8f6a2 overshoots by 10.6 and 10.0 % where the deck reads 8.3 and
+9.8 % (scratch runs of the deck with its waveform written out). The row's figure is
+therefore good to about 2 % of a step at ss_cold, and the deck has no reference run yet.
+
+**The output mirrors took the current instead (second attempt).** MA5 and MA6 are now two
+units each over MA3 and MA4 instead of three, and C15 is 3 pF instead of 5 pF, so the
+output current over the capacitance on vblo, and with it the slew after the LO starts and
+the crossover, stay about where they were. The divider and the target are untouched. The
+mixer took 147.9 uA at tt, the servo's margin at rest was 54.2 degrees at ss_cold, the step
+overshot by at most 8.95 % at ss_cold and 10.16 % at ss_hot (against 11.45 % before), and
+the LO-start settling stayed at 0.337 us (signoff sim of conv, servo and servostep on the
+new extraction). With the no-step run subtracted as above, the step at ss_cold overshoots
+by 8.8 and 7.9 %. C15 at 3.3 pF settled in 0.354 us, over the 0.35 us row (a scratch run
+of the servostep deck on an edited copy of the extraction). The pair holds
+0.3 to 0.9 uA less than before under the LO, which costs 0.03 to 0.06 dB of gain, and the
+gain at ff, 0 C and 1.08 V reads 21.06 dB against 21.12 dB.
+
 Model, logic and flow
 ---------------------
 
