@@ -146,14 +146,25 @@ signoff/embleed.toml`` in the clean-clone CI run of revision 24cc279. The other 
 from one ``make crossed`` run on revision 7a6d195 with the same limits (Crossed corners,
 section "Running them"). Between the two revisions only the documents and the way three
 bench scripts read the search's code changed, and the points that both runs share gave the
-same figures. The clean-clone CI run of df1c0a8, the run of the README's results table,
-gave every row of the circuit the same figures as that of 24cc279. Typical is tt. Rows
+same figures. The clean-clone CI run of df1c0a8 gave every row of the circuit the same
+figures as that of 24cc279. Typical is tt. Rows
 measured at several points of a corner (temperature, supply, LO drive) count every point.
 Mismatch rows take 20 fixed-seed samples at each locked corner, and the crossed run has
-none. The model rows come from the locked corners alone, in the CI run of df1c0a8, because
+none. The model rows come from the locked corners alone, in the CI run of fa68e5f, because
 the model was refitted after 24cc279 and the model bench was not run at the other corners.
 The transistors' two-tone intercepts come from ``make twotone`` (doc/twotone.txt).
 "Extracted" means the extracted rfcore with the regulator and comparator schematics.
+
+The circuit has changed once since those runs. The LO servo's output mirrors are now two
+to one with 3 pF on vblo, where they were three to one with 5 pF, which takes about 4.6 uA
+off the mixer. The clean-clone CI run of fa68e5f, the README's table, met every row that
+was met before. At the locked corners it moved the conversion gain by at most 0.06 dB
+(21.06 against 21.12 dB at ff, 0 C and 1.08 V), the pair current by at most 0.9 uA, the
+current from VDD by 4.5 to 6.1 uA down, the LO-level and LO-source gain distances by at most
+0.012 dB, and the servo's margin at rest up to 54.2 degrees and its step overshoot down to
+8.9 % at ss_cold. The tables in this section have not been redone from that run or from a
+new crossed run, except the model and two-tone rows and the budget shares under Supply
+current.
 
 .. list-table::
    :header-rows: 1
@@ -281,33 +292,33 @@ The transistors' two-tone intercepts come from ``make twotone`` (doc/twotone.txt
      - top
    * - Two-tone input IP3, locked corners (model)
      - stretch, at least -27
-     - -15.43
-     - -14.74
-     - -14.74
+     - -15.44
+     - -14.71
+     - -14.71
      - dBm
      - model
      - model
    * - Two-tone input IP3, locked corners (transistors, mean of the two products)
      - none
      - -14.89
-     - -14.04
-     - -14.04
+     - -14.00
+     - -14.00
      - dBm
      - extracted
      - twotone
    * - Model conversion gain against a transistor run that the fit does not read
      - stretch, at most 1 (tt), and at most 1 (the project's own row, ss_cold and ff_hot)
      - 0.011
-     - 0.100
-     - 0.100
+     - 0.110
+     - 0.110
      - dB
      - model and extracted
      - model
    * - Model conversion gain, locked corners
      - at least 20 (the project's own row)
-     - 23.18
-     - 23.58
-     - 23.88
+     - 23.16
+     - 23.54
+     - 23.84
      - dB
      - model
      - model
@@ -531,12 +542,29 @@ row on the conversion gain, which is not in these tables, reads 21.20 dB at ff_c
 Supply current
 ~~~~~~~~~~~~~~
 
+At tt, 1.2 V and 27 C with the LO running, the current divides into the specification's
+shares as follows (conv, through 0 V probes on the core's supply pins, clean-clone CI run
+of fa68e5f). The mixer's share takes in the transconductor, the bleeder, the switching
+pair, the IF loads and the LO servo.
+
+=================================== ============ ===========
+share                               current (uA) budget (uA)
+=================================== ============ ===========
+LNA and replica                     169.3        170
+mixer                               147.9        150
+regulator, comparator and biases    7.4          20
+total from VDD                      324.6        340
+=================================== ============ ===========
+
 The current from VDD with the LO running rises with temperature, because the trimmed
 currents do, and moves little with the supply, which the regulator takes up. It is
 highest at 50 C and 1.32 V, where the servostep bench reads it at each corner's process
 and passives (row supply_current_worst). The most found anywhere in the range is
 406.8 uA, or 0.537 mW, at tt with resistors bcs and capacitors wcs, 50 C and 1.32 V (crossed
-run). The least is 265.2 uA at ss, 0 C and 1.32 V.
+run). The least is 265.2 uA at ss, 0 C and 1.32 V. These figures and the table below
+predate the servo's present output stage, which took 4.5 uA off at tt (329.1 in the table),
+5.1 uA at ss, 50 C and 1.32 V (381.5 uA) and 6.1 uA at ff there (395.9 uA) in the CI run of
+fa68e5f. The crossed corners have not been run again.
 
 ========================== ====== ===== ============ ========== ========= ===================
 process and passives       VDD    temp  current (uA) power (mW) bench     run
@@ -733,9 +761,9 @@ show as a difference between the products (at tt the response at 14 MHz is 1.53 
 that at 10 MHz, and at 8 MHz 0.75 dB above). The transistor figures come from ``make
 twotone``, which runs bench/twotone.sh at the three corners on the extracted core with the
 code found at 27 C and writes doc/twotone.txt. The figures below are from its run on
-revision 7a6d195 with the two-tone bench in the working tree (build/twotone, 799 s). Lines
+revision 7fd9b48 (build/twotone), whose circuit is that of fa68e5f. Lines
 of slope 1 and 3 are fitted to -41, -38 and -35 dBm per tone, where the products rise 2.96
-to 3.12 dB per dB, the IF tones 0.97 dB per dB, and the products stand at least 33.9 dB above
+to 3.13 dB per dB, the IF tones 0.97 dB per dB, and the products stand at least 50.4 dB above
 a run with the tones off.
 
 ======= ============================= ============================= ======
@@ -744,14 +772,14 @@ corner  IIP3, lower product           IIP3, upper product           mean
 ======= ============================= ============================= ======
 tt      -12.7                         -15.3                         -14.0
 ss_cold -14.1                         -15.6                         -14.9
-ff_hot  -12.3                         -16.1                         -14.2
+ff_hot  -12.0                         -16.0                         -14.0
 ======= ============================= ============================= ======
 
 The model's points come from the model bench at tt in the ``make model-params`` run of
-583dc5f (build/model_params), whose fit reads no two-tone run: its tanh limit is fitted to
+7fd9b48 (build/model_params), whose fit reads no two-tone run: its tanh limit is fitted to
 the gain drops at -35 and -30 dBm in single-tone transients at two codes other than the
-found one. It prints an intercept (iip3_dbm) of -14.74 dBm at tt, 0.7 dB below the
-transistors' mean, -15.43 dBm at ss_cold (0.5 dB below) and -15.12 dBm at ff_hot (0.9 dB
+found one. It prints an intercept (iip3_dbm) of -14.71 dBm at tt, 0.7 dB below the
+transistors' mean, -15.44 dBm at ss_cold (0.6 dB below) and -15.02 dBm at ff_hot (1.0 dB
 below). The model's only third-order term is the LNA's tanh limit, which has no memory, so
 its two products are equal and it cannot show the spread between them. The model bench
 prints the recorded transistor intercepts beside its own at each corner (fit.py reads
@@ -869,7 +897,7 @@ model/check.txt holds its record. The two-tone test runs in Icarus with tones 2 
 and the input IP3 is read from the third-order products at the lowest input level. A case
 with the noise on checks the IF signal-to-noise ratio against the model's noise figure.
 
-The model's own figures below come from the ``make model-params`` run of 583dc5f
+The model's own figures below come from the ``make model-params`` run of 7fd9b48
 (build/model_params), the model bench at the three corners, each at the code found at
 27 C and the corner's temperature. The transistor column is the held-out conversion run,
 and the model's noise figure includes the mixer's estimated share.
@@ -879,16 +907,16 @@ figure                                      tt      ss_cold ff_hot
 =========================================== ======= ======= =======
 code found at 27 C                          15      29      2
 codes of the fit's transients               12, 18  26, 31  0, 5
-conversion gain, model (dB)                 23.58   23.18   23.88
-conversion gain, transistors (dB)           23.48   23.17   23.83
-model less transistors (dB)                 0.10    0.01    0.05
+conversion gain, model (dB)                 23.54   23.16   23.84
+conversion gain, transistors (dB)           23.43   23.15   23.78
+model less transistors (dB)                 0.11    0.01    0.06
 gain change at -40 dBm, model (dB)          -0.026  -0.031  -0.028
-input IP3, model (dBm)                      -14.7   -15.4   -15.1
+input IP3, model (dBm)                      -14.7   -15.4   -15.0
 LNA noise figure, .noise (dB)               5.05    4.93    5.13
-noise figure with the mixer estimate (dB)   13.3    14.1    12.6
-noise figure from the noisy IF (dB)         13.3    14.0    12.6
-running factor at the found code            1.166   1.118   1.189
-largest surface miss over the grid (dB)     0.06    0.32    0.39
+noise figure with the mixer estimate (dB)   13.3    14.0    12.5
+noise figure from the noisy IF (dB)         13.3    14.0    12.5
+running factor at the found code            1.177   1.123   1.209
+largest surface miss over the grid (dB)     0.06    0.31    0.34
 =========================================== ======= ======= =======
 
 The mixer's estimated share is large, because the LNA's voltage gain from RFIN to lna_out
@@ -900,19 +928,19 @@ bench). The transients of an earlier trial at codes 9 and 21 (27 C) and 21 (0 C)
 that fit did not read, were within 0.27, 0.18 and 0.03 dB of its model.
 
 ``make model-check`` ran the model bench at each corner with the held-out conversion run
-at 0 and 50 C instead, with the same fits (model/check.txt, from 583dc5f, whose working
-tree differed only in the documents and in embleed_rx.sv's default parameter values, which
-the model bench overrides). Every case is within 0.27 dB:
+at 0 and 50 C instead, with the same fits (model/check.txt, from fa68e5f, whose working
+tree differed only in the documents and in the wording of signoff/pending, which the model
+bench does not read). Every case is within 0.29 dB:
 
 ======= ====== ==== ============= =================== ==========
 corner  temp   code model (dB)    transistors (dB)    difference
 ======= ====== ==== ============= =================== ==========
-tt      0 C    15   22.13         22.12               0.01
-tt      50 C   15   24.56         24.43               0.13
-ss_cold 0 C    29   23.18         23.17               0.01
-ss_cold 50 C   29   25.25         24.97               0.27
-ff_hot  0 C    2    21.07         21.20               -0.13
-ff_hot  50 C   2    23.88         23.83               0.05
+tt      0 C    15   22.09         22.08               0.01
+tt      50 C   15   24.55         24.39               0.16
+ss_cold 0 C    29   23.16         23.15               0.01
+ss_cold 50 C   29   25.24         24.95               0.29
+ff_hot  0 C    2    21.02         21.14               -0.13
+ff_hot  50 C   2    23.84         23.78               0.06
 ======= ====== ==== ============= =================== ==========
 
 Trim at production test

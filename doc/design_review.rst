@@ -326,7 +326,7 @@ beside a DC-coupled 0 dBm copy of the macro, in place of the lolevel bench.
        (C15). The IF common mode reaches the amplifier through 250 kohm with 100 fF across
        each resistor (R7, R8, C16, C17), which keeps the sense pole out of the loop.
      - lopair at every corner with the floating source (our rows lo_source_gain and
-       lo_source_pair_current) and servostep with it (servo_step_overshoot). CI run: with the floating source the gain is within 0.14 dB of the DC-coupled gain at every corner (worst ff_hot lo_kind=3), the pair at 46.9 to 57.5 uA, and the servo step overshoots by at most 8.7 % (ss_cold lo_kind=3).
+       lo_source_pair_current) and servostep with it (servo_step_overshoot). CI run: with the floating source the gain is within 0.16 dB of the DC-coupled gain at every corner (worst ff_hot lo_kind=3), the pair at 46.6 to 56.6 uA, and the servo step overshoots by at most 8.9 % (ss_cold lo_kind=3).
    * - D2
      - The user's DC block sets the LO swing at the gates and the pair current: 127 uA at
        tt through 100 pF blocks.
@@ -435,6 +435,11 @@ beside a DC-coupled 0 dBm copy of the macro, in place of the lolevel bench.
        step and run their gain windows at the fine step from the saved state, our rows on
        the long LO benches come first, and the gate-inductor fault reads the input match.
      - The README's run-time table. CI run: ``make check`` took 1507 s.
+   * - E6
+     - The mixer draws 152.5 uA at tt with the LO running, against its 150 uA share.
+     - minor
+     - Servo output mirrors 2:1, C15 3 pF (Design failures).
+     - conv at tt, our three share rows. CI run: 147.9 uA.
 
 Top bench without IREF
 ----------------------

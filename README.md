@@ -41,13 +41,16 @@ corner in the same run from block simulations of that netlist, and compares with
 conversion run on that netlist that its fit does not read. The logic rows come from
 trim_sar's RTL in Icarus and from its layout in the stock OpenROAD flow. The table is
 signoff's spec/table.md from the `signoff run signoff/embleed.toml` that `.ci/run` made on
-a clean clone of df1c0a8, the revision before this table was copied in, which ended
-SIGNOFF OPEN, with only the row on the pending list open (spec 48 of 49, faults 4 of 4),
+a clean clone of fa68e5f, the revision before this table was copied in, which ended
+SIGNOFF OPEN, with only the row on the pending list open (spec 51 of 52, faults 4 of 4),
 while rfcore's configuration ended SIGNOFF PASS. Only the Netlist column is ours: signoff
 marks a row "on the schematic" when any cell of its bench is a schematic, as the regulator
 and comparator are, and that mark is dropped from the Status column. The rows after the
 logic rows are the project's own, most of them from the design reviews
-(doc/design_review.rst). One row is open and stands in signoff/pending: the switches'
+(doc/design_review.rst). Three of them read the specification's shares of its 340 uA
+budget at tt with the LO running, through 0 V probes on the core's three supply pins in
+conv's copy of embleed: the LNA and replica take 169.3 uA of their 170 uA, the mixer 147.9
+uA of its 150 uA, and the regulator, comparator and biases 7.4 uA of their 20 uA. One row is open and stands in signoff/pending: the switches'
 gate-to-bulk voltage on the first LO crests after the LO starts at 3 dB above 0 dBm,
 because vblo rests at its ceiling with the LO off. A clamp that met it moved the trim code
 and the model bench, and is out of the circuit again (doc/failures.rst). The datasheet
@@ -63,81 +66,84 @@ servo's target by about 1 % and 2 % with the LO running.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Conversion gain, matched RF pin to differential IF, on the extracted core | at least 20 | 23.173 | dB | ss_cold | 23.173 | 23.832 | core extracted | met |
-| Conversion gain at -40 dBm input, distance from its small-signal value | at most 1 | 0.052709 | dB | ss_cold | 0.039233 | 0.052709 | core extracted | met |
-| LNA noise figure at 2.44 GHz by .noise, mixer as load, on the extracted core | at most 7 | 5.1345 | dB | ff_hot | 4.9322 | 5.1345 | core extracted | met |
-| Mixer noise figure, an estimate from .noise with the LO held at its bias; ngspice has no periodic noise analysis | no limit | 13.496 | dB | tt | 13.264 | 13.496 | mixer schematic | measured (stretch) |
-| Worst S11 from 2.40 to 2.48 GHz, on the extracted core | at most -7 | -13.601 | dB | ss_cold | -21.973 | -13.601 | core extracted | met |
-| Worst S11 from 2.40 to 2.48 GHz, stretch | at most -10 | -13.601 | dB | ss_cold | -21.973 | -13.601 | core extracted | met (stretch) |
-| LNA current at 27 C after trim | at least 120, at most 180 | 153.57 | uA | ss_cold temp=27 | 149.87 | 153.57 | core extracted | met |
-| LNA current at 27 C after trim, mismatch samples | at least 120, at most 180 | 158.21 | uA | ff_hot temp=27 sample 4 | 142.03 | 158.21 | core extracted | met |
-| LNA current at 0 C and 50 C with the code found at 27 C | at least 85, at most 250 | 115.53 | uA | ff_hot temp=0 | 115.53 | 184.88 | core extracted | met |
-| LNA current at 0 C and 50 C with the code found at 27 C, mismatch samples | at least 85, at most 250 | 109.36 | uA | ff_hot temp=0 sample 10 | 109.36 | 192.83 | core extracted | met |
-| LNA current at 27 C at mid code 16, before trim | no limit | 159.98 | uA | tt temp=27 | 63.377 | 326.53 | core extracted | measured (stretch) |
-| LNA current at 27 C at mid code 16, before trim, mismatch samples | no limit | 163.19 | uA | tt temp=27 sample 1 | 59.385 | 351.57 | core extracted | measured (stretch) |
+| Conversion gain, matched RF pin to differential IF, on the extracted core | at least 20 | 23.145 | dB | ss_cold | 23.145 | 23.784 | core extracted | met |
+| Conversion gain at -40 dBm input, distance from its small-signal value | at most 1 | 0.05273 | dB | ss_cold | 0.039674 | 0.05273 | core extracted | met |
+| LNA noise figure at 2.44 GHz by .noise, mixer as load, on the extracted core | at most 7 | 5.1343 | dB | ff_hot | 4.9317 | 5.1343 | core extracted | met |
+| Mixer noise figure, an estimate from .noise with the LO held at its bias; ngspice has no periodic noise analysis | no limit | 13.527 | dB | tt | 13.283 | 13.527 | mixer schematic | measured (stretch) |
+| Worst S11 from 2.40 to 2.48 GHz, on the extracted core | at most -7 | -13.599 | dB | ss_cold | -21.96 | -13.599 | core extracted | met |
+| Worst S11 from 2.40 to 2.48 GHz, stretch | at most -10 | -13.599 | dB | ss_cold | -21.96 | -13.599 | core extracted | met (stretch) |
+| LNA current at 27 C after trim | at least 120, at most 180 | 153.67 | uA | ss_cold temp=27 | 149.95 | 153.67 | core extracted | met |
+| LNA current at 27 C after trim, mismatch samples | at least 120, at most 180 | 159.98 | uA | ff_hot temp=27 sample 6 | 142.18 | 159.98 | core extracted | met |
+| LNA current at 0 C and 50 C with the code found at 27 C | at least 85, at most 250 | 115.58 | uA | ff_hot temp=0 | 115.58 | 184.96 | core extracted | met |
+| LNA current at 0 C and 50 C with the code found at 27 C, mismatch samples | at least 85, at most 250 | 108.79 | uA | ff_hot temp=0 sample 3 | 108.79 | 194.89 | core extracted | met |
+| LNA current at 27 C at mid code 16, before trim | no limit | 160.06 | uA | tt temp=27 | 63.416 | 326.67 | core extracted | measured (stretch) |
+| LNA current at 27 C at mid code 16, before trim, mismatch samples | no limit | 165.31 | uA | tt temp=27 sample 1 | 59.641 | 345.63 | core extracted | measured (stretch) |
 | Code found at 27 C | no limit | 15 |  | tt temp=27 | 2 | 29 | core extracted | measured (stretch) |
-| Regulator loop phase margin with the LNA, replica and mixer as load | at least 50 | 85.296 | deg | ff_hot | 85.296 | 95.019 | core extracted | met |
-| LNA supply within 1% of final, time after enable | at most 2 | 0.94984 | us | ss_cold | 0.18512 | 0.94984 | core extracted | met |
-| Smallest stability factor mu of the LNA two-port, mixer attached, 0.1 to 10 GHz | at least 1 | 1.0367 |  | ss_cold | 1.0367 | 1.0452 | core extracted | met |
-| Self-biased nodes of replica, LNA and mixer within 1% of their operating point, time after enable | at most 10 | 1.8648 | us | ss_cold | 1.0651 | 1.8648 | core extracted | met |
-| Total power from VDD with the LO running | at most 0.82 | 0.39495 | mW | tt | 0.39495 | 0.39495 | core extracted | met |
-| Whole circuit: logic trims the supply at 27 C, then conversion gain at the typical corner | at least 20 | 23.901 | dB | tt | 23.901 | 23.901 | core extracted | met |
-| Whole circuit: logic trims the supply at 27 C, then conversion gain at every corner | at least 20 | 23.651 | dB | ss_cold | 23.651 | 24.139 | core extracted | met |
-| Two-tone input IP3 from the real-number model | at least -27 | -15.432 | dBm | ss_cold | -15.432 | -14.735 | model, fitted on the extracted core | met (stretch) |
-| Model conversion gain against the transistors | at most 1 | 0.1003 | dB | tt | 0.1003 | 0.1003 | model against the extracted core | met (stretch) |
+| Regulator loop phase margin with the LNA, replica and mixer as load | at least 50 | 85.224 | deg | ff_hot | 85.224 | 94.999 | core extracted | met |
+| LNA supply within 1% of final, time after enable | at most 2 | 0.94983 | us | ss_cold | 0.18365 | 0.94983 | core extracted | met |
+| Smallest stability factor mu of the LNA two-port, mixer attached, 0.1 to 10 GHz | at least 1 | 1.0368 |  | ss_cold | 1.0368 | 1.0454 | core extracted | met |
+| Self-biased nodes of replica, LNA and mixer within 1% of their operating point, time after enable | at most 10 | 1.8998 | us | ss_cold | 1.1287 | 1.8998 | core extracted | met |
+| Total power from VDD with the LO running | at most 0.82 | 0.38951 | mW | tt | 0.38951 | 0.38951 | core extracted | met |
+| Whole circuit: logic trims the supply at 27 C, then conversion gain at the typical corner | at least 20 | 23.857 | dB | tt | 23.857 | 23.857 | core extracted | met |
+| Whole circuit: logic trims the supply at 27 C, then conversion gain at every corner | at least 20 | 23.632 | dB | ss_cold | 23.632 | 24.098 | core extracted | met |
+| Two-tone input IP3 from the real-number model | at least -27 | -15.443 | dBm | ss_cold | -15.443 | -14.71 | model, fitted on the extracted core | met (stretch) |
+| Model conversion gain against the transistors | at most 1 | 0.1095 | dB | tt | 0.1095 | 0.1095 | model against the extracted core | met (stretch) |
 | Failed checks in the self-checking trim bench around the model | at most 0 | 0 |  | tt | 0 | 0 | RTL and model | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | RTL | met |
 | Violations after detailed routing in the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | trim_sar's layout | met |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 4.7412 | ns | tt | 4.7412 | 4.7412 | trim_sar's layout | met |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0986 | ns | tt | 0.0986 | 0.0986 | trim_sar's layout | met |
-| Conversion gain at ff and 0 C with the code found at 27 C, at both ends of the supply (review D4) | at least 21 | 21.124 | dB | ff_hot temp=0 vdd=1.08 | 21.124 | 21.197 | core extracted | met |
-| Current from VDD with the LO running at 50 C and 1.32 V, ss and ff, where the operating range draws the most found so far | no limit | 386.56 | uA | ss_cold lo_kind=0 temp=50 vdd=1.32 | 386.56 | 401.99 | core extracted | measured (stretch) |
-| Power from VDD with the LO running at 50 C and 1.32 V, ss and ff | no limit | 0.51026 | mW | ss_cold lo_kind=0 temp=50 vdd=1.32 | 0.51026 | 0.53063 | core extracted | measured (stretch) |
+| Conversion gain at ff and 0 C with the code found at 27 C, at both ends of the supply (review D4) | at least 21 | 21.063 | dB | ff_hot temp=0 vdd=1.08 | 21.063 | 21.141 | core extracted | met |
+| Current from VDD with the LO running at 50 C and 1.32 V, ss and ff, where the operating range draws the most found so far | no limit | 381.48 | uA | ss_cold lo_kind=0 temp=50 vdd=1.32 | 381.48 | 395.92 | core extracted | measured (stretch) |
+| Power from VDD with the LO running at 50 C and 1.32 V, ss and ff | no limit | 0.50355 | mW | ss_cold lo_kind=0 temp=50 vdd=1.32 | 0.50355 | 0.52261 | core extracted | measured (stretch) |
 | LO bias servo: vblo within 1 % and the pair current within 2 % of final, time after the LO starts, DC-coupled and floating LO | at most 0.35 | 0.33745 | us | ss_cold lo_kind=0 | 0.20165 | 0.33745 | core extracted | met |
-| LO bias servo with the LO running: overshoot of the pair current, averaged over LO periods, after steps of about 1 % and 2 % of its target, DC-coupled and floating LO (review D7, E2) | at most 10 | 9.785 | % | ss_cold lo_kind=0 | 0.38433 | 9.785 | core extracted | met |
-| Conversion gain at 3 dB below and above 0 dBm of LO, distance from the 0 dBm gain in the same run (review C1, C11) | at most 1 | 0.12416 | dB | tt lo_level_db=3 | 0.037951 | 0.12416 | core extracted | met |
-| Switching pair's peak gate-to-source voltage with the LO 3 dB above 0 dBm (review C14) | at most 1.32 | 0.64652 | V | ff_hot lo_level_db=3 | 0.56969 | 0.64652 | core extracted | met |
-| Switching pair's peak gate-to-drain voltage with the LO 3 dB above 0 dBm (review C14) | at most 1.32 | 0.80799 | V | tt lo_level_db=3 | 0.79804 | 0.80799 | core extracted | met |
-| Switching pair's average current, least of the LO at 3 dB below or above 0 dBm and of the 0 dBm LO beside it (review C1, C2) | at least 40 | 46.136 | uA | ss_cold lo_level_db=-3 | 46.136 | 57.568 | core extracted | met |
-| Switching pair's average current, greatest of the LO at 3 dB below or above 0 dBm and of the 0 dBm LO beside it (review C1, C2) | at most 80 | 60.384 | uA | ff_hot lo_level_db=3 | 46.92 | 60.384 | core extracted | met |
-| Conversion gain with the LO through 10 pF and 100 pF DC blocks (lo_kind 1, 2) and from one floating differential source (3), distance from the DC-coupled 0 dBm gain in the same run (review D1, D2) | at most 1 | 0.14306 | dB | ff_hot lo_kind=3 | 0.006502 | 0.14306 | core extracted | met |
-| Switching pair's average current with the LO through 10 pF and 100 pF DC blocks and from a floating differential source (review D1, D2) | at least 40, at most 80 | 46.86 | uA | ss_cold lo_kind=1 | 46.86 | 57.518 | core extracted | met |
-| Switching pair's peak gate-to-source voltage over the LO's start, stop and restart at 3 dB above 0 dBm, each LO source (review E3) | at most 1.32 | 0.97642 | V | ss_cold lo_kind=0 | 0.80021 | 0.97642 | core extracted | met |
-| Switching pair's peak gate-to-drain voltage over the LO's start, stop and restart at 3 dB above 0 dBm, each LO source (review E3) | at most 1.32 | 0.97015 | V | ss_cold lo_kind=0 | 0.79614 | 0.97015 | core extracted | met |
-| Switching pair's peak gate-to-bulk voltage over the LO's start, stop and restart at 3 dB above 0 dBm, each LO source (review E3) | at most 1.32 | 1.456 | V | ss_cold lo_kind=0 | 1.1777 | 1.456 | core extracted | missed |
-| Comparator trip against the isense current at the code found at 27 C, within half a step (review R8) | at most 3 | 0.17526 | % | ss_cold | 0.072966 | 0.17526 | core extracted | met |
-| isense node against the LNA output's DC at codes 3, 16 and 28 and the code found at 27 C, the worst (review R8) | at most 50 | 9.5675 | mV | tt | 5.6406 | 9.5675 | core extracted | met |
-| Switching pair's 2.44 GHz current at -40 dBm over its average current (review R5) | at most 0.4 | 0.18029 |  | ff_hot | 0.17893 | 0.18029 | core extracted | met |
-| Regulator phase margin with code 31 forced (review R6) | at least 50 | 93.677 | deg | ff_hot | 93.677 | 97.181 | core extracted | met |
-| Regulator phase margin with code 0 forced (review R6) | at least 50 | 75.897 | deg | ss_cold | 75.897 | 85.799 | core extracted | met |
-| Regulator crossover with code 31 forced (review R6) | at least 1 | 1.2398 | MHz | ss_cold | 1.2398 | 4.0053 | core extracted | met |
-| LNA current with the stability bench's ports against without them (review R10) | at most 1 | 0.00026446 | % | ff_hot | 0.00013543 | 0.00026446 | core extracted | met |
+| LO bias servo with the LO running: overshoot of the pair current, averaged over LO periods, after steps of about 1 % and 2 % of its target, DC-coupled and floating LO (review D7, E2) | at most 10 | 8.9498 | % | ss_cold lo_kind=3 | 0.78065 | 8.9498 | core extracted | met |
+| Conversion gain at 3 dB below and above 0 dBm of LO, distance from the 0 dBm gain in the same run (review C1, C11) | at most 1 | 0.1337 | dB | tt lo_level_db=3 | 0.033576 | 0.1337 | core extracted | met |
+| Switching pair's peak gate-to-source voltage with the LO 3 dB above 0 dBm (review C14) | at most 1.32 | 0.64781 | V | ff_hot lo_level_db=3 | 0.56939 | 0.64781 | core extracted | met |
+| Switching pair's peak gate-to-drain voltage with the LO 3 dB above 0 dBm (review C14) | at most 1.32 | 0.81046 | V | tt lo_level_db=3 | 0.79958 | 0.81046 | core extracted | met |
+| Switching pair's average current, least of the LO at 3 dB below or above 0 dBm and of the 0 dBm LO beside it (review C1, C2) | at least 40 | 45.772 | uA | ss_cold lo_level_db=-3 | 45.772 | 56.66 | core extracted | met |
+| Switching pair's average current, greatest of the LO at 3 dB below or above 0 dBm and of the 0 dBm LO beside it (review C1, C2) | at most 80 | 59.631 | uA | ff_hot lo_level_db=3 | 46.624 | 59.631 | core extracted | met |
+| Conversion gain with the LO through 10 pF and 100 pF DC blocks (lo_kind 1, 2) and from one floating differential source (3), distance from the DC-coupled 0 dBm gain in the same run (review D1, D2) | at most 1 | 0.15475 | dB | ff_hot lo_kind=3 | 0.0065599 | 0.15475 | core extracted | met |
+| Switching pair's average current with the LO through 10 pF and 100 pF DC blocks and from a floating differential source (review D1, D2) | at least 40, at most 80 | 46.558 | uA | ss_cold lo_kind=1 | 46.558 | 56.611 | core extracted | met |
+| Switching pair's peak gate-to-source voltage over the LO's start, stop and restart at 3 dB above 0 dBm, each LO source (review E3) | at most 1.32 | 0.9728 | V | ss_cold lo_kind=0 | 0.79491 | 0.9728 | core extracted | met |
+| Switching pair's peak gate-to-drain voltage over the LO's start, stop and restart at 3 dB above 0 dBm, each LO source (review E3) | at most 1.32 | 0.96623 | V | ss_cold lo_kind=0 | 0.80778 | 0.96623 | core extracted | met |
+| Switching pair's peak gate-to-bulk voltage over the LO's start, stop and restart at 3 dB above 0 dBm, each LO source (review E3) | at most 1.32 | 1.455 | V | ss_cold lo_kind=3 | 1.1724 | 1.455 | core extracted | missed |
+| Comparator trip against the isense current at the code found at 27 C, within half a step (review R8) | at most 3 | 0.17506 | % | ss_cold | 0.072954 | 0.17506 | core extracted | met |
+| isense node against the LNA output's DC at codes 3, 16 and 28 and the code found at 27 C, the worst (review R8) | at most 50 | 9.5653 | mV | tt | 5.6406 | 9.5653 | core extracted | met |
+| Switching pair's 2.44 GHz current at -40 dBm over its average current (review R5) | at most 0.4 | 0.18182 |  | ff_hot | 0.17969 | 0.18182 | core extracted | met |
+| Regulator phase margin with code 31 forced (review R6) | at least 50 | 93.654 | deg | ff_hot | 93.654 | 97.153 | core extracted | met |
+| Regulator phase margin with code 0 forced (review R6) | at least 50 | 75.717 | deg | ss_cold | 75.717 | 85.703 | core extracted | met |
+| Regulator crossover with code 31 forced (review R6) | at least 1 | 1.2444 | MHz | ss_cold | 1.2444 | 4.009 | core extracted | met |
+| LNA current with the stability bench's ports against without them (review R10) | at most 1 | 0.00020698 | % | ss_cold | 4.9704e-05 | 0.00020698 | core extracted | met |
 | Code found at 27 C, mismatch samples | no limit | 15 |  | tt temp=27 sample 1 | 1 | 30 | core extracted | measured (stretch) |
-| isense with the comparator off (CMP_EN low), as in mission mode | at most 10 | 0.24753 | pA | ss_cold | 0.0024555 | 0.24753 | core extracted | met |
-| VLNA drift across the whole-circuit bench's gain window (review C4) | at most 1 | 0.1251 | mV | ss_cold | 0.007 | 0.1251 | core extracted | met |
+| isense with the comparator off (CMP_EN low), as in mission mode | at most 10 | 0.24809 | pA | ss_cold | 0.0024593 | 0.24809 | core extracted | met |
+| VLNA drift across the whole-circuit bench's gain window (review C4) | at most 1 | 0.1244 | mV | ss_cold | 0.0067 | 0.1244 | core extracted | met |
 | LNA supply back within 1% of its level after the LO starts on a settled rail (review C5) | at most 2 | 0 | us | tt | 0 | 0 | core extracted | met |
-| Switching pair's average current with the LO at 0 dBm (review C2) | at least 40, at most 80 | 46.911 | uA | ss_cold | 46.911 | 57.511 | core extracted | met |
-| LO bias servo loop phase margin, LO at rest with both gates lifted over vblo by bench currents | at least 50 | 52.857 | deg | ss_cold | 52.857 | 67.75 | core extracted | met |
-| Conversion gain with 1.5 dB over the specification's 20 dB, first held on the schematic to leave room for the wiring (review C2, C12) | at least 21.5 | 23.173 | dB | ss_cold | 23.173 | 23.832 | core extracted | met |
-| Current from VDD with the LO running, against the specification's 340 uA budget | at most 340 | 329.13 | uA | tt | 329.13 | 329.13 | core extracted | met |
-| Model conversion gain against a conversion run on the extracted core that the fit does not read, at the slow and fast corners (review D5) | at most 1 | 0.0492 | dB | ff_hot | 0.0107 | 0.0492 | model against the extracted core | met |
-| The real-number model's conversion gain, from block runs at the corner, against the specification's 20 dB | at least 20 | 23.183 | dB | ss_cold | 23.183 | 23.881 | model, fitted on the extracted core | met |
+| Switching pair's average current with the LO at 0 dBm (review C2) | at least 40, at most 80 | 46.623 | uA | ss_cold | 46.623 | 56.605 | core extracted | met |
+| LO bias servo loop phase margin, LO at rest with both gates lifted over vblo by bench currents | at least 50 | 54.213 | deg | ss_cold | 54.213 | 69.54 | core extracted | met |
+| Conversion gain with 1.5 dB over the specification's 20 dB, first held on the schematic to leave room for the wiring (review C2, C12) | at least 21.5 | 23.145 | dB | ss_cold | 23.145 | 23.784 | core extracted | met |
+| Current from VDD with the LO running, against the specification's 340 uA budget | at most 340 | 324.59 | uA | tt | 324.59 | 324.59 | core extracted | met |
+| Current into the core's LNA and replica pins with the LO running, against their 170 uA share of the budget | at most 170 | 169.28 | uA | tt | 169.28 | 169.28 | core extracted | met |
+| Current into the core's mixer pin with the LO running (transconductor, bleeder, switching pair, IF loads and LO servo), against its 150 uA share of the budget | at most 150 | 147.89 | uA | tt | 147.89 | 147.89 | core extracted | met |
+| Current from VDD less the core's three supply pins with the LO running (regulator, comparator and biases), against their 20 uA share of the budget | at most 20 | 7.4155 | uA | tt | 7.4155 | 7.4155 | core extracted | met |
+| Model conversion gain against a conversion run on the extracted core that the fit does not read, at the slow and fast corners (review D5) | at most 1 | 0.0593 | dB | ff_hot | 0.0115 | 0.0593 | model against the extracted core | met |
+| The real-number model's conversion gain, from block runs at the corner, against the specification's 20 dB | at least 20 | 23.157 | dB | ss_cold | 23.157 | 23.843 | model, fitted on the extracted core | met |
 
 At tt the top bench's logic found code 15, the same as the deck-level search, and
 the fused code gave VLNA = 0.863 V averaged over the gain window, 150 uA in the
-LNA, 0.395 mW from VDD and 23.9 dB of conversion gain, with VLNA moving
-0.013 mV across the window, in the same CI run. The waveforms below were drawn by
+LNA, 0.390 mW from VDD and 23.9 dB of conversion gain, with VLNA moving
+0.012 mV across the window, in the same CI run. The waveforms below were drawn by
 bench/top_plot.py from that run's tt folder (`make plots` draws them from the run that
 `make` leaves). Six more corners of the operating range run outside CI with `make
-crossed` (doc/corners.rst). In their last run on this circuit four of the rows above
-missed there: the servo step's overshoot, isense with the comparator off, the switches'
+crossed` (doc/corners.rst). Their last run predates the servo's present output stage, and
+four of the rows above missed there: the servo step's overshoot, isense with the comparator off, the switches'
 gate-to-bulk voltage at the LO start and the 21.5 dB gain margin. The drawn core alone, in
 signoff/rfcore.toml, passes DRC, LVS and its planted layout fault, with this row in the
 same CI run:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| LNA voltage gain at 2.44 GHz into the mixer, on the rail that the trim finds at each corner, from 50 ohm | at least -2.5 | -2.4992 | dB | ss_cold | -2.4992 | -1.7247 | met |
+| LNA voltage gain at 2.44 GHz into the mixer, on the rail that the trim finds at each corner, from 50 ohm | at least -2.5 | -2.4962 | dB | ss_cold | -2.4962 | -1.7181 | met |
 
 The rail of that row is VLNA as conv reads it at each corner with the code found at 27 C.
 Its limit was set when the extraction still dropped the gate fringe capacitance, and with
@@ -152,19 +158,19 @@ and TRIM_MODE 0.1 ns before and after a clock edge check the two input flops. Th
 faults, each a patch in tests/faults applied to a copy, are caught in the same run: the
 comparator's clamp 10 um wide for 100 um (isense offset), the gate inductor entered as
 3.3 nH for 13.3 nH (the input match, and in a second entry the model's conversion gain,
-which the model puts at 14.1 to 14.4 dB, within 0.1 dB of the held-out transistor run), trim_sar raising TRIM_FAIL on all-high
+which the model puts at 14.1 to 14.4 dB, within 0.13 dB of the held-out transistor run), trim_sar raising TRIM_FAIL on all-high
 answers only (the logic bench), and, in rfcore's configuration, the vias missing at the
 top of the vmix riser (LVS).
 
 The model bench fits the real-number model at each corner from grids at rest and three
 transients with the LO running, away from the found code, and compares its conversion gain
 with a conversion run at the found code (the fit's own decks, with the small tone alone),
-which the fit does not read: 0.10, 0.01 and
-0.05 dB apart at tt, ss_cold and ff_hot in the same CI run. `make model-check` does the same
-at 0 and 50 C and puts every case within 0.27 dB (model/check.txt). The two-tone test on
+which the fit does not read: 0.11, 0.01 and
+0.06 dB apart at tt, ss_cold and ff_hot in the same CI run. `make model-check` does the same
+at 0 and 50 C and puts every case within 0.29 dB (model/check.txt). The two-tone test on
 the transistors (`make twotone`, doc/twotone.txt) gives a mean input IP3 of -14.0, -14.9
-and -14.2 dBm at tt, ss_cold and ff_hot, 0.5 to 0.9 dB above the model's. Its two
-third-order products lie 1.5 to 3.9 dB apart, because the LO servo follows the 2 MHz beat
+and -14.0 dBm at tt, ss_cold and ff_hot, 0.6 to 1.0 dB above the model's in the same CI run.
+Its two third-order products lie 1.5 to 4.0 dB apart, because the LO servo follows the 2 MHz beat
 of the tones, which the memoryless model can't show.
 
 ![top bench waveforms](doc/img/top_waves.png)
@@ -256,39 +262,43 @@ of its own.
 
 Each bench run is one single-threaded ngspice process (the top bench five in a row, lopair
 and conv two, the model bench ten and then Icarus), except the flow, which runs OpenROAD
-on two threads. The times below are the wall times in the clean-clone CI run of df1c0a8 on
-the 8-core machine, which ran up to eight of them at once, all on the extracted core.
-`make check` took 1687 s in all, with the two configurations side by side and the tests:
-embleed's rows took 893 s and its planted faults 780 s after them. signoff runs each
-fault's rows two at a time (-j 2 on its command line), so the model's fault (the gate
-inductor read by the model bench) runs the model bench twice in a row, and the faults
-take about two model bench runs. lopair, conv, the top bench and the model bench let the
-LO settle at a coarse step and save the state, and only their gain windows run at the
-fine step. Our rows on the long LO benches come first in signoff/embleed.toml, so that
-their runs start early. The longest single ngspice run took 111 s (a servostep run at
-ff_hot), and the model bench's runs took 345 to 347 s each.
+on two threads. The times below are the wall times of each run folder in the clean-clone
+CI run of fa68e5f on the 8-core machine, which ran up to eight of them at once, all on the
+extracted core. `make check` took 3316 s in all, with the two configurations side by side
+and the tests: embleed's rows took 2018 s and its planted faults 1266 s after them. signoff
+runs each fault's rows two at a time (-j 2 on its command line), so the model's fault (the
+gate inductor read by the model bench) runs the model bench twice in a row. lopair, conv,
+the top bench and the model bench let the LO settle at a coarse step and save the state,
+and only their gain windows run at the fine step. Our rows on the long LO benches come
+first in signoff/embleed.toml, so that their runs start early.
 
-| bench | runs | tt | ss_cold | ff_hot | longest ngspice run | in all | what costs |
-|---|---|---|---|---|---|---|---|
-| lopair | 15 | 135 to 142 s | 137 to 145 s | 137 to 149 s | 96 s | 2110 s | two copies of the macro, 600 ns of LO and tones at 20 ps with reltol 1e-3, then 140 ns at a fixed 12 ps from the saved state; five LO cases a corner |
-| model | 3 | 345 s | 347 s | 347 s | 76 s | 1038 s | the rail and small-signal grids, three fit runs (400 ns of LO at 20 ps, then 450 ns at a fixed 8 ps with three tone levels, or 150 ns with the small tone alone for the far-temperature point), the held-out run at the found code (400 ns of LO, 150 ns of tone), then the model in Icarus |
-| servostep | 8 | 107 s | 104 s | 109 to 111 s | 111 s | 858 s | 1.2 us of LO at 20 ps; two LO sources a corner, and ss and ff at 50 C and 1.32 V |
-| lostart | 12 | 64 to 66 s | 68 to 69 s | 66 to 68 s | 69 s | 804 s | 820 ns of LO at 20 ps; four LO sources a corner |
-| conv | 5 | 93 s | 93 s | 88 to 91 s | 61 s | 455 s | 400 ns of LO and tones at 20 ps, then 350 ns at a fixed 8 ps from the saved state; two more runs at ff and 0 C |
-| top | 3 | 147 s | 145 s | 148 s | 62 s | 441 s | the search with trim_sar in Icarus, the settling run, 400 ns of LO at 20 ps, then 150 ns of tones at a fixed 8 ps |
-| trim | 189 | 1 to 4 s | 2 to 2 s | 1 to 2 s | 4 s | 313 s | each run; 3 temperatures a corner, and 60 mismatch runs at each corner |
-| noise | 3 | 81 s | 84 s | 81 s | 84 s | 246 s | 600 ns of LO at 20 ps for the held pair current, then .noise |
-| loop | 3 | 62 s | 62 s | 62 s | 62 s | 186 s | 600 ns of LO at 20 ps for the held pair current, then AC |
-| match | 3 | 59 s | 59 s | 60 s | 60 s | 177 s | 600 ns of LO at 20 ps for the held pair current, then AC |
-| start | 3 | 53 s | 53 s | 55 s | 55 s | 162 s | the enable run, then 600 ns with the LO running |
-| stab | 3 | 49 s | 49 s | 49 s | 49 s | 147 s | 600 ns of LO at 20 ps for the held pair current, then AC |
-| flow | 1 | 93 s |  |  | 93 s | 93 s | trim_sar through synthesis, placement, clock tree and routing, on two threads |
-| cmp | 3 | 6 s | 6 s | 4 s | 6 s | 16 s | operating points |
-| servo | 3 | 2 s | 3 s | 2 s | 3 s | 7 s | operating points and AC only |
-| logic | 1 | 1 s |  |  | 1 s | 1 s | the logic bench in Icarus |
-| reset | 1 | 0 s |  |  | 0 s | 0 s | the reset test in Icarus |
+The machine ran about twice as slow as in the CI run of df1c0a8, which took 1687 s. Run
+side by side afterwards, eight at a time, lostart's four runs at ss_cold took 134 s on the
+circuit of 5b8f6a2 and 151 s on this one, where that CI run had taken 68 to 69 s a run. So
+most of the rise is the machine's. The present circuit's runs took about a tenth longer than
+the old one's side by side, which we have not traced.
+
+| bench | runs | tt | ss_cold | ff_hot | in all | what costs |
+|---|---|---|---|---|---|---|
+| lopair | 15 | 305 to 356 s | 297 to 365 s | 328 to 384 s | 5102 s | two copies of the macro, 600 ns of LO and tones at 20 ps with reltol 1e-3, then 140 ns at a fixed 12 ps from the saved state; five LO cases a corner |
+| model | 3 | 790 s | 766 s | 747 s | 2304 s | the rail and small-signal grids, three fit runs (400 ns of LO at 20 ps, then 450 ns at a fixed 8 ps with three tone levels, or 150 ns with the small tone alone for the far-temperature point), the held-out run at the found code (400 ns of LO, 150 ns of tone), then the model in Icarus |
+| servostep | 8 | 186 to 205 s | 184 to 208 s | 214 to 261 s | 1700 s | 1.2 us of LO at 20 ps; two LO sources a corner, and ss and ff at 50 C and 1.32 V |
+| lostart | 12 | 121 to 143 s | 111 to 136 s | 102 to 117 s | 1468 s | 820 ns of LO at 20 ps; four LO sources a corner |
+| conv | 5 | 228 s | 250 s | 179 to 236 s | 1098 s | 400 ns of LO and tones at 20 ps, then 350 ns at a fixed 8 ps from the saved state; two more runs at ff and 0 C |
+| top | 3 | 336 s | 313 s | 310 s | 959 s | the search with trim_sar in Icarus, the settling run, 400 ns of LO at 20 ps, then 150 ns of tones at a fixed 8 ps |
+| trim | 189 | 2 to 6 s | 2 to 6 s | 1 to 4 s | 716 s | each run; 3 temperatures a corner, and 60 mismatch runs at each corner |
+| noise | 3 | 241 s | 226 s | 183 s | 651 s | 600 ns of LO at 20 ps for the held pair current, then .noise |
+| match | 3 | 184 s | 147 s | 146 s | 477 s | 600 ns of LO at 20 ps for the held pair current, then AC |
+| loop | 3 | 132 s | 143 s | 127 s | 403 s | 600 ns of LO at 20 ps for the held pair current, then AC |
+| start | 3 | 99 s | 152 s | 110 s | 363 s | the enable run, then 600 ns with the LO running |
+| stab | 3 | 110 s | 118 s | 103 s | 331 s | 600 ns of LO at 20 ps for the held pair current, then AC |
+| flow | 1 | 217 s |  |  | 217 s | trim_sar through synthesis, placement, clock tree and routing, on two threads |
+| cmp | 3 | 8 s | 7 s | 7 s | 23 s | operating points |
+| servo | 3 | 8 s | 5 s | 3 s | 16 s | operating points and AC only |
+| logic | 1 | 1 s |  |  | 1 s | the logic bench in Icarus |
+| reset | 1 | 0 s |  |  | 0 s | the reset test in Icarus |
 
 `make curves` (four sweeps on three cores, then the model bench at tt), `make
 model-params` (the model bench at the three corners), `make model-check` (the model bench
-six times, about 20 minutes on three cores), `make twotone` (799 s on three cores) and
+six times, about 20 minutes on three cores), `make twotone` (about 20 minutes on three cores, with the model bench beside it) and
 `make crossed` (72 minutes on three cores) run outside CI.
