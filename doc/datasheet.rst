@@ -394,7 +394,7 @@ corner applies.
      - deg
      - extracted
      - servo
-   * - LO servo settling after the LO starts (vblo 1 %, pair 2 %)
+   * - LO servo settling after a 0 dBm LO starts (vblo 1 %, pair 2 %)
      - at most 0.35
      - 0.202
      - 0.276
@@ -666,7 +666,7 @@ Over the nine corners of the tables above, the pins need and tolerate the follow
      - pF
      -
      - servo
-   * - LO servo settling after the LO starts
+   * - LO servo settling after a 0 dBm LO starts
      - 0.202
      - 0.276
      - 0.342
@@ -703,7 +703,9 @@ run cancels. In steady running the switches see well under 1.32 V. When an LO at
 above 0 dBm starts, its first crests take the gate above 1.32 V to VSS at the slow
 process, because the servo holds vblo at its ceiling while the LO is off. This holds for every source and is open (see "Where the design
 departs from its intent"). The IF is valid once the servo has settled, within 0.35 us of
-the LO starting.
+a 0 dBm LO starting. An LO 3 dB above 0 dBm takes longer than that at ss_cold, because
+vblo has further to fall from its ceiling; the servostep bench runs a 0 dBm LO only, so
+no run gives a settling time for that level.
 
 No run covers an LO frequency other than 2.43 GHz, a DC level other than 0 V on
 DC-coupled pins, a level outside 3 dB either side of 0 dBm, a DC block under 10 pF, or a
