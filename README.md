@@ -49,8 +49,7 @@ and comparator are, and that mark is dropped from the Status column. The rows af
 logic rows are the project's own, most of them from the design reviews
 (doc/design_review.rst). Three of them read the specification's shares of its 340 uA
 budget at tt with the LO running, through 0 V probes on the core's three supply pins in
-conv's copy of embleed: the LNA and replica take 169.3 uA of their 170 uA, the mixer 147.9
-uA of its 150 uA, and the regulator, comparator and biases 7.4 uA of their 20 uA. One row is open and stands in signoff/pending: the switches'
+conv's copy of embleed. One row is open and stands in signoff/pending: the switches'
 gate-to-bulk voltage on the first LO crests after the LO starts at 3 dB above 0 dBm,
 because vblo rests at its ceiling with the LO off. A clamp that met it moved the trim code
 and the model bench, and is out of the circuit again (doc/failures.rst). The datasheet
