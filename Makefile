@@ -39,6 +39,16 @@ build/layout/rfcore.gds: layout/rfcore.py | check-env
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd gds=$@ -rd png=doc/img/rfcore_layout.png -r layout/rfcore.py
 	@test -s $@ || { echo "error: layout/rfcore.py wrote no $@"; exit 1; }
 
+# wide-line space of the drawn core with shielding off, which the kit's deck leaves on
+# (layout/wide_space.drc says why); the kit's values come from its own rule table
+KIT_DRC_RULES := $(KLAYOUT_TECH)/tech/drc/rule_decks/sg13g2_tech_default.json
+.PHONY: wide-space
+wide-space: build/layout/rfcore.gds
+	klayout -b -r layout/wide_space.drc -rd input=$< -rd rules=$(KIT_DRC_RULES) > build/layout/wide_space.log 2>&1; \
+	  status=$$?; cat build/layout/wide_space.log; \
+	  test $$status -eq 0 && grep -qx 'wide-line space: 0 markers' build/layout/wide_space.log \
+	  || { echo "error: wide-line space of the drawn core failed or did not run (build/layout/wide_space.log)"; exit 1; }
+
 # Magic's extraction of the drawn core, its fingers regrouped into the schematic's devices:
 # the benches simulate this netlist, which keeps all of Magic's capacitance
 .PHONY: extract
@@ -105,7 +115,7 @@ signoff: netlist rtl layout extract
 	done; \
 	exit $$status
 
-check: test signoff
+check: test wide-space signoff
 
 # the top bench's waveforms, from the run that `make` leaves in build/top_tt
 .PHONY: plots

@@ -440,6 +440,16 @@ beside a DC-coupled 0 dBm copy of the macro, in place of the lolevel bench.
      - minor
      - Servo output mirrors 2:1, C15 3 pF (Design failures).
      - conv at tt, our three share rows. CI run: 147.9 uA.
+   * - E7
+     - The LNA row's last vss via pad stands 0.185 um beside the 3 um Metal1 strap over a
+       1.03 um run, under the 0.22 um wide-line space (M1.e), and the sign-off's DRC passes
+       it, because the kit's deck checks the rule with shielding on.
+     - block
+     - The strap runs over the pad (Design failures).
+     - ``make wide-space`` (layout/wide_space.drc: M1.e, M1.f, Mn.e and Mn.f on Metal1 to
+       Metal5, shielding off) in ``make check``, and tests/test_wide_space.py, where a
+       planted copy of the short strap gives two M1.e markers at that spot. ``make check``
+       fails unless the drawn core gives 0 markers.
 
 Top bench without IREF
 ----------------------

@@ -202,6 +202,15 @@ only the cut's own enclosure on the metals in between, which is under the M2.d a
 areas. Every stack of one or two cuts now gets a 0.4 um pad on each metal it passes
 (``via()`` in layout/rfcore.py).
 
+**The LNA's vss strap stopped beside the last unit's via pad.** The Metal1 strap under the
+NMOS row ended 2.06 um into the last unit, and that unit's vss via pad (three by three
+cuts, 1.11 um wide) stood 0.185 um beside the 3 um strap over a 1.03 um run, under the
+0.22 um of M1.e. The sign-off's DRC passed it: the kit's deck checks M1.e with KLayout's
+default shielding, and the pad, itself wider than 0.3 um, shields its own edge. The strap
+now runs over the pad. ``make wide-space`` runs the wide-line space rules of Metal1 to
+Metal5 with shielding off (layout/wide_space.drc), and gives two M1.e markers at that spot
+on the layout of 94570f2.
+
 **KLayout's batch mode exits 0 after sys.exit.** The first layout scripts stopped on a
 missing PCell library with status 0, so make went on to an empty GDS. layout/rfcore.py
 leaves through ``os._exit(1)`` after printing the error, and the Makefile checks that the

@@ -219,7 +219,9 @@ def lna_rows(cell):
     for index, kind in enumerate(LNA_NMOS_ROW):
         nmos_drains[index] = lna_nmos_unit(cell, kind, LNA_NMOS_X + index * LNA_NMOS_PITCH, LNA_NMOS_Y)
     row_left = LNA_NMOS_X - 0.5
-    row_right = LNA_NMOS_X + (len(LNA_NMOS_ROW) - 1) * LNA_NMOS_PITCH + 2.06
+    # the strap runs over the last unit's vss via pad (3 by 3 cuts, 1.11 um wide, centred
+    # 2.8 um in): a pad left beside the 3 um strap breaks the wide-line space (M1.e)
+    row_right = LNA_NMOS_X + (len(LNA_NMOS_ROW) - 1) * LNA_NMOS_PITCH + 2.8 + 0.56
     rect(cell, "Metal1", row_left, 0.5, row_right, LNA_VSS_STRAP[1])
     for index in range(len(LNA_NMOS_ROW)):
         x = LNA_NMOS_X + index * LNA_NMOS_PITCH
