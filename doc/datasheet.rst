@@ -157,14 +157,21 @@ The transistors' two-tone intercepts come from ``make twotone`` (doc/twotone.txt
 
 The circuit has changed once since those runs. The LO servo's output mirrors are now two
 to one with 3 pF on vblo, where they were three to one with 5 pF, which takes about 4.6 uA
-off the mixer. The clean-clone CI run of fa68e5f, the README's table, met every row that
-was met before. At the locked corners it moved the conversion gain by at most 0.06 dB
-(21.06 against 21.12 dB at ff, 0 C and 1.08 V), the pair current by at most 0.9 uA, the
+off the mixer. The clean-clone CI run of fa68e5f met every row that was met before. At
+the locked corners it moved the conversion gain by at most 0.06 dB (21.06 against 21.12 dB
+at ff, 0 C and 1.08 V), the pair current by at most 0.9 uA, the
 current from VDD by 4.5 to 6.1 uA down, the LO-level and LO-source gain distances by at most
 0.012 dB, and the servo's margin at rest up to 54.2 degrees and its step overshoot down to
 8.9 % at ss_cold. The tables in this section have not been redone from that run or from a
 new crossed run, except the model and two-tone rows and the budget shares under Supply
 current.
+
+The drawn core's Metal1 vss strap under the LNA row now runs over the row's last via pad,
+which lowers the extracted capacitance from lna_out to vss by 0.0016 fF. The clean-clone CI
+run of ce0f426, the README's table, met the same rows as that of fa68e5f; at the locked
+corners it moved the conversion gain by at most 0.004 dB, the model's distances from the
+transistors by at most 0.004 dB, and the servo's step overshoot at ss_cold from 8.9 to
+8.4 %. The tables in this section have not been redone from that run either.
 
 .. list-table::
    :header-rows: 1

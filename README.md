@@ -41,7 +41,7 @@ corner in the same run from block simulations of that netlist, and compares with
 conversion run on that netlist that its fit does not read. The logic rows come from
 trim_sar's RTL in Icarus and from its layout in the stock OpenROAD flow. The table is
 signoff's spec/table.md from the `signoff run signoff/embleed.toml` that `.ci/run` made on
-a clean clone of fa68e5f, the revision before this table was copied in, which ended
+a clean clone of ce0f426, the revision before this table was copied in, which ended
 SIGNOFF OPEN, with only the row on the pending list open (spec 51 of 52, faults 4 of 4),
 while rfcore's configuration ended SIGNOFF PASS. Only the Netlist column is ours: signoff
 marks a row "on the schematic" when any cell of its bench is a schematic, as the regulator
@@ -65,8 +65,8 @@ servo's target by about 1 % and 2 % with the LO running.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Conversion gain, matched RF pin to differential IF, on the extracted core | at least 20 | 23.145 | dB | ss_cold | 23.145 | 23.784 | core extracted | met |
-| Conversion gain at -40 dBm input, distance from its small-signal value | at most 1 | 0.05273 | dB | ss_cold | 0.039674 | 0.05273 | core extracted | met |
+| Conversion gain, matched RF pin to differential IF, on the extracted core | at least 20 | 23.148 | dB | ss_cold | 23.148 | 23.784 | core extracted | met |
+| Conversion gain at -40 dBm input, distance from its small-signal value | at most 1 | 0.055565 | dB | ss_cold | 0.039968 | 0.055565 | core extracted | met |
 | LNA noise figure at 2.44 GHz by .noise, mixer as load, on the extracted core | at most 7 | 5.1343 | dB | ff_hot | 4.9317 | 5.1343 | core extracted | met |
 | Mixer noise figure, an estimate from .noise with the LO held at its bias; ngspice has no periodic noise analysis | no limit | 13.527 | dB | tt | 13.283 | 13.527 | mixer schematic | measured (stretch) |
 | Worst S11 from 2.40 to 2.48 GHz, on the extracted core | at most -7 | -13.599 | dB | ss_cold | -21.96 | -13.599 | core extracted | met |
@@ -83,29 +83,29 @@ servo's target by about 1 % and 2 % with the LO running.
 | Smallest stability factor mu of the LNA two-port, mixer attached, 0.1 to 10 GHz | at least 1 | 1.0368 |  | ss_cold | 1.0368 | 1.0454 | core extracted | met |
 | Self-biased nodes of replica, LNA and mixer within 1% of their operating point, time after enable | at most 10 | 1.8998 | us | ss_cold | 1.1287 | 1.8998 | core extracted | met |
 | Total power from VDD with the LO running | at most 0.82 | 0.38951 | mW | tt | 0.38951 | 0.38951 | core extracted | met |
-| Whole circuit: logic trims the supply at 27 C, then conversion gain at the typical corner | at least 20 | 23.857 | dB | tt | 23.857 | 23.857 | core extracted | met |
-| Whole circuit: logic trims the supply at 27 C, then conversion gain at every corner | at least 20 | 23.632 | dB | ss_cold | 23.632 | 24.098 | core extracted | met |
-| Two-tone input IP3 from the real-number model | at least -27 | -15.443 | dBm | ss_cold | -15.443 | -14.71 | model, fitted on the extracted core | met (stretch) |
-| Model conversion gain against the transistors | at most 1 | 0.1095 | dB | tt | 0.1095 | 0.1095 | model against the extracted core | met (stretch) |
+| Whole circuit: logic trims the supply at 27 C, then conversion gain at the typical corner | at least 20 | 23.861 | dB | tt | 23.861 | 23.861 | core extracted | met |
+| Whole circuit: logic trims the supply at 27 C, then conversion gain at every corner | at least 20 | 23.629 | dB | ss_cold | 23.629 | 24.101 | core extracted | met |
+| Two-tone input IP3 from the real-number model | at least -27 | -15.438 | dBm | ss_cold | -15.438 | -14.707 | model, fitted on the extracted core | met (stretch) |
+| Model conversion gain against the transistors | at most 1 | 0.1062 | dB | tt | 0.1062 | 0.1062 | model against the extracted core | met (stretch) |
 | Failed checks in the self-checking trim bench around the model | at most 0 | 0 |  | tt | 0 | 0 | RTL and model | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | RTL | met |
 | Violations after detailed routing in the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | trim_sar's layout | met |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 4.7412 | ns | tt | 4.7412 | 4.7412 | trim_sar's layout | met |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0986 | ns | tt | 0.0986 | 0.0986 | trim_sar's layout | met |
-| Conversion gain at ff and 0 C with the code found at 27 C, at both ends of the supply (review D4) | at least 21 | 21.063 | dB | ff_hot temp=0 vdd=1.08 | 21.063 | 21.141 | core extracted | met |
+| Conversion gain at ff and 0 C with the code found at 27 C, at both ends of the supply (review D4) | at least 21 | 21.064 | dB | ff_hot temp=0 vdd=1.08 | 21.064 | 21.141 | core extracted | met |
 | Current from VDD with the LO running at 50 C and 1.32 V, ss and ff, where the operating range draws the most found so far | no limit | 381.48 | uA | ss_cold lo_kind=0 temp=50 vdd=1.32 | 381.48 | 395.92 | core extracted | measured (stretch) |
-| Power from VDD with the LO running at 50 C and 1.32 V, ss and ff | no limit | 0.50355 | mW | ss_cold lo_kind=0 temp=50 vdd=1.32 | 0.50355 | 0.52261 | core extracted | measured (stretch) |
+| Power from VDD with the LO running at 50 C and 1.32 V, ss and ff | no limit | 0.50356 | mW | ss_cold lo_kind=0 temp=50 vdd=1.32 | 0.50356 | 0.52261 | core extracted | measured (stretch) |
 | LO bias servo: vblo within 1 % and the pair current within 2 % of final, time after the LO starts, DC-coupled and floating LO | at most 0.35 | 0.33745 | us | ss_cold lo_kind=0 | 0.20165 | 0.33745 | core extracted | met |
-| LO bias servo with the LO running: overshoot of the pair current, averaged over LO periods, after steps of about 1 % and 2 % of its target, DC-coupled and floating LO (review D7, E2) | at most 10 | 8.9498 | % | ss_cold lo_kind=3 | 0.78065 | 8.9498 | core extracted | met |
-| Conversion gain at 3 dB below and above 0 dBm of LO, distance from the 0 dBm gain in the same run (review C1, C11) | at most 1 | 0.1337 | dB | tt lo_level_db=3 | 0.033576 | 0.1337 | core extracted | met |
+| LO bias servo with the LO running: overshoot of the pair current, averaged over LO periods, after steps of about 1 % and 2 % of its target, DC-coupled and floating LO (review D7, E2) | at most 10 | 8.3534 | % | ss_cold lo_kind=0 | 0.63068 | 8.3534 | core extracted | met |
+| Conversion gain at 3 dB below and above 0 dBm of LO, distance from the 0 dBm gain in the same run (review C1, C11) | at most 1 | 0.13361 | dB | tt lo_level_db=3 | 0.019068 | 0.13361 | core extracted | met |
 | Switching pair's peak gate-to-source voltage with the LO 3 dB above 0 dBm (review C14) | at most 1.32 | 0.64781 | V | ff_hot lo_level_db=3 | 0.56939 | 0.64781 | core extracted | met |
-| Switching pair's peak gate-to-drain voltage with the LO 3 dB above 0 dBm (review C14) | at most 1.32 | 0.81046 | V | tt lo_level_db=3 | 0.79958 | 0.81046 | core extracted | met |
+| Switching pair's peak gate-to-drain voltage with the LO 3 dB above 0 dBm (review C14) | at most 1.32 | 0.81043 | V | tt lo_level_db=3 | 0.79957 | 0.81043 | core extracted | met |
 | Switching pair's average current, least of the LO at 3 dB below or above 0 dBm and of the 0 dBm LO beside it (review C1, C2) | at least 40 | 45.772 | uA | ss_cold lo_level_db=-3 | 45.772 | 56.66 | core extracted | met |
 | Switching pair's average current, greatest of the LO at 3 dB below or above 0 dBm and of the 0 dBm LO beside it (review C1, C2) | at most 80 | 59.631 | uA | ff_hot lo_level_db=3 | 46.624 | 59.631 | core extracted | met |
-| Conversion gain with the LO through 10 pF and 100 pF DC blocks (lo_kind 1, 2) and from one floating differential source (3), distance from the DC-coupled 0 dBm gain in the same run (review D1, D2) | at most 1 | 0.15475 | dB | ff_hot lo_kind=3 | 0.0065599 | 0.15475 | core extracted | met |
+| Conversion gain with the LO through 10 pF and 100 pF DC blocks (lo_kind 1, 2) and from one floating differential source (3), distance from the DC-coupled 0 dBm gain in the same run (review D1, D2) | at most 1 | 0.15481 | dB | ff_hot lo_kind=3 | 0.0065466 | 0.15481 | core extracted | met |
 | Switching pair's average current with the LO through 10 pF and 100 pF DC blocks and from a floating differential source (review D1, D2) | at least 40, at most 80 | 46.558 | uA | ss_cold lo_kind=1 | 46.558 | 56.611 | core extracted | met |
 | Switching pair's peak gate-to-source voltage over the LO's start, stop and restart at 3 dB above 0 dBm, each LO source (review E3) | at most 1.32 | 0.9728 | V | ss_cold lo_kind=0 | 0.79491 | 0.9728 | core extracted | met |
-| Switching pair's peak gate-to-drain voltage over the LO's start, stop and restart at 3 dB above 0 dBm, each LO source (review E3) | at most 1.32 | 0.96623 | V | ss_cold lo_kind=0 | 0.80778 | 0.96623 | core extracted | met |
+| Switching pair's peak gate-to-drain voltage over the LO's start, stop and restart at 3 dB above 0 dBm, each LO source (review E3) | at most 1.32 | 0.96623 | V | ss_cold lo_kind=0 | 0.80731 | 0.96623 | core extracted | met |
 | Switching pair's peak gate-to-bulk voltage over the LO's start, stop and restart at 3 dB above 0 dBm, each LO source (review E3) | at most 1.32 | 1.455 | V | ss_cold lo_kind=3 | 1.1724 | 1.455 | core extracted | missed |
 | Comparator trip against the isense current at the code found at 27 C, within half a step (review R8) | at most 3 | 0.17506 | % | ss_cold | 0.072954 | 0.17506 | core extracted | met |
 | isense node against the LNA output's DC at codes 3, 16 and 28 and the code found at 27 C, the worst (review R8) | at most 50 | 9.5653 | mV | tt | 5.6406 | 9.5653 | core extracted | met |
@@ -116,17 +116,17 @@ servo's target by about 1 % and 2 % with the LO running.
 | LNA current with the stability bench's ports against without them (review R10) | at most 1 | 0.00020698 | % | ss_cold | 4.9704e-05 | 0.00020698 | core extracted | met |
 | Code found at 27 C, mismatch samples | no limit | 15 |  | tt temp=27 sample 1 | 1 | 30 | core extracted | measured (stretch) |
 | isense with the comparator off (CMP_EN low), as in mission mode | at most 10 | 0.24809 | pA | ss_cold | 0.0024593 | 0.24809 | core extracted | met |
-| VLNA drift across the whole-circuit bench's gain window (review C4) | at most 1 | 0.1244 | mV | ss_cold | 0.0067 | 0.1244 | core extracted | met |
+| VLNA drift across the whole-circuit bench's gain window (review C4) | at most 1 | 0.1242 | mV | ss_cold | 0.0066 | 0.1242 | core extracted | met |
 | LNA supply back within 1% of its level after the LO starts on a settled rail (review C5) | at most 2 | 0 | us | tt | 0 | 0 | core extracted | met |
 | Switching pair's average current with the LO at 0 dBm (review C2) | at least 40, at most 80 | 46.623 | uA | ss_cold | 46.623 | 56.605 | core extracted | met |
 | LO bias servo loop phase margin, LO at rest with both gates lifted over vblo by bench currents | at least 50 | 54.213 | deg | ss_cold | 54.213 | 69.54 | core extracted | met |
-| Conversion gain with 1.5 dB over the specification's 20 dB, first held on the schematic to leave room for the wiring (review C2, C12) | at least 21.5 | 23.145 | dB | ss_cold | 23.145 | 23.784 | core extracted | met |
+| Conversion gain with 1.5 dB over the specification's 20 dB, first held on the schematic to leave room for the wiring (review C2, C12) | at least 21.5 | 23.148 | dB | ss_cold | 23.148 | 23.784 | core extracted | met |
 | Current from VDD with the LO running, against the specification's 340 uA budget | at most 340 | 324.59 | uA | tt | 324.59 | 324.59 | core extracted | met |
 | Current into the core's LNA and replica pins with the LO running, against their 170 uA share of the budget | at most 170 | 169.28 | uA | tt | 169.28 | 169.28 | core extracted | met |
 | Current into the core's mixer pin with the LO running (transconductor, bleeder, switching pair, IF loads and LO servo), against its 150 uA share of the budget | at most 150 | 147.89 | uA | tt | 147.89 | 147.89 | core extracted | met |
-| Current from VDD less the core's three supply pins with the LO running (regulator, comparator and biases), against their 20 uA share of the budget | at most 20 | 7.4155 | uA | tt | 7.4155 | 7.4155 | core extracted | met |
-| Model conversion gain against a conversion run on the extracted core that the fit does not read, at the slow and fast corners (review D5) | at most 1 | 0.0593 | dB | ff_hot | 0.0115 | 0.0593 | model against the extracted core | met |
-| The real-number model's conversion gain, from block runs at the corner, against the specification's 20 dB | at least 20 | 23.157 | dB | ss_cold | 23.157 | 23.843 | model, fitted on the extracted core | met |
+| Current from VDD less the core's three supply pins with the LO running (regulator, comparator and biases), against their 20 uA share of the budget | at most 20 | 7.4157 | uA | tt | 7.4157 | 7.4157 | core extracted | met |
+| Model conversion gain against a conversion run on the extracted core that the fit does not read, at the slow and fast corners (review D5) | at most 1 | 0.0615 | dB | ff_hot | 0.0083 | 0.0615 | model against the extracted core | met |
+| The real-number model's conversion gain, from block runs at the corner, against the specification's 20 dB | at least 20 | 23.157 | dB | ss_cold | 23.157 | 23.845 | model, fitted on the extracted core | met |
 
 At tt the top bench's logic found code 15, the same as the deck-level search, and
 the fused code gave VLNA = 0.863 V averaged over the gain window, 150 uA in the
