@@ -94,6 +94,9 @@ LNA_NMOS_PITCH = 4.5
 LNA_PMOS_X = 83.6
 LNA_NMOS_X = LNA_PMOS_X + 6 * LNA_PMOS_PITCH - 5 * LNA_NMOS_PITCH
 LNA_NMOS_Y = 4.3
+# each NMOS unit's vss via stack to the Metal3 strap, 3 by 3 cuts (1.11 um wide pad),
+# centred this far into the unit, past its right edge and short of the next unit
+LNA_NMOS_VSS_VIA_X = 2.8
 LNA_PMOS_Y = 8.3
 
 # PMOS row, left to right: dummy, LNA units, isense copies and the replica in the middle
@@ -219,14 +222,14 @@ def lna_rows(cell):
     for index, kind in enumerate(LNA_NMOS_ROW):
         nmos_drains[index] = lna_nmos_unit(cell, kind, LNA_NMOS_X + index * LNA_NMOS_PITCH, LNA_NMOS_Y)
     row_left = LNA_NMOS_X - 0.5
-    # the strap runs over the last unit's vss via pad (3 by 3 cuts, 1.11 um wide, centred
-    # 2.8 um in): a pad left beside the 3 um strap breaks the wide-line space (M1.e)
-    row_right = LNA_NMOS_X + (len(LNA_NMOS_ROW) - 1) * LNA_NMOS_PITCH + 2.8 + 0.56
+    # the strap runs over the last unit's vss via pad: a pad left beside the 3 um strap
+    # breaks the wide-line space (M1.e)
+    row_right = LNA_NMOS_X + (len(LNA_NMOS_ROW) - 1) * LNA_NMOS_PITCH + LNA_NMOS_VSS_VIA_X + 0.56
     rect(cell, "Metal1", row_left, 0.5, row_right, LNA_VSS_STRAP[1])
     for index in range(len(LNA_NMOS_ROW)):
         x = LNA_NMOS_X + index * LNA_NMOS_PITCH
         device(cell, "ptap1", {"w": "1u", "l": "0.78u"}, x + 0.28, 0.9)
-        via(cell, "Metal1", "Metal3", x + 2.8, 2.5, columns=3, rows=3)
+        via(cell, "Metal1", "Metal3", x + LNA_NMOS_VSS_VIA_X, 2.5, columns=3, rows=3)
 
     # ngate line from the C3 riser to the last LNA unit
     last = LNA_NMOS_X + (len(LNA_NMOS_ROW) - 2) * LNA_NMOS_PITCH + 1.2
